@@ -1,0 +1,244 @@
+namespace eval measure {
+    namespace export *
+}
+
+# READING
+# A table as written by ngspice's wrdata with wr_singlescale and
+# wr_vecnames set: one header line of names, then one row per time point.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "waveform file $path is missing"
+    }
+    set handle [open $path r]
+    set header [gets $handle]
+    set names [regexp -all -inline {\S+} $header]
+    if {[llength $names] < 2} {
+        close $handle
+        error "waveform file $path has no header of vector names"
+    }
+    set count [llength $names]
+    foreach name $names {
+        set column($name) {}
+    }
+    set row 1
+    while {[gets $handle line] >= 0} {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != $count} {
+            close $handle
+            error "waveform file $path, line $row: [llength $fields] fields where the header has $count"
+        }
+        foreach name $names value $fields {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                close $handle
+                error "waveform file $path, line $row: '$value' is not a number"
+            }
+            lappend column($name) $value
+        }
+    }
+    close $handle
+    if {![llength $column([lindex $names 0])]} {
+        error "waveform file $path holds no data"
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name $column($name)
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no vector '$name' in the waveform table (it has [join [dict keys $table] {, }])"
+    }
+    return [dict get $table $name]
+}
+
+# EDGES
+# Times where the signal crosses level, rising or falling, interpolated
+# linearly between samples.
+proc measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not '$direction'"
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "crossings need two equal lists of at least two samples"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set crossed [expr {$previous < $level && $value >= $level}]
+        } else {
+            set crossed [expr {$previous > $level && $value <= $level}]
+        }
+        if {$crossed} {
+            set share [expr {($level - $previous) / ($value - $previous)}]
+            lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# PHASE ERRORS
+# edges holds one list of edge times for each phase 0..N. For every edge of
+# phase 0 that has an edge of each phase within half a step of its ideal
+# place, the result holds {t0 e1 e2 ... eN}: each phase's time from that
+# phase-0 edge less k times the ideal step.
+proc measure::phase_errors {edges step {from -1e99} {to 1e99}} {
+    if {[llength $edges] < 2} {
+        error "phase errors need the edges of phase 0 and at least one more phase"
+    }
+    if {!($step > 0)} {
+        error "the phase step must be positive"
+    }
+    foreach list $edges {
+        if {![llength $list]} {
+            error "a phase has no edges"
+        }
+    }
+    set result {}
+    foreach t0 [lindex $edges 0] {
+        if {$t0 < $from || $t0 > $to} {
+            continue
+        }
+        set errors [list $t0]
+        set complete 1
+        for {set k 1} {$k < [llength $edges]} {incr k} {
+            set ideal [expr {$t0 + $k * $step}]
+            set best {}
+            foreach time [lindex $edges $k] {
+                if {abs($time - $ideal) < $step / 2.0} {
+                    set best $time
+                    break
+                }
+            }
+            if {$best eq {}} {
+                set complete 0
+                break
+            }
+            lappend errors [expr {$best - $ideal}]
+        }
+        if {$complete} {
+            lappend result $errors
+        }
+    }
+    return $result
+}
+
+# The entry of largest magnitude, returned with its sign.
+proc measure::worst {values} {
+    if {![llength $values]} {
+        error "no values to take the worst of"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# SETTLING
+# The first time after which every later sample lies within limit. A
+# signal that is still outside at its last sample never settled.
+proc measure::settle_time {times values limit} {
+    if {[llength $times] != [llength $values] || ![llength $times]} {
+        error "settling needs two equal, non-empty lists"
+    }
+    if {abs([lindex $values end]) >= $limit} {
+        error "the last sample, [lindex $values end], is still outside $limit"
+    }
+    set settled [lindex $times 0]
+    foreach time $times value $values {
+        if {abs($value) >= $limit} {
+            set settled {}
+        } elseif {$settled eq {}} {
+            set settled $time
+        }
+    }
+    return $settled
+}
+
+# CODES
+# Error of each code against interval / lsb, with the offset taken as the
+# midpoint of the largest and smallest error.
+proc measure::code_errors {codes intervals lsb} {
+    if {[llength $codes] != [llength $intervals] || ![llength $codes]} {
+        error "codes and intervals must be two equal, non-empty lists"
+    }
+    if {!($lsb > 0)} {
+        error "the LSB must be positive"
+    }
+    set raw {}
+    foreach code $codes interval $intervals {
+        if {![string is integer -strict $code]} {
+            error "'$code' is not a code"
+        }
+        lappend raw [expr {$code - $interval / $lsb}]
+    }
+    set sorted [lsort -real $raw]
+    set offset [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]
+    set errors {}
+    foreach value $raw {
+        lappend errors [expr {$value - $offset}]
+    }
+    return [dict create raw $raw offset $offset errors $errors worst [expr {abs([worst $errors])}]]
+}
+
+# AVERAGES
+# Mean of a sampled signal over [from, to], by the trapezoid rule, with the
+# window's ends interpolated. The window must lie inside the samples.
+proc measure::average {times values from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "an average needs two equal lists of at least two samples"
+    }
+    if {!($to > $from)} {
+        error "the window must have a positive length"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "the window $from to $to lies outside the samples"
+    }
+    set area 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {}} {
+            set left [expr {max($previous_time, $from)}]
+            set right [expr {min($time, $to)}]
+            if {$right > $left} {
+                set slope [expr {($value - $previous) / ($time - $previous_time)}]
+                set at_left [expr {$previous + $slope * ($left - $previous_time)}]
+                set at_right [expr {$previous + $slope * ($right - $previous_time)}]
+                set area [expr {$area + ($at_left + $at_right) / 2.0 * ($right - $left)}]
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# The value at one time, interpolated.
+proc measure::value_at {times values at} {
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at lies outside the samples"
+    }
+    set previous_time {}
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$previous_time eq {} || $time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous + ($value - $previous) * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+}

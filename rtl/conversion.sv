@@ -1,0 +1,206 @@
+// Converts one START-to-STOP interval per frame into a 10-bit code.
+`timescale 1ns / 1ps
+
+module conversion (
+    input  logic        clk0,
+    input  logic        clk8,
+    input  logic        enable,
+    input  logic        frame,
+    input  logic        locked,
+    input  logic        start_evt,
+    input  logic        stop_evt,
+    input  logic [15:0] start_q,
+    input  logic [15:0] stop_q,
+    output logic [9:0]  code,
+    output logic        valid,
+    output logic        overflow
+);
+
+  // FRAME SYNCHRONISER AND CLOCK GATES
+  // These three are the only registers on free-running clocks. frame_sync is
+  // also the asynchronous clear of the conversion state, which is therefore
+  // reset whenever frame is low. The clk8 gate latch closes half a period
+  // after clk0 rises, so its enable comes from run8, a second synchroniser
+  // stage on clk8. That gate opens half a period before the clk0 gate.
+  logic frame_meta, frame_sync;
+  logic done;
+  logic run, run8;
+  logic gclk0, gclk8;
+
+  always_ff @(posedge clk0 or negedge enable) begin
+    if (!enable) {frame_sync, frame_meta} <= 2'b00;
+    else {frame_sync, frame_meta} <= {frame_meta, frame};
+  end
+
+  always_ff @(posedge clk8 or negedge enable) begin
+    if (!enable) run8 <= 1'b0;
+    else run8 <= frame_meta & ~done;
+  end
+
+  assign run = frame_sync & ~done;
+
+  clock_gate gate0 (
+      .clock (clk0),
+      .enable(run),
+      .gated (gclk0)
+  );
+
+  clock_gate gate8 (
+      .clock (clk8),
+      .enable(run8),
+      .gated (gclk8)
+  );
+
+  // EVENT CAPTURE
+  // Only the first register of each clk0 chain and the clk8 capture register
+  // may go metastable, and nothing reads them but the next register. The clk8
+  // capture is copied into the clk0 domain half a period after it is taken,
+  // so every marker path below is a full period long.
+  logic [1:0] start_seen0, stop_seen0;  // clk0 samples
+  logic start_capture8, stop_capture8;  // clk8 sample
+  logic [1:0] start_seen8, stop_seen8;  // clk8 sample, copied at clk0
+
+  // The clk8 captures need no clear: the clk8 gate opens first, so they are
+  // sampled afresh before any clk0 register reads them.
+  always_ff @(posedge gclk8) begin
+    start_capture8 <= start_evt;
+    stop_capture8  <= stop_evt;
+  end
+
+  always_ff @(posedge gclk0 or negedge frame_sync) begin
+    if (!frame_sync) begin
+      start_seen0 <= '0;
+      stop_seen0  <= '0;
+      start_seen8 <= '0;
+      stop_seen8  <= '0;
+    end else begin
+      start_seen0 <= {start_seen0[0], start_evt};
+      stop_seen0  <= {stop_seen0[0], stop_evt};
+      start_seen8 <= {start_seen8[0], start_capture8};
+      stop_seen8  <= {stop_seen8[0], stop_capture8};
+    end
+  end
+
+  // FINE CODES
+  logic [3:0] start_fine_now, start_fine, start_fine_held, stop_fine;
+  logic [4:0] fine_difference;  // F_stop - F_start, bit 4 is the borrow
+
+  fine_decoder start_decoder (
+      .sample(start_q),
+      .fine  (start_fine_now)
+  );
+
+  fine_decoder stop_decoder (
+      .sample(stop_q),
+      .fine  (stop_fine)
+  );
+
+  // EVENT MARKERS
+  // Each tap is chosen so that the marker rises at clk0 edge n+3 for an event
+  // in period n, whichever domain resolved it.
+  function automatic logic marker(input logic [1:0] quadrant, input logic [1:0] seen0,
+                                  input logic [1:0] seen8);
+    case (quadrant)
+      2'd0:    return seen8[1];  // fine 0 to 3, first clk8 edge in period n
+      2'd3:    return seen8[0];  // fine 12 to 15, first clk8 edge in period n+1
+      default: return seen0[1];  // fine 4 to 11
+    endcase
+  endfunction
+
+  logic start_mark, stop_mark;
+  logic start_next, stop_next;  // the markers after the coming edge
+
+  assign start_next = start_mark | marker(start_fine[3:2], start_seen0, start_seen8);
+  assign stop_next  = stop_mark | marker(stop_fine[3:2], stop_seen0, stop_seen8);
+
+  always_ff @(posedge gclk0 or negedge frame_sync) begin
+    if (!frame_sync) begin
+      start_mark <= 1'b0;
+      stop_mark  <= 1'b0;
+    end else begin
+      start_mark <= start_next;
+      stop_mark  <= stop_next;
+    end
+  end
+
+  // START FINE CODE AND LOCK
+  // Both are held from the edge at which the start marker rises. The lock
+  // synchroniser is three deep and cleared with the frame, so a START that
+  // was already high when the clocks began (its period unknown) is taken as
+  // unlocked.
+  logic start_locked;
+  logic [2:0] locked_sync;
+
+  assign start_fine_held = start_mark ? start_fine : start_fine_now;
+  assign fine_difference = {1'b0, stop_fine} - {1'b0, start_fine_held};
+
+  always_ff @(posedge gclk0 or negedge frame_sync) begin
+    if (!frame_sync) begin
+      locked_sync  <= '0;
+      start_fine   <= '0;
+      start_locked <= 1'b0;
+    end else begin
+      locked_sync <= {locked_sync[1:0], locked};
+      start_fine  <= start_fine_held;
+      if (!start_mark) start_locked <= locked_sync[2];
+    end
+  end
+
+  // COARSE COUNT
+  // The count starts at -1 and steps at every edge from the one that raises
+  // the start marker to the one that raises the stop marker, dropping that
+  // last step on a fine borrow, so it ends at the code above its four fine
+  // bits. Steps are registered and total adds the pending one, which keeps
+  // the marker logic and the incrementer on separate paths. The borrow is
+  // registered too. It comes from the value start_fine is about to hold,
+  // which has settled an edge before the last step even when START and STOP
+  // share a period.
+  logic [6:0] count, total;
+  logic step, borrow;
+  logic in_range, beyond_range, timeout;
+  logic finish;
+
+  assign total = count + {6'b0, step};
+  assign in_range = ~total[6];
+  assign beyond_range = total[6] & ~total[5];  // 64 to 66
+  assign timeout = count[6] & ~count[5];  // 64 steps taken, 65 with the pending one
+  assign finish = stop_mark | (start_mark & timeout);
+
+  always_ff @(posedge gclk0 or negedge frame_sync) begin
+    if (!frame_sync) begin
+      count  <= '1;
+      step   <= 1'b0;
+      borrow <= 1'b0;
+    end else begin
+      count  <= total;
+      step   <= start_next & ~stop_mark & ~(stop_next & borrow);
+      borrow <= fine_difference[4];
+    end
+  end
+
+  always_ff @(posedge gclk0 or negedge frame_sync) begin
+    if (!frame_sync) done <= 1'b0;
+    else done <= done | finish;
+  end
+
+  // RESULT
+  // The result registers load zero at every gated edge before the finish and
+  // the result at it. The clocks stop right after, so the result is held
+  // until the next frame starts them again.
+  logic result_valid;
+
+  assign result_valid = start_mark & stop_mark & start_locked & in_range;
+
+  always_ff @(posedge gclk0 or negedge enable) begin
+    if (!enable) begin
+      code     <= '0;
+      valid    <= 1'b0;
+      overflow <= 1'b0;
+    end else begin
+      valid    <= result_valid;
+      overflow <= finish & start_mark & beyond_range;
+      code     <= result_valid ? {total[5:0], fine_difference[3:0]} : '0;
+    end
+  end
+
+endmodule
