@@ -1,4 +1,4 @@
-.subckt dll_control ck8 ck12 ck14 early mon enable up_b dn clamp_b locked vdd vss
+.subckt dll_control ck8 ck13 ck14 early mon enable up_b dn clamp_b locked vdd vss
 
 * STATE
 * s2 s1 s0: 000 restart (filter clamped), 001 force, 011 coarse,
@@ -60,12 +60,14 @@ xm2 c2_next step vss vss vdd vdd m2 sky130_fd_sc_hd__and2_1
 
 * PUMP
 * Force and coarse pump down for the whole period. The fine states pump
-* only while ck12 is high and ck14 low, an eighth of a period that starts
-* well after the detector has settled.
+* only while ck13 and ck14 are both low, one phase step from 3.25 ns after
+* ck0, well after the detector has settled, so the fine step is a sixteenth
+* of the coarse one.
+xp0 ck13 ck14 vss vss vdd vdd window sky130_fd_sc_hd__nor2_1
 xp1 s0 early s1 vss vss vdd vdd coarse_dn sky130_fd_sc_hd__mux2_1
-xp2 ck14 ck12 early vss vss vdd vdd fine_dn sky130_fd_sc_hd__and3b_1
+xp2 window early vss vss vdd vdd fine_dn sky130_fd_sc_hd__and2_1
 xp3 coarse_dn fine_dn s2 vss vss vdd vdd dn sky130_fd_sc_hd__mux2_1
-xp4 ck14 ck12 late s2 vss vss vdd vdd up_b sky130_fd_sc_hd__nand4b_1
+xp4 window late s2 vss vss vdd vdd up_b sky130_fd_sc_hd__nand3_1
 
 * FLAGS
 xf1 s2 s1 s0 vss vss vdd vdd clamp_b sky130_fd_sc_hd__or3_1

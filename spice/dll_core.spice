@@ -40,7 +40,7 @@ xb6 b2 enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 .ends dll_detector
 
 .subckt dll_core clk_line enable vctrl vref up_b dn early mon
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 ck0 ck8 ck12 ck14 vdd vss
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 ck0 ck8 ck13 ck14 vdd vss
 
 * LINE
 * Stage 0 makes tap 0 from the buffered reference, and stage 17 only loads
@@ -124,6 +124,7 @@ cb17 tb17 vss 10f
 cc0 ck0 vss 5f
 cc8 ck8 vss 5f
 cc12 ck12 vss 5f
+cc13 ck13 vss 5f
 cc14 ck14 vss 5f
 cc16 ck16 vss 5f
 
@@ -163,5 +164,5 @@ xpd ck14 ck16 ck0 early enable vdd vss dll_detector
 xmon ck0 ck12 vref mon enable vdd vss dll_detector
 xd16n vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ monitor tail
 xd16p vdd ck16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ four precharge gates
-cd16 ck16 vss 3f
+cd16 ck16 vss 7.7f $ logic clk0 pins on ck0
 .ends dll_core

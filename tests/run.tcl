@@ -1,7 +1,5 @@
-# Runs every tests/test_*.tcl in its own tclsh, counts the `ok - NAME` and
-# `not ok - NAME` lines they print, and ends with the totals. A case named in
-# tests/known_misses is reported as a listed miss and does not fail the run.
-
+# A case named in tests/known_misses is reported as a listed miss and does
+# not fail the run.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 

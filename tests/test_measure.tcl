@@ -58,11 +58,31 @@ set late [list {1e-9} {1.25e-9} {1.70e-9}]
 check "an edge more than half a step out is not matched" {measure::phase_errors $late 250e-12} {}
 fails "phase errors need every phase" {measure::phase_errors [list {1e-9} {}] 250e-12} "*no edges*"
 
+# OFFSETS
+# Tap 16 against tap 0 one period later: 4 ns +30 ps, then -20 ps, then an
+# edge 3 ns out that the window drops.
+set references {0 4e-9 8e-9}
+set others {4.03e-9 7.98e-9 15e-9}
+check "offsets, late then early" {concat {*}[measure::offsets $references $others 4e-9 1e-9]} \
+    {0 30e-12 4e-9 -20e-12} 1e-16
+check "offsets, swapped signs" {concat {*}[measure::offsets $references {3.97e-9 8.02e-9} 4e-9 1e-9]} \
+    {0 -30e-12 4e-9 20e-12} 1e-16
+fails "offsets of nothing" {measure::offsets {} {1} 4e-9 1e-9} "*need*"
+
 # WORST
 check "worst keeps its sign, large last" {measure::worst {10 -20 30 -60}} {-60}
 check "worst keeps its sign, large first" {measure::worst {-60 30 -20 10}} {-60}
 check "worst of positives" {measure::worst {5 40 7}} {40}
 fails "worst of nothing" {measure::worst {}} "*no values*"
+
+# STEPS AND MEDIAN
+check "steps of a ramp" {measure::steps {0 2 4 6 8} 2} {2 2 2}
+check "steps of a falling ramp" {measure::steps {8 6 4 2 0} 1} {-2 -2 -2 -2}
+check "steps of a bend" {measure::steps {0 1 2 5 8} 1} {1 1 3 3}
+fails "steps need enough values" {measure::steps {0 1} 2} "*more than*"
+check "median, odd count" {measure::median {5 1 9}} {5}
+check "median, even count" {measure::median {4 1 9 2}} {3}
+fails "median of nothing" {measure::median {}} "*no values*"
 
 # SETTLING
 set times {0 1 2 3 4 5}

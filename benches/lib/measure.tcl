@@ -242,3 +242,58 @@ proc measure::value_at {times values at} {
         set previous $value
     }
 }
+
+# For each reference edge r, the nearest other edge to r + delay, as
+# {r offset} pairs where offset = other - r - delay. Reference edges with no
+# other edge within window of r + delay are left out.
+proc measure::offsets {references others delay window} {
+    if {![llength $references] || ![llength $others]} {
+        error "offsets need reference edges and other edges"
+    }
+    set result {}
+    set index 0
+    set count [llength $others]
+    foreach reference $references {
+        set target [expr {$reference + $delay}]
+        while {$index < $count - 1 && [lindex $others [expr {$index + 1}]] <= $target} {
+            incr index
+        }
+        set best {}
+        foreach candidate [lrange $others $index [expr {$index + 1}]] {
+            set offset [expr {$candidate - $target}]
+            if {abs($offset) <= $window && ($best eq {} || abs($offset) < abs($best))} {
+                set best $offset
+            }
+        }
+        if {$best ne {}} {
+            lappend result [list $reference $best]
+        }
+    }
+    return $result
+}
+
+# Mean change per entry over each run of span entries: the growth per period
+# of a quantity sampled once a period.
+proc measure::steps {values span} {
+    if {$span < 1 || [llength $values] <= $span} {
+        error "steps need more than $span values"
+    }
+    set result {}
+    for {set index 0} {$index + $span < [llength $values]} {incr index} {
+        lappend result [expr {([lindex $values [expr {$index + $span}]] - [lindex $values $index]) / double($span)}]
+    }
+    return $result
+}
+
+proc measure::median {values} {
+    if {![llength $values]} {
+        error "no values to take the median of"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}

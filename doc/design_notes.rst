@@ -1,0 +1,156 @@
+Design notes
+============
+
+Each entry is a failure we met while building the first transistor cut of
+the channel, with its cause and the fix that went in. Figures are from the
+schematic at the typical corner unless the entry says otherwise.
+
+Delay line and loop
+-------------------
+
+Detector locked the line 180 ps long
+   The first detector was a sense amplifier clocked by ck0 that compared ck16
+   with vref. With its input common mode at vdd/2 it takes about 200 ps to
+   regenerate, and ck16 rising inside that time still wins the decision, so
+   the effective sampling instant sat well after the clock edge. A closed-loop
+   run locked with tap 16 between 155 and 217 ps late, which would put every
+   odd phase far outside the 60 ps limit. The detector now races ck16 against
+   ck0 in the same sense amplifier, clocked two stages earlier by ck14, so both
+   inputs see the same path and the decision is which edge came first. An
+   open-loop sweep of the control voltage put the balance between +26 ps and
+   -48 ps of tap-16 error, within one 5 mV step of the control.
+
+Lock point close to threshold
+   With L = 0.5 um starving devices the line reached one period at a control
+   of 0.97 V at tt, where the delay changes by 16 ns/V, and near 0.8 V at ff.
+   The starving devices and the replica are now 0.7 um long. The line locks
+   higher up the curve (13 ns/V at tt) and matches better, at the cost of a
+   minimum delay at ss of about 0.73 of a period, close to the 0.75 that
+   acquisition needs.
+
+Replica branch would conduct in power-down
+   Power-down grounds vp so that the stage pull-ups are fully on and no tap
+   floats. With the diode-connected replica PMOS tied straight to vdd this
+   would have drawn a large current through the diode. A PMOS switch now opens
+   the top of the replica branch as the NMOS switch opens its bottom.
+
+Coarse step too small
+   The first pump (PMOS L = 4 um, NMOS L = 8 um) moved the line by 3 ps a
+   period near minimum delay and 15 ps near lock, and force plus coarse took
+   1.1 us from enable. The pump devices were shortened by a factor of 1.5.
+
+Pump currents unequal
+   With equal lengths the NMOS sink gave 2.2 times the PMOS source at a 1 V
+   control. The sink is now twice as long as the source. A DC sweep at tt
+   then gave the two within 12% at 1 V and 20% at 0.8 V.
+
+Conversion logic
+----------------
+
+Too many cells
+   The first mapping was 203 cells, because ABC broke each majority and 4:1
+   select into small gates. The decoder's majority and select leaves are now
+   kept as separate modules until they are mapped, and flattened afterwards,
+   which gives 157 cells in all.
+
+Subtractor on the count path
+   Forming N minus the borrow took about 12 cells and missed setup. The count
+   now starts at -1 and drops its last step when F_stop is below F_start, so
+   no subtractor is needed.
+
+clk8 gate timing
+   The half-period path into the clk8 clock gate's latch missed by 0.88 ns, and
+   the recovery of the clk8 capture reset had 0.04 ns to spare. The clk8 gate
+   is now enabled by its own register on clk8, and the clk8 captures have no
+   reset, because they are refreshed before any clk0 register reads them.
+
+Half-period marker path
+   Fine codes 12 to 15 read a clk8 register half a period before the marker.
+   The clk8 capture is now copied into clk0 registers, so every marker path is
+   a full period.
+
+START before the gated clocks run
+   A START that arrives before the frame synchroniser has started the gated
+   clocks would be counted from the wrong period. The logic now rejects it,
+   through a lock synchroniser that is cleared with each frame, so a START
+   needs about 21 ns after frame rises (the channel bench gives 30 ns).
+
+Code doubled in co-simulation
+   The first co-simulation gave 638 for an expected 318. Each adc_bridge
+   reports an unknown level while its input lies between in_low and in_high,
+   and Icarus took 0 to x and x to 1 as two rising clock edges. The wrapper
+   now holds each input's last known level.
+
+Front end
+---------
+
+Slow level shift
+   The thick PMOS of the down-shift has only 1.8 V of gate drive and its input
+   must fall from 3.3 V to about 0.9 V before it switches. A wider sensing NMOS
+   and thick PMOS, and a NAND2 in place of the NAND3 (enable was redundant in
+   the gate), cut the avalanche-to-start delay from 0.49 to 0.42 ns.
+
+Power-down leakage at ff and 85 C
+   The front end drew 158 nA, because a 0.15 um PMOS leaks about 40 nA per um
+   when off at ff and 85 C. The wide PMOS devices that are off in power-down
+   are now 0.18 um long, which brought the front end to 11 nA and saved about
+   380 nA in the start gate's clock driver.
+
+Hold-off spread from the mirror
+   A W = 0.5 um sink copied from the W = 1 um bias diode gave half the current
+   expected at ss and ff because of narrow-width effects. The sinks are now
+   identical W = 1, L = 2 copies, and the MIM capacitor's tolerance sets the
+   remaining spread.
+
+Crowbar current on the timing ramps
+   Minimum-length inverters on the slow hold-off and reset ramps conducted
+   through both devices for about 10 ns. They are now 1 um long.
+
+Bias generator
+--------------
+
+PMOS headroom
+   The PMOS mirror at W = 4, L = 2 needed 1.4 V of gate drive at 10 uA, which
+   left too little for the pair and the resistor at 1.7 V. It is now W = 16,
+   L = 1.
+
+Start-up stalled during a supply ramp
+   The start-up pull-up gate followed the inverted enable, which tracks vdd
+   early in a ramp and then drops. Through the long device's gate capacitance
+   that edge pulled the kick node below ground and held the core off until the
+   ramp ended. The enable switch now sits at the supply end of the stack, and
+   the pull-up gate is the core's NMOS gate.
+
+Corner spread of the bias current
+   With K = 4 and W/L = 1 the pair ran in strong inversion and gave 7.2 to
+   16.9 uA over the corners. Weak inversion (W/L = 10, K = 8) and a narrow
+   resistor, whose line-width corner partly offsets its sheet corner, give 7.6
+   to 12.6 uA.
+
+Start-up fighting the core
+   The NMOS that turns the start-up off was too weak against the wider pair,
+   so at 1.9 V the pull-up won and the current rose to 19 uA. It is now a copy
+   of the core's NMOS unit.
+
+Benches
+-------
+
+Half the time points lost to the logic bridges
+   ngspice lowers trtol from 7 to 1 as soon as the deck holds any XSPICE
+   device, and the channel bench then took 51 time points per ns instead of
+   25. The bench sets xtrtol back to 7, since the logic needs no such accuracy
+   in the analog part.
+
+Time step capped by the transient step
+   ngspice never steps further than the .tran step, and a 5 ps step made the
+   front-end deck take 566 s. The benches give a 50 ps step (20 ps for the
+   front end), which moved the start delay by 4 ps.
+
+Start-up passed on leakage
+   A core that never starts sits at picoamps, and a test for "within 5% of its
+   final value" passes on that. The bias deck prints its start-up time only
+   when the final current is above 1 uA.
+
+Integration ringing
+   Trapezoidal integration rang on the bias load's gate capacitance and read as
+   a 2% error in the current for microseconds. The bias deck uses Gear.
