@@ -194,17 +194,19 @@ bench::print tap16_at_locked_ps [expr {abs([measure::worst $near]) * 1e12}]
 # PUMP STEPS
 # Force and coarse pump at the high current every period, so until the line
 # first comes within 20 ps of a period its delay grows by one coarse step a
-# period. Once locked the fine step shows as the change between periods.
+# period. The first four periods after enable are left out, because the
+# first tap-0 edge can come from a clipped reference period. Once locked the
+# fine step shows as the change between periods.
 set ramp {}
-foreach pair $last_tap {
+foreach pair [lrange $last_tap 4 end] {
     if {[lindex $pair 1] > -20e-12} {
         break
     }
     lappend ramp [lindex $pair 1]
 }
-set coarse [measure::steps [lrange $ramp 4 end] 8]
-bench::print coarse_step_min_ps [expr {[lindex [lsort -real $coarse] 0] * 1e12}]
-bench::print coarse_step_max_ps [expr {[lindex [lsort -real $coarse] end] * 1e12}]
+set coarse [lsort -real [measure::steps $ramp 8]]
+bench::print coarse_step_min_ps [expr {[lindex $coarse 0] * 1e12}]
+bench::print coarse_step_max_ps [expr {[lindex $coarse end] * 1e12}]
 bench::print fine_step_ps [expr {[measure::median [lmap step [measure::steps $settled 1] {expr {abs($step)}}]] * 1e12}]
 
 # CODES

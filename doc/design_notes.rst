@@ -37,7 +37,20 @@ Replica branch would conduct in power-down
 Coarse step too small
    The first pump (PMOS L = 4 um, NMOS L = 8 um) moved the line by 3 ps a
    period near minimum delay and 15 ps near lock, and force plus coarse took
-   1.1 us from enable. The pump devices were shortened by a factor of 1.5.
+   1.1 us from enable. The pump devices were shortened by a factor of 1.5,
+   after which lock took 808 ns at tt.
+
+Fine step set by switch charge, not by the window
+   The fine pump window of an eighth of a period was meant to give a step
+   near 3 ps, but once locked the tap-16 error swung by 12 to 18 ps either
+   way over an 11-period cycle, and halving the window to a sixteenth of a
+   period changed nothing. The pump's switches share about 1 fC with the
+   control node at each window, through the charge on the nodes between
+   switch and source and their own channel charge, against 0.27 fC pumped in
+   the window itself, so the switches set the step. The filter grew from
+   3.2 to 8 pF and the pump currents by 2.5 times, which keeps the coarse
+   step and shrinks the switch charge's share of the fine step by the same
+   factor.
 
 Pump currents unequal
    With equal lengths the NMOS sink gave 2.2 times the PMOS source at a 1 V

@@ -148,10 +148,10 @@ xen enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 * CHARGE PUMP
 * Both currents are copies of the replica current, so the delay step per
 * period follows the line over the control range and the corners.
-xup ua vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ coarse step near 20 ps a period at lock
+xup ua vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.05 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ coarse step near 20 ps a period at lock
 xus vctrl up_b ua vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum, small injection
 xds vctrl dn da vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum, small injection
-xdn da vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ matches xup
+xdn da vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ matches xup
 cvc vctrl vss 30f
 
 * DETECTOR AND MONITOR

@@ -139,6 +139,12 @@ check "average of a pulse, one quarter high" {measure::average {0 1 1 2 2 4} {0 
 fails "average window outside the samples" {measure::average $times {0 1 2 3 4} 0 5} "*outside*"
 fails "average window of no length" {measure::average $times {0 1 2 3 4} 2 2} "*positive*"
 
+# VALUE AT A TIME
+check "value between samples" {measure::value_at {0 1 2} {0 10 30} 1.5} {20}
+check "value on a sample" {measure::value_at {0 1 2} {0 10 30} 1} {10}
+check "value falling" {measure::value_at {0 2} {1.8 0} 0.5} {1.35}
+fails "value after the last sample" {measure::value_at {0 1 2} {0 10 30} 3} "*outside*"
+
 # READING
 set folder [file join $root build tests]
 file mkdir $folder
