@@ -26,23 +26,7 @@ if {$case eq "relock"} {
     set hold 0
     set initial [list "v(early)=$vdd" "v(xcore.xpd.qb)=0"]
 } else {
-    set deck [file join $folder search.sp]
-    set handle [open $deck w]
-    puts $handle "Control voltage search
-.include [bench::setting header]
-.include [bench::setting netlist]
-[lock_search::circuit]
-.options klu bypass=1
-.save v(early) v(xcore.ck16)
-.control
-[lock_search::bisection 0.5 1.7 14 $half]
-echo control_v = \$&vlock
-.endc
-.end"
-    close $handle
-    if {![regexp -line {^control_v = (\S+)} [bench::ngspice $deck] -> locked_control]} {
-        error "the search printed no control voltage"
-    }
+    set locked_control [lock_search::run $folder "Control voltage search" $half]
     set control [expr {$locked_control - 0.1}]
     set enable_points [list 0 {vdd}]
     set from 0

@@ -12,24 +12,7 @@ set half [expr {$vdd / 2.0}]
 # A short search at this corner finds the control voltage at which the
 # detector balances, so that the power run can start locked instead of
 # spending a microsecond and a half in acquisition.
-set deck [file join $folder search.sp]
-set handle [open $deck w]
-puts $handle "Control voltage search for the power run
-.include [bench::setting header]
-.include [bench::setting netlist]
-[lock_search::circuit]
-.options klu bypass=1
-.save v(early) v(xcore.ck16)
-.control
-[lock_search::bisection 0.5 1.7 14 $half]
-echo control_v = \$&vlock
-.endc
-.end"
-close $handle
-set log [bench::ngspice $deck]
-if {![regexp -line {^control_v = (\S+)} $log -> control]} {
-    error "the search printed no control voltage"
-}
+set control [lock_search::run $folder "Control voltage search for the power run" $half]
 set search_cpu [bench::cpu_seconds]
 
 # SCHEDULE

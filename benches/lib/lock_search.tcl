@@ -68,3 +68,26 @@ let vlock = (vlow + vhigh) / 2
 alter vcontrol = $&vlock
 "
 }
+
+# Writes and runs search.sp in folder and returns the control voltage at
+# which the detector balances at this corner.
+proc lock_search::run {folder title half} {
+    set deck [file join $folder search.sp]
+    set handle [open $deck w]
+    puts $handle "$title
+.include [bench::setting header]
+.include [bench::setting netlist]
+[lock_search::circuit]
+.options klu bypass=1
+.save v(early) v(xcore.ck16)
+.control
+[lock_search::bisection 0.5 1.7 14 $half]
+echo control_v = \$&vlock
+.endc
+.end"
+    close $handle
+    if {![regexp -line {^control_v = (\S+)} [bench::ngspice $deck] -> control]} {
+        error "the search printed no control voltage"
+    }
+    return $control
+}
