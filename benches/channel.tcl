@@ -197,12 +197,18 @@ bench::print tap16_at_locked_ps [expr {abs([measure::worst $near]) * 1e12}]
 # period. The first four periods after enable are left out, because the
 # first tap-0 edge can come from a clipped reference period. Once locked the
 # fine step shows as the change between periods.
+# The ramp takes the delay of each tap-0 edge to its own tap-16 edge (the
+# first one after it), not the nearest tap-16 edge to a period later: at ff
+# the line starts shorter than half a period, where the nearest edge is the
+# one of the next period. The ramp ends within 20 ps of a period, or where
+# the delay wraps past a period.
 set ramp {}
-foreach pair [lrange $last_tap 4 end] {
-    if {[lindex $pair 1] > -20e-12} {
+foreach pair [lrange [measure::delays [lindex $edges 0] [lindex $edges 16]] 4 end] {
+    set error [expr {[lindex $pair 1] - $period}]
+    if {$error > -20e-12 || ([llength $ramp] && $error < [lindex $ramp end] - $period / 2)} {
         break
     }
-    lappend ramp [lindex $pair 1]
+    lappend ramp $error
 }
 set coarse [lsort -real [measure::steps $ramp 8]]
 bench::print coarse_step_min_ps [expr {[lindex $coarse 0] * 1e12}]

@@ -167,3 +167,12 @@ Start-up passed on leakage
 Integration ringing
    Trapezoidal integration rang on the bias load's gate capacitance and read as
    a 2% error in the current for microseconds. The bias deck uses Gear.
+
+Channel bench stopped at ff
+   At ff the line starts 1.63 ns long, under half a period, so the tap-16
+   edge nearest to a period after tap 0 is the next period's edge, and the
+   coarse-step ramp read +1.7 ns from the first period: it kept no values and
+   the bench stopped before printing any figure. The ramp now takes each
+   tap-0 edge's own tap-16 edge (measure::delays, with its tests); at tt the
+   line starts at 2.02 ns, which is why tt ran. Run: channel at ff, schematic,
+   coarse step 3.2 to 31.1 ps.

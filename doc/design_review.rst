@@ -91,7 +91,8 @@ the finding today.
        the bias generator.
      - Channel bench at every corner: lock_ns, and the coarse step per
        period over the acquisition (coarse_step_min_ps, coarse_step_max_ps)
-       and the fine step once locked (fine_step_ps).
+       and the fine step once locked (fine_step_ps). Lock took 859.5 ns at
+       tt, 735.6 ns at ss and 819.5 ns at ff (channel runs, schematic).
    * - R9
      - An avalanche 20 ns before frame rises keeps START high across the
        frame edge, and the gate passes the frame edge as a START.
@@ -116,8 +117,9 @@ the finding today.
      - The power bench starts at a searched lock control; faults aim at the
        short benches; every bench's CPU time is measured.
      - Every command bench prints cpu_s; the README lists the CPU time of
-       every bench at tt. The channel and power benches are well over 20
-       minutes, see the README.
+       every bench at tt. The channel (67 min), power (59 min), harmonic
+       (26 min) and relock (22 min) benches are over 20 minutes, a finding
+       that is not mended yet; see the README.
    * - R12
      - At ss and -20 C a gate in series with a two-stage clock drive brings
        the start delay to about 1.04 ns.

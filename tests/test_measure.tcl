@@ -69,6 +69,16 @@ check "offsets, swapped signs" {concat {*}[measure::offsets $references {3.97e-9
     {0 -30e-12 4e-9 20e-12} 1e-16
 fails "offsets of nothing" {measure::offsets {} {1} 4e-9 1e-9} "*need*"
 
+# DELAYS
+# A line of 1.5 ns then 2.5 ns on a 4 ns reference: the first later edge,
+# never the nearest (which for 2.5 ns is the one 1.5 ns before the next
+# reference); the last reference has no later edge and is left out.
+check "delays, first later edge" {concat {*}[measure::delays {0 4e-9 8e-9} {1.5e-9 6.5e-9}]} \
+    {0 1.5e-9 4e-9 2.5e-9} 1e-16
+check "delays, equal edge is not later" {concat {*}[measure::delays {0 4e-9} {0 4e-9 5e-9}]} \
+    {0 4e-9 4e-9 1e-9} 1e-16
+fails "delays of nothing" {measure::delays {0} {}} "*need*"
+
 # WORST
 check "worst keeps its sign, large last" {measure::worst {10 -20 30 -60}} {-60}
 check "worst keeps its sign, large first" {measure::worst {-60 30 -20 10}} {-60}

@@ -272,6 +272,28 @@ proc measure::offsets {references others delay window} {
     return $result
 }
 
+# For each reference edge r, the first other edge after r, as {r delay}
+# pairs: the delay of an edge through a line shorter than the time between
+# reference edges. Reference edges with no later other edge are left out.
+proc measure::delays {references others} {
+    if {![llength $references] || ![llength $others]} {
+        error "delays need reference edges and other edges"
+    }
+    set result {}
+    set index 0
+    set count [llength $others]
+    foreach reference $references {
+        while {$index < $count && [lindex $others $index] <= $reference} {
+            incr index
+        }
+        if {$index == $count} {
+            break
+        }
+        lappend result [list $reference [expr {[lindex $others $index] - $reference}]]
+    }
+    return $result
+}
+
 # Mean change per entry over each run of span entries: the growth per period
 # of a quantity sampled once a period.
 proc measure::steps {values span} {
