@@ -78,6 +78,8 @@ check "delays, first later edge" {concat {*}[measure::delays {0 4e-9 8e-9} {1.5e
 check "delays, equal edge is not later" {concat {*}[measure::delays {0 4e-9} {0 4e-9 5e-9}]} \
     {0 4e-9 4e-9 1e-9} 1e-16
 fails "delays of nothing" {measure::delays {0} {}} "*need*"
+fails "delays of a garbled edge" {measure::delays {0 x} {1e-9}} "*rising order*"
+fails "delays of edges out of order" {measure::delays {0 4e-9} {5e-9 1e-9}} "*rising order*"
 
 # WORST
 check "worst keeps its sign, large last" {measure::worst {10 -20 30 -60}} {-60}

@@ -279,6 +279,15 @@ proc measure::delays {references others} {
     if {![llength $references] || ![llength $others]} {
         error "delays need reference edges and other edges"
     }
+    foreach list [list $references $others] {
+        set last -1e99
+        foreach edge $list {
+            if {![string is double -strict $edge] || $edge <= $last} {
+                error "delays need edge times in rising order, not '$edge' after '$last'"
+            }
+            set last $edge
+        }
+    }
     set result {}
     set index 0
     set count [llength $others]
