@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure we met while building the first transistor cut of
-the channel, with its cause and the fix that went in. Figures are from the
-schematic at the typical corner unless the entry says otherwise.
+Each entry is a failure met while building the first transistor cut of
+the channel, with its cause and the fix that went in. Every figure is from
+the schematic (nothing is drawn yet) and was taken on the design as it
+stood at the time; the line "Run:" under each entry names the run. Runs
+marked "not kept" were one-off decks or scripts during design and are not
+in the project.
 
 Delay line and loop
 -------------------
@@ -19,6 +22,8 @@ Detector locked the line 180 ps long
    inputs see the same path and the decision is which edge came first. An
    open-loop sweep of the control voltage put the balance between +26 ps and
    -48 ps of tap-16 error, within one 5 mV step of the control.
+   Run: channel bench at tt, and an open-loop sweep of the control on
+   dll_core at tt (not kept).
 
 Lock point close to threshold
    With L = 0.5 um starving devices the line reached one period at a control
@@ -27,6 +32,8 @@ Lock point close to threshold
    higher up the curve (13 ns/V at tt) and matches better, at the cost of a
    minimum delay at ss of about 0.73 of a period, close to the 0.75 that
    acquisition needs.
+   Run: sweeps of line delay against control on dll_core at tt, ss and ff
+   (not kept).
 
 Replica branch would conduct in power-down
    Power-down grounds vp so that the stage pull-ups are fully on and no tap
@@ -39,6 +46,7 @@ Coarse step too small
    period near minimum delay and 15 ps near lock, and force plus coarse took
    1.1 us from enable. The pump devices were shortened by a factor of 1.5,
    after which lock took 808 ns at tt.
+   Run: channel bench at tt (lock_ns; 859.5 ns in today's channel run).
 
 Fine step set by switch charge, not by the window
    The fine pump window of an eighth of a period was meant to give a step
@@ -51,11 +59,14 @@ Fine step set by switch charge, not by the window
    3.2 to 8 pF and the pump currents by 2.5 times, which keeps the coarse
    step and shrinks the switch charge's share of the fine step by the same
    factor.
+   Run: channel bench at tt (tap16_error_ps); the charges are hand
+   estimates from the device sizes, not simulated.
 
 Pump currents unequal
    With equal lengths the NMOS sink gave 2.2 times the PMOS source at a 1 V
    control. The sink is now twice as long as the source. A DC sweep at tt
    then gave the two within 12% at 1 V and 20% at 0.8 V.
+   Run: DC sweep of the pump currents at tt (not kept).
 
 Conversion logic
 ----------------
@@ -65,17 +76,22 @@ Too many cells
    select into small gates. The decoder's majority and select leaves are now
    kept as separate modules until they are mapped, and flattened afterwards,
    which gives 157 cells in all.
+   Run: scripts/synth_conversion.tcl (Yosys to sky130_fd_sc_hd).
 
 Subtractor on the count path
    Forming N minus the borrow took about 12 cells and missed setup. The count
    now starts at -1 and drops its last step when F_stop is below F_start, so
    no subtractor is needed.
+   Run: a pre-layout timing run of the synthesised netlist at the slow
+   Liberty corner (not kept; the flow is not built yet).
 
 clk8 gate timing
    The half-period path into the clk8 clock gate's latch missed by 0.88 ns, and
    the recovery of the clk8 capture reset had 0.04 ns to spare. The clk8 gate
    is now enabled by its own register on clk8, and the clk8 captures have no
    reset, because they are refreshed before any clk0 register reads them.
+   Run: a pre-layout timing run of the synthesised netlist at the slow
+   Liberty corner (not kept; the flow is not built yet).
 
 Half-period marker path
    Fine codes 12 to 15 read a clk8 register half a period before the marker.
@@ -93,6 +109,7 @@ Code doubled in co-simulation
    reports an unknown level while its input lies between in_low and in_high,
    and Icarus took 0 to x and x to 1 as two rising clock edges. The wrapper
    now holds each input's last known level.
+   Run: channel bench at tt, RTL in Icarus through d_cosim.
 
 Front end
 ---------
@@ -102,22 +119,28 @@ Slow level shift
    must fall from 3.3 V to about 0.9 V before it switches. A wider sensing NMOS
    and thick PMOS, and a NAND2 in place of the NAND3 (enable was redundant in
    the gate), cut the avalanche-to-start delay from 0.49 to 0.42 ns.
+   Run: front_end deck at tt (front_end_delay_ns, at the front end's
+   output; start_delay_ns at the latches is 0.585 ns in today's run).
 
 Power-down leakage at ff and 85 C
    The front end drew 158 nA, because a 0.15 um PMOS leaks about 40 nA per um
    when off at ff and 85 C. The wide PMOS devices that are off in power-down
    are now 0.18 um long, which brought the front end to 11 nA and saved about
    380 nA in the start gate's clock driver.
+   Run: power-down current at ff (the power_down deck, and one-off runs of
+   the blocks alone, not kept).
 
 Hold-off spread from the mirror
    A W = 0.5 um sink copied from the W = 1 um bias diode gave half the current
    expected at ss and ff because of narrow-width effects. The sinks are now
    identical W = 1, L = 2 copies, and the MIM capacitor's tolerance sets the
    remaining spread.
+   Run: front_end deck at ss and ff.
 
 Crowbar current on the timing ramps
    Minimum-length inverters on the slow hold-off and reset ramps conducted
    through both devices for about 10 ns. They are now 1 um long.
+   Run: front_end deck at tt.
 
 Bias generator
 --------------
@@ -126,6 +149,7 @@ PMOS headroom
    The PMOS mirror at W = 4, L = 2 needed 1.4 V of gate drive at 10 uA, which
    left too little for the pair and the resistor at 1.7 V. It is now W = 16,
    L = 1.
+   Run: bias deck at ss.
 
 Start-up stalled during a supply ramp
    The start-up pull-up gate followed the inverted enable, which tracks vdd
@@ -133,17 +157,21 @@ Start-up stalled during a supply ramp
    that edge pulled the kick node below ground and held the core off until the
    ramp ended. The enable switch now sits at the supply end of the stack, and
    the pull-up gate is the core's NMOS gate.
+   Run: bias deck at tt, start-up from a supply ramp.
 
 Corner spread of the bias current
    With K = 4 and W/L = 1 the pair ran in strong inversion and gave 7.2 to
    16.9 uA over the corners. Weak inversion (W/L = 10, K = 8) and a narrow
    resistor, whose line-width corner partly offsets its sheet corner, give 7.6
    to 12.6 uA.
+   Run: bias deck at tt, ss and ff (ib_final; 9.6, 7.6 and 12.6 uA in
+   today's runs).
 
 Start-up fighting the core
    The NMOS that turns the start-up off was too weak against the wider pair,
    so at 1.9 V the pull-up won and the current rose to 19 uA. It is now a copy
    of the core's NMOS unit.
+   Run: bias deck at ff.
 
 Benches
 -------
@@ -153,20 +181,24 @@ Half the time points lost to the logic bridges
    device, and the channel bench then took 51 time points per ns instead of
    25. The bench sets xtrtol back to 7, since the logic needs no such accuracy
    in the analog part.
+   Run: channel bench at tt.
 
 Time step capped by the transient step
    ngspice never steps further than the .tran step, and a 5 ps step made the
    front-end deck take 566 s. The benches give a 50 ps step (20 ps for the
    front end), which moved the start delay by 4 ps.
+   Run: front_end deck at tt.
 
 Start-up passed on leakage
    A core that never starts sits at picoamps, and a test for "within 5% of its
    final value" passes on that. The bias deck prints its start-up time only
    when the final current is above 1 uA.
+   Run: bias deck at tt.
 
 Integration ringing
    Trapezoidal integration rang on the bias load's gate capacitance and read as
    a 2% error in the current for microseconds. The bias deck uses Gear.
+   Run: bias deck at tt.
 
 Channel bench stopped at ff
    At ff the line starts 1.63 ns long, under half a period, so the tap-16
