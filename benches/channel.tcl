@@ -1,40 +1,56 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib lock_search.tcl]
+source [file join $root benches lib locked_start.tcl]
 
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
+set half [expr {$vdd / 2.0}]
+
+# LOCKED CONTROL
+# The channel starts locked at the control where its own detector balances
+# at this corner, so the run spends its time converting, not acquiring.
+set control [lock_search::run $folder "Control voltage search for the channel run" $half]
+set search_cpu [bench::cpu_seconds]
 
 # SCHEDULE
-# Enable, then the first avalanche 1601.3 ns later. Each STOP follows its
-# START by 5.13 ns plus k times 21.37 ns, and each next START comes 60.3 ns
-# after the last STOP, so the start phases spread over the clock period.
-# frame rises 30 ns before each START, because the logic needs about 21 ns
-# from frame to accept a START, and falls 20 ns after STOP; the result is
-# read 28 ns after STOP.
+# The twelve conversions run as two interleaved halves, each in its own
+# ngspice session from the same locked start, so that no single run grows
+# past half an hour. Each STOP follows its START by 5.13 ns plus k times
+# 21.37 ns. Within a half the frames are packed as tightly as the protocol
+# allows. The result forms within about 13 ns of STOP, so frame falls 14 ns
+# after STOP and the code is read 23 ns after it, just before frame rises
+# again. frame stays low for 10 ns so that its synchroniser sees it low on
+# two clk0 edges, and the next START comes 25 ns after frame rises, since the
+# logic accepts a START from about 21 ns. That spaces the STARTs 54 ns or
+# more apart, beyond the front end's re-arm, and spreads their phases over
+# the clock period.
 set period 4e-9
 set lsb [expr {$period / 16}]
-set enable_at 10e-9
-set starts {}
-set stops {}
+set halves {{0 3 4 7 8 11} {1 2 5 6 9 10}}
+set frame_at 2e-9
 set intervals {}
-set start [expr {$enable_at + 1601.3e-9}]
 for {set k 0} {$k < 12} {incr k} {
-    set interval [expr {5.13e-9 + $k * 21.37e-9}]
-    lappend starts $start
-    lappend stops [expr {$start + $interval}]
-    lappend intervals $interval
-    set start [expr {$start + $interval + 60.3e-9}]
+    lappend intervals [expr {5.13e-9 + $k * 21.37e-9}]
 }
-set end [expr {[lindex $stops end] + 30e-9}]
-
-set trigger_pulses {}
-set stop_pulses {}
-set frame_pulses {}
-foreach start $starts stop $stops {
-    lappend trigger_pulses [expr {$start - 25e-12}] 0.5e-9
-    lappend stop_pulses [expr {$stop - 50e-12}] 5e-9
-    lappend frame_pulses [expr {$start - 30e-9}] [expr {$stop - $start + 50e-9}]
+foreach half_name {a b} numbers $halves {
+    set frame_rise $frame_at
+    set start [expr {$frame_at + 28e-9}]
+    set frame_pulses {}
+    set trigger_pulses {}
+    set stop_pulses {}
+    foreach k $numbers {
+        set stop [expr {$start + [lindex $intervals $k]}]
+        dict set schedule $k [dict create part $half_name start $start read [expr {$stop + 23e-9}]]
+        lappend frame_pulses $frame_rise [expr {$stop + 14e-9 - $frame_rise}]
+        lappend trigger_pulses [expr {$start - 25e-12}] 0.5e-9
+        lappend stop_pulses [expr {$stop - 50e-12}] 5e-9
+        set frame_rise [expr {$stop + 24e-9}]
+        set start [expr {$frame_rise + 25e-9}]
+    }
+    dict set sources $half_name [dict create frame $frame_pulses trigger $trigger_pulses stop $stop_pulses \
+        end [expr {$stop + 24e-9}]]
 }
 
 # LOGIC PINS
@@ -52,16 +68,25 @@ set pins {
 set inputs [dict keys $pins]
 set outputs {code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid overflow}
 
-# DECK
+# DECKS
 file delete -force [file join $folder conversion_cosim.vvp]
 file link -symbolic [file join $folder conversion_cosim.vvp] [file join $root build rtl conversion_cosim.vvp]
 if {![file exists [file join $root build rtl conversion_cosim.vvp]]} {
     error "build/rtl/conversion_cosim.vvp is missing; run make first"
 }
+set taps {}
+for {set k 0} {$k < 16} {incr k} {
+    lappend taps v(xchan.tb$k)
+}
+lappend taps v(xchan.xcore.tb16)
+set saved [concat $taps v(xchan.mon) [lmap name $outputs {string cat v( $name )}]]
 
-set deck [file join $folder channel.sp]
-set handle [open $deck w]
-puts $handle "Alkeda channel from enable: lock, then twelve conversions
+set decks {}
+foreach part {a b} {
+    set deck [file join $folder channel_$part.sp]
+    lappend decks $deck
+    set handle [open $deck w]
+    puts $handle "Alkeda channel started locked: conversions of half $part
 .include [bench::setting header]
 .include [bench::setting netlist]
 .include [file join $root spice alkeda_channel.spice]
@@ -73,15 +98,15 @@ vddio vddio 0 {vddio}
 vcathode cathode 0 {22 + vddio}
 
 * SOURCES
-vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 1.9n 4n)
 rclock clock_source clk_ref 50
-venable enable_source 0 [bench::pwl [list 0 0 $enable_at 0 [expr {$enable_at + 200e-12}] {vdd}]]
+venable enable_source 0 {vdd}
 renable enable_source enable 200
-vframe frame_source 0 [bench::pwl [bench::pulses {vdd} 200e-12 $frame_pulses]]
+vframe frame_source 0 [bench::pwl [bench::pulses {vdd} 200e-12 [dict get $sources $part frame]]]
 rframe frame_source frame 200
-vstop stop_source 0 [bench::pwl [bench::pulses {vdd} 100e-12 $stop_pulses]]
+vstop stop_source 0 [bench::pwl [bench::pulses {vdd} 100e-12 [dict get $sources $part stop]]]
 rstop stop_source stop 50
-vtrigger trigger 0 [bench::pwl [bench::pulses 1 50e-12 $trigger_pulses]]
+vtrigger trigger 0 [bench::pwl [bench::pulses 1 50e-12 [dict get $sources $part trigger]]]
 
 * CHANNEL AND SPAD
 xspad cathode anode trigger spad
@@ -100,27 +125,21 @@ xchan anode clk_ref stop enable frame locked clk0 clk8 start_evt stop_evt
 .model data_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=150p fall_delay=150p
 .model data_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"./conversion_cosim.vvp\"\]"
-foreach {name load} $pins {
-    puts $handle "cpin_$name $name 0 $load"
-}
-puts $handle "aclocks \[clk0 clk8\] \[d_clk0 d_clk8\] clock_in"
-puts $handle "adata \[[lrange $inputs 2 end]\] \[[lmap name [lrange $inputs 2 end] {string cat d_ $name}]\] data_in"
-puts $handle "alogic \[[lmap name $inputs {string cat d_ $name}]\] \[[lmap name $outputs {string cat d_ $name}]\] logic"
-puts $handle "aout \[[lmap name $outputs {string cat d_ $name}]\] \[$outputs\] data_out"
-foreach name $outputs {
-    puts $handle "cout_$name $name 0 2f"
-}
-
-set taps {}
-for {set k 0} {$k < 16} {incr k} {
-    lappend taps v(xchan.tb$k)
-}
-lappend taps v(xchan.xcore.tb16)
-set saved [concat $taps v(xchan.vctrl) v(locked) [lmap name $outputs {string cat v( $name )}]]
-puts $handle "
+    foreach {name load} $pins {
+        puts $handle "cpin_$name $name 0 $load"
+    }
+    puts $handle "aclocks \[clk0 clk8\] \[d_clk0 d_clk8\] clock_in"
+    puts $handle "adata \[[lrange $inputs 2 end]\] \[[lmap name [lrange $inputs 2 end] {string cat d_ $name}]\] data_in"
+    puts $handle "alogic \[[lmap name $inputs {string cat d_ $name}]\] \[[lmap name $outputs {string cat d_ $name}]\] logic"
+    puts $handle "aout \[[lmap name $outputs {string cat d_ $name}]\] \[$outputs\] data_out"
+    foreach name $outputs {
+        puts $handle "cout_$name $name 0 2f"
+    }
+    puts $handle "
+.ic [join [locked_start::initial xchan. $vdd $control]]
 .options klu bypass=1
 .save [join $saved]
-.tran 50p [format %.12g $end]
+.tran 50p [format %.12g [dict get $sources $part end]]
 .control
 * With any XSPICE device in the deck ngspice cuts trtol from 7 to 1, which
 * doubles the time points of the analog part. The logic needs no such
@@ -129,104 +148,98 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
-wrdata channel.txt [join $saved]
+wrdata channel_$part.txt [join $saved]
 .endc
 .end"
-close $handle
+    close $handle
+}
 
 # RUN
-bench::ngspice $deck
-set table [measure::read_table [file join $folder channel.txt]]
-set time [measure::column $table time]
-set half [expr {$vdd / 2.0}]
+bench::ngspice_all $decks
+set run_cpu [bench::cpu_seconds]
 
-# PHASE EDGES
-# Phase k rises with tap k for even k and falls with it for odd k. The tap
-# buffers invert, so the latches see even phases on falling edges of tb.
-set edges {}
-for {set k 0} {$k <= 16} {incr k} {
-    set direction [expr {$k % 2 ? "rise" : "fall"}]
-    lappend edges [measure::crossings $time [measure::column $table [lindex $taps $k]] $half $direction]
-}
-
-# LOCK
-set locked_rises [measure::crossings $time [measure::column $table v(locked)] $half rise]
-if {![llength $locked_rises]} {
-    error "locked never rose"
-}
-set locked_at [lindex $locked_rises 0]
-set last_tap [measure::offsets [lindex $edges 0] [lindex $edges 16] $period [expr {$period / 2}]]
-set lock_at [measure::settle_time [lmap pair $last_tap {lindex $pair 0}] [lmap pair $last_tap {lindex $pair 1}] 25e-12]
-bench::print lock_ns [expr {($lock_at - $enable_at) * 1e9}]
-bench::print locked_ns [expr {($locked_at - $enable_at) * 1e9}]
-
-# PHASE ERROR
-# Every phase edge from the moment locked rises to the end of the run,
-# conversions included.
 set worst {}
-foreach row [measure::phase_errors $edges $lsb $locked_at $end] {
-    lappend worst [measure::worst [lrange $row 1 end]]
+set at_starts {}
+set misses 0
+set tap16 {}
+set steps {}
+foreach part {a b} {
+    set table [measure::read_table [file join $folder channel_$part.txt]]
+    set time [measure::column $table time]
+    set starts {}
+    dict for {k entry} $schedule {
+        if {[dict get $entry part] eq $part} {
+            lappend starts [dict get $entry start]
+        }
+    }
+    set starts [lsort -real $starts]
+
+    # PHASE EDGES
+    # Phase k rises with tap k for even k and falls with it for odd k. The
+    # tap buffers invert, so the latches see even phases on falling edges
+    # of tb.
+    set edges {}
+    for {set k 0} {$k <= 16} {incr k} {
+        set direction [expr {$k % 2 ? "rise" : "fall"}]
+        lappend edges [measure::crossings $time [measure::column $table [lindex $taps $k]] $half $direction]
+    }
+
+    # PHASE ERROR
+    # Every phase edge from two periods before the first START to the end of
+    # the run, conversions included. The periods before that let the taps
+    # settle from their initial conditions.
+    set rows [measure::phase_errors $edges $lsb [expr {[lindex $starts 0] - 8e-9}] [lindex $time end]]
+    if {![llength $rows]} {
+        error "no complete period of phase edges after the first START in half $part"
+    }
+    foreach row $rows {
+        lappend worst [measure::worst [lrange $row 1 end]]
+    }
+
+    # LINE AT EVERY START
+    # locked starts high and the control logic's clock is stopped, so locked
+    # proves nothing here. The line itself is checked instead: at each START
+    # the last tap-16 edge lies within 25 ps of a period after its tap-0
+    # edge, and the tap-12 monitor reads high.
+    set last_tap [measure::offsets [lindex $edges 0] [lindex $edges 16] $period [expr {$period / 2}]]
+    set errors [measure::at_events $last_tap $starts]
+    set monitor [measure::column $table v(xchan.mon)]
+    foreach start $starts error $errors {
+        if {abs($error) >= 25e-12 || [measure::value_at $time $monitor $start] < $half} {
+            incr misses
+        }
+    }
+    lappend at_starts {*}$errors
+    set settled [lmap pair $last_tap {expr {[lindex $pair 0] >= [lindex $starts 0] - 8e-9 ? [lindex $pair 1] : [continue]}}]
+    lappend tap16 {*}$settled
+    lappend steps {*}[lmap step [measure::steps $settled 1] {expr {abs($step)}}]
+
+    # CODES
+    dict for {k entry} $schedule {
+        if {[dict get $entry part] ne $part} {
+            continue
+        }
+        set at [dict get $entry read]
+        set code 0
+        for {set bit 9} {$bit >= 0} {incr bit -1} {
+            set level [measure::value_at $time [measure::column $table v(code$bit)] $at]
+            set code [expr {2 * $code + ($level > $half)}]
+        }
+        dict set schedule $k code $code
+        dict set schedule $k valid [expr {[measure::value_at $time [measure::column $table v(valid)] $at] > $half}]
+    }
 }
-if {![llength $worst]} {
-    error "no complete period of phase edges after locked rose"
-}
+
 bench::print edge_error_ps [expr {abs([measure::worst $worst]) * 1e12}]
-set converting {}
-foreach row [measure::phase_errors $edges $lsb [expr {[lindex $starts 0] - 30e-9}] $end] {
-    lappend converting [measure::worst [lrange $row 1 end]]
-}
-bench::print edge_error_converting_ps [expr {abs([measure::worst $converting]) * 1e12}]
-set settled {}
-foreach pair $last_tap {
-    if {[lindex $pair 0] >= [lindex $starts 0] - 30e-9} {
-        lappend settled [lindex $pair 1]
-    }
-}
-bench::print tap16_error_ps [expr {abs([measure::worst $settled]) * 1e12}]
-set near {}
-foreach pair $last_tap {
-    if {[lindex $pair 0] >= $locked_at && [lindex $pair 0] < $locked_at + 32e-9} {
-        lappend near [lindex $pair 1]
-    }
-}
-bench::print tap16_at_locked_ps [expr {abs([measure::worst $near]) * 1e12}]
+bench::print tap16_at_start_ps [expr {abs([measure::worst $at_starts]) * 1e12}]
+bench::print tap16_error_ps [expr {abs([measure::worst $tap16]) * 1e12}]
+bench::print fine_step_ps [expr {[measure::median $steps] * 1e12}]
 
-# PUMP STEPS
-# Force and coarse pump at the high current every period, so until the line
-# first comes within 20 ps of a period its delay grows by one coarse step a
-# period. The first four periods after enable are left out, because the
-# first tap-0 edge can come from a clipped reference period. Once locked the
-# fine step shows as the change between periods.
-# The ramp takes the delay of each tap-0 edge to its own tap-16 edge (the
-# first one after it), not the nearest tap-16 edge to a period later: at ff
-# the line starts shorter than half a period, where the nearest edge is the
-# one of the next period. The ramp ends within 20 ps of a period, or where
-# the delay wraps past a period.
-set ramp {}
-foreach pair [lrange [measure::delays [lindex $edges 0] [lindex $edges 16]] 4 end] {
-    set error [expr {[lindex $pair 1] - $period}]
-    if {$error > -20e-12 || ([llength $ramp] && $error < [lindex $ramp end] - $period / 2)} {
-        break
-    }
-    lappend ramp $error
-}
-set coarse [lsort -real [measure::steps $ramp 8]]
-bench::print coarse_step_min_ps [expr {[lindex $coarse 0] * 1e12}]
-bench::print coarse_step_max_ps [expr {[lindex $coarse end] * 1e12}]
-bench::print fine_step_ps [expr {[measure::median [lmap step [measure::steps $settled 1] {expr {abs($step)}}]] * 1e12}]
-
-# CODES
 set codes {}
 set valid 0
-foreach stop $stops {
-    set at [expr {$stop + 28e-9}]
-    set code 0
-    for {set bit 9} {$bit >= 0} {incr bit -1} {
-        set level [measure::value_at $time [measure::column $table v(code$bit)] $at]
-        set code [expr {2 * $code + ($level > $half)}]
-    }
-    lappend codes $code
-    incr valid [expr {[measure::value_at $time [measure::column $table v(valid)] $at] > $half}]
+for {set k 0} {$k < 12} {incr k} {
+    lappend codes [dict get $schedule $k code]
+    incr valid [dict get $schedule $k valid]
 }
 set result [measure::code_errors $codes [lmap interval $intervals {expr {$interval * 1e9}}] 0.25]
 set number 0
@@ -235,7 +248,11 @@ foreach code $codes error [dict get $result errors] {
     bench::print code_$number $code
     bench::print code_error_$number $error
 }
+bench::print control_v $control
 bench::print valid_conversions $valid
 bench::print code_offset_lsb [dict get $result offset]
 bench::print code_error_lsb [dict get $result worst]
-bench::print cpu_s [bench::cpu_seconds]
+bench::print cpu_s [expr {$search_cpu + $run_cpu}]
+if {$misses} {
+    error "the line was off lock at $misses of 12 STARTs (tap-16 error of 25 ps or more, or the monitor low)"
+}

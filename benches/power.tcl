@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib lock_search.tcl]
+source [file join $root benches lib locked_start.tcl]
 
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
@@ -16,42 +17,17 @@ set control [lock_search::run $folder "Control voltage search for the power run"
 set search_cpu [bench::cpu_seconds]
 
 # SCHEDULE
-# Two 600 ns frames, each with one avalanche 30 ns into the frame and a
-# STOP 255 ns later, a conversion near full scale.
-set frame_period 600e-9
-set first_frame 20e-9
-set frame_pulses {}
-set trigger_pulses {}
-set stop_pulses {}
-for {set k 0} {$k < 2} {incr k} {
-    set frame [expr {$first_frame + $k * $frame_period}]
-    set start [expr {$frame + 30e-9}]
-    set stop [expr {$start + 255e-9}]
-    lappend frame_pulses $frame [expr {$stop + 25e-9 - $frame}]
-    lappend trigger_pulses [expr {$start - 25e-12}] 0.5e-9
-    lappend stop_pulses [expr {$stop - 50e-12}] 5e-9
-}
-set window_end [expr {$first_frame + 2 * $frame_period}]
-
-# INITIAL STATE
-# The control node starts at the searched voltage and the control logic in
-# its locked state (s2 s1 s0 = 110, counter clear), set on each flip-flop's
-# slave latch. The monitor starts agreeing. The taps start as a locked line
-# holds them just before tap 0 rises, and the reference rises at once, so
-# the monitor's first sample of tap 12 already reads a locked line.
-set initial [list "v(xchan.vctrl)=$control" "v(xchan.mon)=$vdd" "v(xchan.xcore.xmon.qb)=0"]
-for {set k 0} {$k <= 17} {incr k} {
-    set was_high [expr {fmod($k * 0.25, 4.0) > 2.0}]
-    lappend initial "v(xchan.xcore.tap$k)=[expr {($was_high ^ ($k % 2)) ? $vdd : 0}]"
-}
-foreach {flop level} {xs2 1 xs1 1 xs0 0 xc0 0 xc1 0 xc2 0} {
-    set node xchan.xcontrol.$flop
-    if {$level} {
-        lappend initial "v($node.a_1108_47#)=$vdd" "v($node.a_1283_21#)=0"
-    } else {
-        lappend initial "v($node.a_1108_47#)=0" "v($node.a_1283_21#)=$vdd"
-    }
-}
+# One full-scale conversion, the busiest stretch of a frame: frame rises at
+# 2 ns, the avalanche comes 28 ns later and STOP 255 ns after it. Power is
+# averaged from frame rising until the result has formed.
+set frame_at 2e-9
+set start [expr {$frame_at + 28e-9}]
+set stop [expr {$start + 255e-9}]
+set read [expr {$stop + 16e-9}]
+set frame_pulses [list $frame_at [expr {$read + 2e-9 - $frame_at}]]
+set trigger_pulses [list [expr {$start - 25e-12}] 0.5e-9]
+set stop_pulses [list [expr {$stop - 50e-12}] 5e-9]
+set initial [locked_start::initial xchan. $vdd $control]
 
 set deck [file join $folder power.sp]
 set handle [open $deck w]
@@ -99,7 +75,7 @@ xlogic clk0 clk8 enable frame locked start_evt stop_evt
 .ic [join $initial]
 .options klu bypass=1
 .save i(vdd) i(vddlogic) i(vddio) v(locked) v(valid) [lmap bit {0 1 2 3 4 5 6 7 8 9} {string cat v(code $bit )}]
-.tran 50p [format %.12g [expr {$window_end + 5e-9}]]
+.tran 50p [format %.12g [expr {$read + 1e-9}]]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -113,21 +89,20 @@ bench::ngspice $deck
 # POWER
 set table [measure::read_table [file join $folder power.txt]]
 set time [measure::column $table time]
-set core [expr {-[measure::average $time [measure::column $table i(vdd)] $first_frame $window_end]}]
-set logic [expr {-[measure::average $time [measure::column $table i(vddlogic)] $first_frame $window_end]}]
-set io [expr {-[measure::average $time [measure::column $table i(vddio)] $first_frame $window_end]}]
+set core [expr {-[measure::average $time [measure::column $table i(vdd)] $frame_at $read]}]
+set logic [expr {-[measure::average $time [measure::column $table i(vddlogic)] $frame_at $read]}]
+set io [expr {-[measure::average $time [measure::column $table i(vddio)] $frame_at $read]}]
 if {[lindex [measure::crossings $time [measure::column $table v(locked)] $half fall] 0] ne {}} {
     error "locked fell during the power run, so it did not start locked"
 }
-set codes 0
-foreach k {0 1} {
-    set at [expr {$first_frame + $k * $frame_period + 30e-9 + 255e-9 + 22e-9}]
-    set code 0
-    for {set bit 9} {$bit >= 0} {incr bit -1} {
-        set code [expr {2 * $code + ([measure::value_at $time [measure::column $table v(code$bit)] $at] > $half)}]
-    }
-    bench::print code_[expr {$k + 1}] $code
+set code 0
+for {set bit 9} {$bit >= 0} {incr bit -1} {
+    set code [expr {2 * $code + ([measure::value_at $time [measure::column $table v(code$bit)] $read] > $half)}]
 }
+if {[measure::value_at $time [measure::column $table v(valid)] $read] < $half} {
+    error "the conversion gave no valid code, so the logic did not convert"
+}
+bench::print code $code
 bench::print control_v $control
 bench::print vdd_mw [expr {$vdd * ($core + $logic) * 1e3}]
 bench::print logic_mw [expr {$vdd * $logic * 1e3}]

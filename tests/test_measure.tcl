@@ -69,6 +69,18 @@ check "offsets, swapped signs" {concat {*}[measure::offsets $references {3.97e-9
     {0 -30e-12 4e-9 20e-12} 1e-16
 fails "offsets of nothing" {measure::offsets {} {1} 4e-9 1e-9} "*need*"
 
+# VALUES AT EVENTS
+# Tap-16 errors of +30 ps at 0, -20 ps at 4 ns and +5 ps at 8 ns; events at
+# 3.9 ns, 4 ns and 9 ns take the last value at or before them.
+set pairs {{0 30e-12} {4e-9 -20e-12} {8e-9 5e-12}}
+check "values at events, last sample before" {measure::at_events $pairs {3.9e-9 4e-9 9e-9}} \
+    {30e-12 -20e-12 5e-12} 1e-16
+check "values at events, events in any order" {measure::at_events $pairs {9e-9 0.5e-9}} {5e-12 30e-12} 1e-16
+fails "values at an event before the first sample" {measure::at_events $pairs {-1e-9}} "*before the first*"
+fails "values at events from pairs out of order" {measure::at_events {{4e-9 1} {0 2}} {5e-9}} "*rising order*"
+fails "values at events from a garbled pair" {measure::at_events {{0 x}} {1e-9}} "*rising order*"
+fails "values at no events" {measure::at_events $pairs {}} "*need*"
+
 # DELAYS
 # A line of 1.5 ns then 2.5 ns on a 4 ns reference: the first later edge,
 # never the nearest (which for 2.5 ns is the one 1.5 ns before the next

@@ -14,29 +14,45 @@ proc bench::setting {name} {
 set bench::root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 # NGSPICE
-# Runs a deck in its own folder and returns the log. Any error line, a
-# failed measure or a non-zero exit stops the bench, since its figures would
-# be worthless.
+# Runs decks, each in its own folder, at the same time, and returns their
+# logs. Any error line, a failed measure or a non-zero exit stops the bench,
+# since its figures would be worthless. The processor time of all of them is
+# kept for bench::cpu_seconds.
+proc bench::ngspice_all {decks} {
+    set pipes {}
+    foreach deck $decks {
+        set folder [file dirname $deck]
+        set log [file rootname $deck].log
+        lappend pipes [open "|bash -c {cd '$folder' && ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1; status=\$?; times; exit \$status}" r]
+    }
+    set total 0.0
+    set logs {}
+    foreach deck $decks pipe $pipes {
+        set times [read $pipe]
+        set status [catch {close $pipe}]
+        set log [file rootname $deck].log
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set lines [split $times \n]
+        if {$total ne {} && [llength $lines] >= 2 &&
+            [regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} [lindex $lines 1] -> um us sm ss]} {
+            set total [expr {$total + 60 * $um + $us + 60 * $sm + $ss}]
+        } else {
+            set total {}
+        }
+        set bad [regexp -all -inline -line {^.*(?:[Ee]rror|ERROR|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node).*$} $text]
+        if {$status || [llength $bad]} {
+            error "ngspice failed on $deck: [join [lrange $bad 0 4] {; }] (see $log)"
+        }
+        lappend logs $text
+    }
+    set ::bench::cpu_seconds $total
+    return $logs
+}
+
 proc bench::ngspice {deck} {
-    set folder [file dirname $deck]
-    set log [file rootname $deck].log
-    set status [catch {
-        exec bash -c "cd '$folder' && ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1; status=\$?; times; exit \$status"
-    } times]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    set lines [split $times \n]
-    if {[llength $lines] >= 2 && [regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} [lindex $lines 1] -> um us sm ss]} {
-        set ::bench::cpu_seconds [expr {60 * $um + $us + 60 * $sm + $ss}]
-    } else {
-        set ::bench::cpu_seconds {}
-    }
-    set bad [regexp -all -inline -line {^.*(?:[Ee]rror|ERROR|Timestep too small|simulation\(s\) aborted|failed!|IC on non-existent node).*$} $text]
-    if {$status || [llength $bad]} {
-        error "ngspice failed on $deck: [join [lrange $bad 0 4] {; }] (see $log)"
-    }
-    return $text
+    return [lindex [bench::ngspice_all [list $deck]] 0]
 }
 
 proc bench::cpu_seconds {} {

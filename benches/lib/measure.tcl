@@ -272,6 +272,39 @@ proc measure::offsets {references others delay window} {
     return $result
 }
 
+# For each event time, the value of the last {time value} pair at or before
+# it: the state of a quantity sampled once a period when each event came.
+# The pairs must be in rising order of time, and an event before the first
+# pair has no value.
+proc measure::at_events {pairs events} {
+    if {![llength $pairs] || ![llength $events]} {
+        error "values at events need pairs and events"
+    }
+    set last -1e99
+    foreach pair $pairs {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] ||
+            ![string is double -strict [lindex $pair 1]] || [lindex $pair 0] <= $last} {
+            error "values at events need {time value} pairs in rising order of time, not '$pair'"
+        }
+        set last [lindex $pair 0]
+    }
+    set result {}
+    foreach event $events {
+        if {![string is double -strict $event] || $event < [lindex $pairs 0 0]} {
+            error "event '$event' comes before the first sample or is not a time"
+        }
+        set value {}
+        foreach pair $pairs {
+            if {[lindex $pair 0] > $event} {
+                break
+            }
+            set value [lindex $pair 1]
+        }
+        lappend result $value
+    }
+    return $result
+}
+
 # For each reference edge r, the first other edge after r, as {r delay}
 # pairs: the delay of an edge through a line shorter than the time between
 # reference edges. Reference edges with no later other edge are left out.
