@@ -15,16 +15,10 @@ proc locked_start::initial {prefix vdd control} {
         set was_high [expr {fmod($k * 0.25, 4.0) > 2.0}]
         lappend initial "v(${prefix}xcore.tap$k)=[expr {($was_high ^ ($k % 2)) ? $vdd : 0}]"
     }
-    foreach {flop level} {xs2 1 xs1 1 xs0 0 xc0 0 xc1 0 xc2 0} {
-        lappend initial {*}[locked_start::flop ${prefix}xcontrol.$flop $level $vdd]
+    foreach {flop level} {s2 1 s1 1 s0 0 c2 0 c1 0 c0 0} {
+        set high [expr {$level ? $vdd : 0}]
+        set low [expr {$level ? 0 : $vdd}]
+        lappend initial "v(${prefix}xcontrol.$flop)=$high" "v(${prefix}xcontrol.${flop}_b)=$low"
     }
     return $initial
-}
-
-# The slave latch of a sky130_fd_sc_hd__dfrtp_1 holding level.
-proc locked_start::flop {node level vdd} {
-    if {$level} {
-        return [list "v($node.a_1108_47#)=$vdd" "v($node.a_1283_21#)=0"]
-    }
-    return [list "v($node.a_1108_47#)=0" "v($node.a_1283_21#)=$vdd"]
 }
