@@ -151,7 +151,8 @@ if {$end - $locked_at < 32 * $period - 1e-12} {
 set lock_at [measure::settle_time [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}] 25e-12]
 bench::print lock_ns [expr {($lock_at - $from) * 1e9}]
 bench::print locked_ns [expr {($locked_at - $from) * 1e9}]
-bench::print restarts [llength [measure::crossings $time [measure::column $table v(clamp_b)] $half fall]]
+set clamps [measure::crossings $time [measure::column $table v(clamp_b)] $half fall]
+bench::print restarts [llength [lmap edge $clamps {expr {$edge > $from ? $edge : [continue]}}]]
 set near {}
 foreach pair $pairs {
     if {[lindex $pair 0] >= $locked_at} {
