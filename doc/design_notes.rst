@@ -68,6 +68,30 @@ Pump currents unequal
    then gave the two within 12% at 1 V and 20% at 0.8 V.
    Run: DC sweep of the pump currents at tt (not kept).
 
+Control logic
+-------------
+
+Control logic set the cost of every loop bench
+   The kit-cell control block (482 transistors, a third of the channel's)
+   took about 40% of the channel's simulation time even with its clock
+   stopped. Sixty nanoseconds of the locked channel at tt took 46 s of
+   processor time with it, 27 s with it replaced by ideal levels, and 43 s
+   with it replaced by 482 idle transistors of our own, so the cost follows
+   the device count, not the kit's models. dll_control is now hand-written
+   static CMOS with the same next-state functions: 346 transistors, six
+   20-transistor flip-flops cleared by enable, and a latch clock gate. Every
+   PMOS is 0.25 um long against leakage in power-down, except on the pump
+   window path. A first cut built that path from the same slow gates, and
+   its 250 ps window never opened, so the fine pump never ran. The window
+   NOR and the pump NAND gates now have 0.18 um PMOS devices and wider NMOS
+   stacks, and the pump pulses are 205 ps (up) and 195 to 225 ps (down)
+   wide against the kit cells' 175 ps and 200 to 330 ps. The acquisition
+   bench locks with it at every corner (848.5, 716.6 and 784.5 ns at tt, ss
+   and ff).
+   Run: 200 and 420 clock periods of both blocks side by side at tt on random
+   early and monitor sequences, compared every period (not kept: the kit-cell
+   block is gone); acquisition bench at tt, ss and ff, schematic.
+
 Conversion logic
 ----------------
 
@@ -208,3 +232,16 @@ Channel bench stopped at ff
    tap-0 edge's own tap-16 edge (measure::delays, with its tests); at tt the
    line starts at 2.02 ns, which is why tt ran. Run: channel at ff, schematic,
    coarse step 3.2 to 31.1 ps.
+
+Channel bench over half an hour a corner
+   Started from enable, the channel spent 1.6 us acquiring before its first
+   conversion and cost 64 to 67 minutes of processor time a corner. It now
+   starts at its searched lock control with the control logic, the monitor
+   and the taps in their locked state, packs the frames as tightly as the
+   frame protocol allows (STOP, 23 ns to read the code, frame low for 10 ns,
+   START 25 ns after frame rises), and runs the twelve conversions as two
+   interleaved halves in parallel ngspice sessions of about 1 us each.
+   Acquisition has a bench of its own.
+   Run: channel bench at tt, schematic (0.48 LSB, 12 valid codes, 1582 s of
+   processor time with the kit-cell control block and the 14-step search,
+   under a load of about 8 runs on 8 cores).

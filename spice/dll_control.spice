@@ -1,5 +1,9 @@
+* LEAF GATES
+* Every PMOS is 0.25 um long, because a 0.15 um PMOS leaks about 45 nA per um
+* when off at ff and 85 C and the block sits in power-down between bursts.
+* Only the pump window path is faster, at 0.18 um.
 .subckt ctl_inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L = 0.25 um, leaks 4 pA/um at ff and 85 C
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 .ends ctl_inv
 
@@ -85,6 +89,8 @@ xnd m2 d m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 xne m3 e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ctl_aoi_keep
 
+* Static master-slave flip-flop, cleared while rb is low. qb is the slave's
+* storage node and is driven at all times.
 .subckt ctl_flop d clk clkb rb r q qb vdd vss
 * MASTER, open while clk is low
 xtn1 d clkb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
