@@ -68,6 +68,40 @@ Pump currents unequal
    then gave the two within 12% at 1 V and 20% at 0.8 V.
    Run: DC sweep of the pump currents at tt (not kept).
 
+Control search too slow
+   The first search bisected the control over 0.5 to 1.7 V in 14 steps of
+   48 ns each, with the 32 whole latches on the taps, and took 188 s at tt.
+   The search now takes a secant on the reciprocal of the tap-16 delay from
+   1.0 and 1.15 V, and then bisects on the detector's own decision inside a
+   bracket of 2 to a few millivolts around the secant's point, down to
+   0.15 mV, all in one ngspice session. The replica's vp needs about ten
+   periods to settle after each start (the first edge through the line is
+   46 ps short of the settled one at ss), so the secant times the sixth edge
+   and each decision is read after ten periods. At tt the two searches land
+   0.04 mV apart (0.95795 V and 0.95791 V), which moves tap 16 by 0.4 ps
+   (6.9 and 7.3 ps late, both with the whole latches on the taps).
+
+   ====================================  ========  ========
+   Search at tt                          Control   CPU
+   ====================================  ========  ========
+   14-step bisection, whole latches      0.95795   188 s
+   Secant and bisection, whole latches   0.95791   118 s
+   Secant and bisection, input stage     0.95791   55 s
+   ====================================  ========  ========
+
+   Run: the old and new searches at tt through signoff sim (not kept), and
+   the held line at both controls (not kept).
+
+Input stage as the tap load
+   Where no latch fires, the taps may carry the latches' input stage alone
+   (benches/latch_load.spice). With the line held at the searched control,
+   the tap delays with the input stage and with the whole latches differ by
+   at most 0.007 ps at tt and 0.005 ps at ss, and tap 16 sits 7.3 ps and
+   8.0 ps late either way. dll_mismatch and the searches now use the input
+   stage.
+   Run: load_check at tt and ss (load_difference_ps 0.0066 and 0.0055,
+   cpu_s 80 each).
+
 Conversion logic
 ----------------
 

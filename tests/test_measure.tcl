@@ -181,3 +181,22 @@ puts $handle " 0.0 1.0 3.0"
 close $handle
 fails "table row with an extra field" {measure::read_table $path} "*fields*"
 fails "missing table" {measure::read_table [file join $folder absent.txt]} "*missing*"
+
+# TAP MEANS
+# Two periods: phase 1 at +10 then +30 ps, phase 2 at -20 then -40 ps.
+set rows {{1e-9 10e-12 -20e-12} {5e-9 30e-12 -40e-12}}
+check "tap means of two periods" {measure::tap_means $rows} {20e-12 -30e-12} 1e-16
+check "tap means of one period" {measure::tap_means [lrange $rows 0 0]} {10e-12 -20e-12} 1e-16
+check "tap means from the phase errors" {measure::tap_means [measure::phase_errors $edges 250e-12]} {0 9e-12 0} 1e-16
+fails "tap means of nothing" {measure::tap_means {}} "*no rows*"
+fails "tap means of unequal rows" {measure::tap_means {{0 1 2} {4 1}}} "*differ*"
+fails "tap means of a garbled error" {measure::tap_means {{0 1 x}}} "*not a phase error*"
+fails "tap means of a bare time" {measure::tap_means {{0}}} "*at least one*"
+
+# LARGEST DIFFERENCE
+check "largest difference, worst last" {measure::largest_difference {1 2 3} {1 2.5 1}} {2}
+check "largest difference, lists swapped" {measure::largest_difference {1 2.5 1} {1 2 3}} {-2}
+check "largest difference, worst first" {measure::largest_difference {-4 2 3} {0 2.5 3}} {-4}
+fails "largest difference of unequal lists" {measure::largest_difference {1 2} {1}} "*equal*"
+fails "largest difference of nothing" {measure::largest_difference {} {}} "*equal*"
+fails "largest difference of a garbled delay" {measure::largest_difference {1 x} {1 2}} "*not a number*"

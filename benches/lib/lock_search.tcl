@@ -3,11 +3,27 @@ namespace eval lock_search {
 }
 
 # The delay line with its real loads and its control node driven from a
-# source: clock buffer, core with the loop filter (clamp off, pump idle), the
-# 32 sampling latches with their clocks low, the bias generator for vref, and
-# the logic pins as capacitors (synthesised block, typical Liberty).
-proc lock_search::circuit {} {
-    set text "
+# source: clock buffer, core with the loop filter (clamp off, pump idle), 32
+# tap loads with their clocks low, the bias generator for vref, and the logic
+# pins as capacitors (synthesised block, typical Liberty). The tap load is
+# either the whole sampling latch (sa_latch) or its input stage alone
+# (latch_load), which gives the same tap delays where no latch fires.
+proc lock_search::circuit {load} {
+    switch -- $load {
+        sa_latch {
+            set include {}
+            set outputs {start_q$k start_qb$k}
+        }
+        latch_load {
+            set include ".include [file join $::bench::root benches latch_load.spice]"
+            set outputs {}
+        }
+        default {
+            error "the tap load must be sa_latch or latch_load, not '$load'"
+        }
+    }
+    set text "$include
+
 * SUPPLY AND REFERENCE CLOCK
 vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
@@ -31,6 +47,8 @@ cck13 ck13 0 3.4f
 cck14 ck14 0 3.4f
 cearly early 0 5.1f
 cmon mon 0 5.1f
+
+* TAP LOADS
 "
     for {set k 0} {$k < 16} {incr k} {
         if {$k % 2} {
@@ -38,27 +56,133 @@ cmon mon 0 5.1f
         } else {
             set inputs "vref tb$k"
         }
-        append text "xstart$k 0 $inputs start_q$k start_qb$k vdd 0 sa_latch\n"
-        append text "xstop$k 0 $inputs stop_q$k stop_qb$k vdd 0 sa_latch\n"
+        foreach side {start stop} {
+            set pins [string map [list start $side] [subst $outputs]]
+            append text "x$side$k 0 $inputs $pins vdd 0 $load\n"
+        }
     }
     return $text
 }
 
-# Control lines that bisect the control voltage until the detector sits at
-# its own balance point: early means the line is short, so the control must
-# come down. A line that no longer carries the clock to tap 16 is too long,
-# whatever the detector last held. Leaves the result in the vector vlock.
-proc lock_search::bisection {low high steps half} {
+# Control lines that find the locked control and leave it in the vector
+# vlock.
+#
+# A secant on the reciprocal of the tap-16 delay first brings tap 16 close to
+# one period after tap 0, starting from two controls near lock at every
+# corner. A step is kept inside the bracket once there is one, and at most
+# 150 mV below the lowest control tried before, so that tap 16 still falls
+# inside the window. A bisection on the detector's own decision then narrows
+# a bracket of a few millivolts around that point: early means the line is
+# short, so the control must come down.
+#
+# The replica's vp settles with a time constant near two periods after each
+# start, and the first edge through the line is 40 to 50 ps short of the
+# settled one at ss. So the secant times the sixth edge (a few picoseconds
+# short, which the bisection absorbs) and each decision is read after ten
+# periods. Tap 0 and tap 16 are taken at their buffers' falling edges, which
+# are phase 0 and phase 16.
+#
+# Every vector is made before the first run. One made later belongs to that
+# run's plot and is out of sight once the next run starts.
+proc lock_search::search {half} {
     return "
-let vlow = $low
-let vhigh = $high
-repeat $steps
+let period = 4e-9
+let vlowest = 1.0
+let vshort = 10
+let vlong = 0
+let va = 1.0
+let ga = 0
+let vb = 1.15
+let gb = 0
+let vnext = 0
+let error16 = 1
+let count = 0
+let vsecant = 0
+let vstep = 2e-3
+let vhigh = 0
+let vlow = 0
+let vlock = 0
+
+* DELAY SECANT
+alter vcontrol = $&va
+tran 50p 30n
+meas tran delay16 trig v(tb0) val=$half fall=6 targ v(xcore.tb16) val=$half fall=6
+let ga = 1 / delay16 - 1 / period
+if ga > 0
+  let vshort = va
+else
+  let vlong = va
+end
+while abs(error16) > 1e-12 & count < 10
+  alter vcontrol = $&vb
+  tran 50p 30n
+  meas tran delay16 trig v(tb0) val=$half fall=6 targ v(xcore.tb16) val=$half fall=6
+  let gb = 1 / delay16 - 1 / period
+  let error16 = delay16 - period
+  if gb > 0
+    let vshort = min(vshort, vb)
+  else
+    let vlong = max(vlong, vb)
+  end
+  let vlowest = min(vlowest, vb)
+  let vnext = vb - gb * (vb - va) / (gb - ga)
+  if vnext >= vshort | vnext <= vlong
+    if vshort < 10 & vlong > 0
+      let vnext = (vshort + vlong) / 2
+    end
+  end
+  if vnext < vlowest - 0.15
+    let vnext = vlowest - 0.15
+  end
+  let va = vb
+  let ga = gb
+  let vb = vnext
+  let count = count + 1
+end
+let vsecant = va
+echo secant_v = $&vsecant
+echo secant_runs = $&count
+
+* DETECTOR BISECTION
+let vhigh = vsecant
+let vlow = vsecant
+alter vcontrol = $&vsecant
+tran 50p 40n
+meas tran early_end find v(early) at=40n
+let count = 0
+if early_end > $half
+  let vlow = vsecant - vstep
+  while early_end > $half & count < 6
+    alter vcontrol = $&vlow
+    tran 50p 40n
+    meas tran early_end find v(early) at=40n
+    if early_end > $half
+      let vhigh = vlow
+      let vstep = 2 * vstep
+      let vlow = vlow - vstep
+    end
+    let count = count + 1
+  end
+else
+  let vhigh = vsecant + vstep
+  while early_end < $half & count < 6
+    alter vcontrol = $&vhigh
+    tran 50p 40n
+    meas tran early_end find v(early) at=40n
+    if early_end < $half
+      let vlow = vhigh
+      let vstep = 2 * vstep
+      let vhigh = vhigh + vstep
+    end
+    let count = count + 1
+  end
+end
+while vhigh - vlow > 0.15e-3
   let vlock = (vlow + vhigh) / 2
   alter vcontrol = $&vlock
-  tran 50p 48n
-  meas tran early_share avg v(early) from=28n to=48n
-  meas tran tap_swing pp v(xcore.ck16) from=28n to=48n
-  if early_share > $half & tap_swing > $half
+  tran 50p 40n
+  meas tran early_end find v(early) at=40n
+  if early_end > $half
     let vhigh = vlock
   else
     let vlow = vlock
@@ -71,17 +195,17 @@ alter vcontrol = $&vlock
 
 # Writes and runs search.sp in folder and returns the control voltage at
 # which the detector balances at this corner.
-proc lock_search::run {folder title half} {
+proc lock_search::run {folder title half {load latch_load}} {
     set deck [file join $folder search.sp]
     set handle [open $deck w]
     puts $handle "$title
 .include [bench::setting header]
 .include [bench::setting netlist]
-[lock_search::circuit]
+[lock_search::circuit $load]
 .options klu bypass=1
-.save v(early) v(xcore.ck16)
+.save v(early) v(tb0) v(xcore.tb16)
 .control
-[lock_search::bisection 0.5 1.7 14 $half]
+[lock_search::search $half]
 echo control_v = \$&vlock
 .endc
 .end"

@@ -328,3 +328,49 @@ proc measure::median {values} {
     }
     return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
+
+# Mean of each phase's error over the rows of phase_errors, phase 1 first.
+proc measure::tap_means {rows} {
+    if {![llength $rows]} {
+        error "no rows of phase errors to average"
+    }
+    set width [llength [lindex $rows 0]]
+    if {$width < 2} {
+        error "a row of phase errors needs its phase-0 time and at least one error"
+    }
+    set sums [lrepeat [expr {$width - 1}] 0.0]
+    foreach row $rows {
+        if {[llength $row] != $width} {
+            error "rows of phase errors differ in length ([llength $row] against $width)"
+        }
+        set index 0
+        foreach value [lrange $row 1 end] {
+            if {![string is double -strict $value]} {
+                error "'$value' is not a phase error"
+            }
+            lset sums $index [expr {[lindex $sums $index] + $value}]
+            incr index
+        }
+    }
+    set means {}
+    foreach sum $sums {
+        lappend means [expr {$sum / [llength $rows]}]
+    }
+    return $means
+}
+
+# The entry of largest magnitude in first minus second, with its sign: the
+# largest change between two equal lists such as two sets of tap delays.
+proc measure::largest_difference {first second} {
+    if {![llength $first] || [llength $first] != [llength $second]} {
+        error "a difference needs two equal, non-empty lists"
+    }
+    set differences {}
+    foreach a $first b $second {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "'$a' or '$b' is not a number"
+        }
+        lappend differences [expr {$a - $b}]
+    }
+    return [worst $differences]
+}
