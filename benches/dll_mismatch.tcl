@@ -9,8 +9,10 @@ set half [expr {$vdd / 2.0}]
 set period 4e-9
 
 # DECK
-# One sample: the control voltage is bisected to this draw's own detector
-# balance, then every phase edge is measured with the control held there.
+# One sample: the search finds this draw's own detector balance, then every
+# phase edge is measured with the control held there. No latch fires, so
+# the taps carry the latches' input stage alone. The phases are taken over
+# three periods after ten, once vp has settled.
 set taps {}
 for {set k 0} {$k < 16} {incr k} {
     lappend taps v(tb$k)
@@ -21,14 +23,14 @@ set handle [open $deck w]
 puts $handle "Delay line held at its own locked control
 .include [bench::setting header]
 .include [bench::setting netlist]
-[lock_search::circuit]
+[lock_search::circuit latch_load]
 .options klu bypass=1
-.save v(early) v(xcore.ck16) [join $taps]
+.save v(early) [join $taps]
 .control
 set wr_singlescale
 set wr_vecnames
-[lock_search::bisection 0.5 1.7 14 $half]
-tran 50p 64n
+[lock_search::search $half]
+tran 50p 54n 38n
 wrdata phases.txt [join $taps]
 echo control_v = \$&vlock
 .endc
@@ -47,9 +49,9 @@ for {set k 0} {$k <= 16} {incr k} {
     set direction [expr {$k % 2 ? "rise" : "fall"}]
     lappend edges [measure::crossings $time [measure::column $table [lindex $taps $k]] $half $direction]
 }
-set rows [measure::phase_errors $edges [expr {$period / 16}] 30e-9 64e-9]
-if {![llength $rows]} {
-    error "no complete period of phase edges at the searched control"
+set rows [measure::phase_errors $edges [expr {$period / 16}] 38e-9 50e-9]
+if {[llength $rows] < 2} {
+    error "fewer than two complete periods of phase edges at the searched control"
 }
 set worst {}
 set last {}
@@ -60,4 +62,9 @@ foreach row $rows {
 bench::print control_v $control
 bench::print edge_error_ps [expr {abs([measure::worst $worst]) * 1e12}]
 bench::print tap16_error_ps [expr {abs([measure::worst $last]) * 1e12}]
+set k 0
+foreach mean [measure::tap_means $rows] {
+    incr k
+    bench::print phase_error_${k}_ps [expr {$mean * 1e12}]
+}
 bench::print cpu_s [bench::cpu_seconds]
