@@ -26,7 +26,7 @@ set supply "{vdd}"
 set hold 0
 if {$case eq "enable"} {
     set from 40e-9
-    set initial [concat [locked_start::initial {} $vdd 1.0] [list "v(early)=$vdd" "v(xcore.xpd.qb)=0"]]
+    set initial [concat [locked_start::initial {} $vdd 1.0] [list "v(early)=$vdd"]]
 } elseif {$case eq "ramp"} {
     set from 140e-9
     set supply [bench::pwl {0 0 10e-9 0 110e-9 {vdd}}]

@@ -10,7 +10,7 @@ namespace eval locked_start {
 # already reads a locked line. prefix is the instance path of the channel
 # ("" when the blocks sit at the top of the deck).
 proc locked_start::initial {prefix vdd control} {
-    set initial [list "v(${prefix}vctrl)=$control" "v(${prefix}mon)=$vdd" "v(${prefix}xcore.xmon.qb)=0"]
+    set initial [list "v(${prefix}vctrl)=$control" "v(${prefix}mon)=$vdd"]
     for {set k 0} {$k <= 17} {incr k} {
         set was_high [expr {fmod($k * 0.25, 4.0) > 2.0}]
         lappend initial "v(${prefix}xcore.tap$k)=[expr {($was_high ^ ($k % 2)) ? $vdd : 0}]"
