@@ -18,9 +18,11 @@ set search_cpu [bench::cpu_seconds]
 
 # SCHEDULE
 # One full-scale conversion, the busiest stretch of a frame: frame rises at
-# 2 ns, the avalanche comes 28 ns later and STOP 255 ns after it. Power is
-# averaged from frame rising until the result has formed.
-set frame_at 2e-9
+# 12 ns, the avalanche comes 28 ns later and STOP 255 ns after it. Power is
+# averaged from frame rising until the result has formed. The logic's
+# registers start wherever the operating point leaves them, so frame is held
+# low over the first clk0 edges, which clears the conversion state.
+set frame_at 12e-9
 set start [expr {$frame_at + 28e-9}]
 set stop [expr {$start + 255e-9}]
 set read [expr {$stop + 16e-9}]
