@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any circuit was drawn. Each
 reviewer worked concrete cases through the plan and reported only faults that
 could be shown with a failing case. The table keeps each finding, the fix
 that went into the plan and the design, and what now covers it. A second
-review of the plan added three cases (S1 to S3).
+review of the plan added three cases (S1 to S3). A third review read the
+first transistor cut and the revised verification plan (V1 to V9).
 
 Runs named here are sign-off bench runs on the schematic at the typical
 corner (tt) unless stated. "Not covered yet" means that no test or run checks
@@ -55,7 +56,9 @@ the finding today.
        under 25 ps, and locked can rise after the first START.
      - moderate
      - Settled error budget under 20 ps; locked after 8 fine periods.
-     - Channel bench prints lock_ns, locked_ns and tap16_error_ps.
+     - Acquisition bench at every corner prints lock_ns, locked_ns and
+       tap16_at_locked_ps (row settled_when_locked); the channel bench prints
+       tap16_error_ps over the conversions.
    * - R5
      - A perfect converter already shows 0.52 to 0.94 LSB on the twelve
        intervals after midpoint offset removal.
@@ -79,20 +82,19 @@ the finding today.
      - Detector cleared while enable is low; four agreeing decisions to leave
        force and coarse; the tap-12 monitor gates locked and restarts
        acquisition with the filter clamped for one period.
-     - relock bench (locked with the detector holding early, 40 ns of
-       power-down, acquisition again) and harmonic bench (logic locked while
-       the line is 100 mV of control too long), at tt. Normal acquisition
-       from minimum delay is the channel bench.
+     - Acquisition bench at every corner: it starts from a locked state with
+       the detector holding early and enable low, and locks again from the
+       enable edge. harmonic bench at tt (logic locked while the line is
+       100 mV of control too long). acquisition_ramp at tt (supply ramp).
    * - R8
      - A pump current from a poly resistor falls 3.5 to 4 times from ff to ss,
        so lock takes 1.2 to 2.2 us at ss.
      - serious
      - Both pump currents are copies of the replica current; res_high_po in
        the bias generator.
-     - Channel bench at every corner: lock_ns, and the coarse step per
+     - Acquisition bench at every corner: lock_ns, and the coarse step per
        period over the acquisition (coarse_step_min_ps, coarse_step_max_ps)
-       and the fine step once locked (fine_step_ps). Lock took 859.5 ns at
-       tt, 735.6 ns at ss and 819.5 ns at ff (channel runs, schematic).
+       and the fine step once locked (fine_step_ps).
    * - R9
      - An avalanche 20 ns before frame rises keeps START high across the
        frame edge, and the gate passes the frame edge as a START.
@@ -160,5 +162,6 @@ the finding today.
      - serious
      - The eight-period count starts only after the detector has changed
        sign in fine in both directions (late to early, then early to late).
-     - Channel bench: edge_error_ps is taken from the moment locked rises,
-       and tap16_at_locked_ps over the first eight periods after it.
+     - Acquisition bench: tap16_at_locked_ps over the 32 periods after
+       locked rises (row settled_when_locked). The channel bench starts
+       locked and checks the line at every START instead.
