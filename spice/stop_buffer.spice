@@ -15,8 +15,8 @@ xg3 g_b done_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xg4 g_b stop g1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ stack of three, stop on top
 xg5 g1 frame g2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ stack of three
 xg6 g2 done_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ stack of three
-xg7 g g_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives delay line and pulse gate
-xg8 g g_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xg7
+xg7 g g_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives delay line and pulse gate
+xg8 g g_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ g falls only when STOP ends, not timed
 
 * EVALUATE PULSE
 * Three slow inverters make the 1 ns pulse width for all sixteen latches.
@@ -32,20 +32,24 @@ xe3 p_b g e1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps
 xe4 e1 d3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ stacked
 
 * LATCH CLOCK DRIVER
-xo1 stop_clk p_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 16 latch clocks and wire, 100 fF
-xo2 stop_clk p_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of xo1
+* The PMOS devices that are off in power-down (xg7, xo1, xv1) are 0.18 um
+* long, as in start_gate, because at 0.15 um xo1 alone leaked 200 nA at ff
+* and 85 C. xg7 and xo1 are wider so that STOP reaches the latches as early
+* as it did with 0.15 um devices.
+xo1 stop_clk p_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.18 ad=2.44 as=2.44 pd=17.38 ps=17.38 $ 16 latch clocks and wire, 100 fF
+xo2 stop_clk p_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ falling edge only starts the precharge
 cw stop_clk vss 30f
 
 * SEEN AND DONE
-xs1 seen frame_b vdd s1 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked nor pull-up
+xs1 seen frame_b s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked nor pull-up
 xs2 s1 seen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked nor pull-up
 xs3 seen frame_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 xs4 seen seen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
-xs5 seen_b stop_clk vdd s2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked nor pull-up
+xs5 seen_b stop_clk s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked nor pull-up
 xs6 s2 seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked nor pull-up
 xs7 seen_b stop_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 xs8 seen_b seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
-xv1 stop_evt seen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the logic pin and wire
+xv1 stop_evt seen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the logic pin and wire
 xv2 stop_evt seen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 cv stop_evt vss 5f
 xt1 done_b seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
