@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth test signoff clean
+.PHONY: all rtl synth test signoff crossings clean
 
 all: rtl synth
 
@@ -20,6 +20,15 @@ test: all
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Short benches at the crossings of the supply, temperature and passive
+# ranges, once before the corners are closed. Not part of CI.
+CROSSINGS := ss,fast_hot_low_supply,fast_hot_low_supply_vddio_high,slow_cold_vddio_high,slow_low_rc,fast_high_rc
+
+crossings:
+	mkdir -p build
+	signoff sim benches/crossings.toml front_end bias power_down --corner $(CROSSINGS) -j 2 \
+	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
