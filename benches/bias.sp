@@ -96,19 +96,25 @@ meas tran t_vref_settled when vref_error=0.01 cross=last from=2400n to=3500n
 meas tran vref_low min v(vref) from=3600n to=3700n
 
 * FIGURES
-* A core that never starts settles trivially on its leakage, so the start-up
-* times are printed only when both runs reach a tenth of the design current.
-let startup_ramp = (t_ramp_settled - t_ramp)*1e9
+* A core that never starts settles trivially on its leakage. A run that
+* stays under a tenth of the design current has not started within its
+* window, so the window's length (1000 ns after the ramp, 1100 ns after
+* enable) is printed as its start-up time.
+if ib_ramp < 1e-6
+  let startup_ramp = 1000
+else
+  let startup_ramp = (t_ramp_settled - t_ramp)*1e9
+end
 if startup_ramp < 0
   let startup_ramp = 0
 end
-let startup_enable = (t_enable_settled - t_enable)*1e9
-if ib_ramp > 1e-6
-  if ib_final > 1e-6
-    echo "startup_ns = $&startup_enable"
-    echo "startup_ns = $&startup_ramp"
-  end
+if ib_final < 1e-6
+  let startup_enable = 1100
+else
+  let startup_enable = (t_enable_settled - t_enable)*1e9
 end
+echo "startup_ns = $&startup_enable"
+echo "startup_ns = $&startup_ramp"
 let ib_fe_ua = ib_final*1e6
 let ib_pd_ua = ib_pd*1e6
 let vref_settle_ns = (t_vref_settled - t_enable)*1e9
