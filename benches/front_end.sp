@@ -116,8 +116,8 @@ set num_threads=1
 .meas tran clock_pulse_ns param='clock_s * 1e9'
 .meas tran event_s trig v(start) val='vdd/2' rise=1 td=149n targ v(start_evt) val='vdd/2' rise=1 td=149n
 .meas tran event_delay_ns param='event_s * 1e9'
-.meas tran q_high_v find v(q0) at=152n
-.meas tran q_low_v find v(q1) at=152n
+.meas tran q_high_v find v(q0) at=155n
+.meas tran q_low_v find v(q1) at=155n
 
 * START HIGH AT THE FRAME EDGE
 .meas tran start_at_frame_v find v(start) when v(frame)='vdd/2' rise=1
