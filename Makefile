@@ -1,13 +1,24 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth test signoff clean
+.PHONY: all rtl synth layout layout_png test signoff clean
 
-all: rtl synth
+all: rtl synth layout
 
 rtl: build/rtl/conversion_cosim.vvp
 
 build/rtl/conversion_cosim.vvp: benches/conversion_cosim.sv $(wildcard rtl/*.sv)
 	tclsh scripts/build_rtl.tcl
+
+layout: build/layout/dll_core.mag
+
+build/layout/dll_core.mag: scripts/draw_dll_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/draw_dll_core.tcl < /dev/null
+
+layout_png: doc/dll_core_layout.png
+
+doc/dll_core_layout.png: build/layout/dll_core.mag scripts/plot_layout.py
+	signoff extract signoff/dll_core.toml dll_core
+	$(PYTHON_EXE) scripts/plot_layout.py build/extracted/dll_core.gds $@
 
 # Fails when the committed spice/conversion.spice is not the fresh netlist.
 synth: build/synth/conversion.spice

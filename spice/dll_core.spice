@@ -12,6 +12,17 @@ xp2 ck tb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps
 xn2 ck tb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ half of xp2
 .ends dll_tap
 
+.subckt dll_dummy vdd vss
+xps a vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.7 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ as dll_stage
+xp out vdd a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as dll_stage
+xn out vss b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as dll_stage
+xns b vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.7 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ as dll_stage
+xp1 tb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 $ as dll_tap
+xn1 tb vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ as dll_tap
+xp2 ck vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 $ as dll_tap
+xn2 ck vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ as dll_tap
+.ends dll_dummy
+
 .subckt dll_detector clk inp inn q enable vdd vss
 xtail s clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in sa_latch
 xinp p inp s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in sa_latch
@@ -84,49 +95,11 @@ xt14 tap14 tb14 ck14 vdd vss dll_tap
 xt15 tap15 tb15 ck15 vdd vss dll_tap
 xt16 tap16 tb16 ck16 vdd vss dll_tap
 
-* TAP WIRING
-ct0 tap0 vss 3f
-ct1 tap1 vss 3f
-ct2 tap2 vss 3f
-ct3 tap3 vss 3f
-ct4 tap4 vss 3f
-ct5 tap5 vss 3f
-ct6 tap6 vss 3f
-ct7 tap7 vss 3f
-ct8 tap8 vss 3f
-ct9 tap9 vss 3f
-ct10 tap10 vss 3f
-ct11 tap11 vss 3f
-ct12 tap12 vss 3f
-ct13 tap13 vss 3f
-ct14 tap14 vss 3f
-ct15 tap15 vss 3f
-ct16 tap16 vss 3f
-ct17 tap17 vss 3f
-cb0 tb0 vss 10f
-cb1 tb1 vss 10f
-cb2 tb2 vss 10f
-cb3 tb3 vss 10f
-cb4 tb4 vss 10f
-cb5 tb5 vss 10f
-cb6 tb6 vss 10f
-cb7 tb7 vss 10f
-cb8 tb8 vss 10f
-cb9 tb9 vss 10f
-cb10 tb10 vss 10f
-cb11 tb11 vss 10f
-cb12 tb12 vss 10f
-cb13 tb13 vss 10f
-cb14 tb14 vss 10f
-cb15 tb15 vss 10f
-cb16 tb16 vss 10f
-cb17 tb17 vss 10f
-cc0 ck0 vss 5f
-cc8 ck8 vss 5f
-cc12 ck12 vss 5f
-cc13 ck13 vss 5f
-cc14 ck14 vss 5f
-cc16 ck16 vss 5f
+* DUMMY STAGES
+* The row ends in one dummy stage with its tap buffer on each side, every
+* gate off, so that stages 0 and 17 have the neighbours of every other.
+xdl vdd vss dll_dummy
+xdr vdd vss dll_dummy
 
 * Tap 16 carries no samplers, so two dummy latch inputs stand in for them.
 xd16a vss tb16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ start latch input
@@ -141,7 +114,6 @@ xrs rs enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xrp vp vp rt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ quarter of stage pmos
 xrt rt enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, drop under 10 mV
 xrg vp enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ grounds vp when off
-cvp vp vss 20f
 xei enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 xen enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 
@@ -152,7 +124,6 @@ xup ua vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.05 ad=0.12 as=0.12 pd=1.4 p
 xus vctrl up_b ua vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum, small injection
 xds vctrl dn da vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum, small injection
 xdn da vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ matches xup
-cvc vctrl vss 30f
 
 * DETECTOR AND MONITOR
 * The detector races ck16 against ck0 in a sense amplifier that starts
@@ -164,5 +135,6 @@ xpd ck14 ck16 ck0 early enable vdd vss dll_detector
 xmon ck0 ck12 vref mon enable vdd vss dll_detector
 xd16n vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ monitor tail
 xd16p vdd ck16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ four precharge gates
-cd16 ck16 vss 7.7f $ logic clk0 pins on ck0
+xd16ln vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ with xd16lp, the 7.7 fF of the logic clk0 pins
+xd16lp vdd ck16 vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ with xd16ln
 .ends dll_core
