@@ -1,0 +1,79 @@
+namespace eval capacitance {
+    namespace export *
+}
+
+# SPICE VALUES
+proc capacitance::value {text} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 a 1e-18}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnum])f?$} $text -> number suffix] && [string is double -strict $number]} {
+        set suffix [string tolower $suffix]
+        if {$suffix eq "meg"} {
+            return [expr {$number * 1e6}]
+        }
+        return [expr {$number * $scale($suffix)}]
+    }
+    error "'$text' is not a capacitance"
+}
+
+# WHOLE NET CAPACITANCE
+# Every capacitor of the subcircuit counts in full on each net it touches,
+# coupling as well as ground, and the result is in farads per net.
+proc capacitance::read {path subcircuit} {
+    if {![file readable $path]} {
+        error "netlist $path is missing"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    set inside 0
+    set found 0
+    set totals [dict create]
+    set number 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $subcircuit}]
+            incr found $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match c* $first]} {
+            continue
+        }
+        if {[llength $fields] < 4} {
+            error "netlist $path: capacitor line '$line' has no value"
+        }
+        set farads [capacitance::value [lindex $fields 3]]
+        foreach net [lrange $fields 1 2] {
+            dict set totals $net [expr {[dict exists $totals $net] ? [dict get $totals $net] + $farads : $farads}]
+        }
+    }
+    if {!$found} {
+        error "netlist $path has no subcircuit $subcircuit"
+    }
+    return $totals
+}
+
+proc capacitance::of {totals net} {
+    if {![dict exists $totals $net]} {
+        error "no capacitance extracted on net $net"
+    }
+    return [dict get $totals $net]
+}
+
+# Largest less smallest.
+proc capacitance::spread {values} {
+    if {![llength $values]} {
+        error "no values to take the spread of"
+    }
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
