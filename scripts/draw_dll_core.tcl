@@ -489,9 +489,10 @@ set block_right [expr {$x + $column_gap}]
 
 # CLOCK ROUTES
 # Every ck column runs to the bottom edge. ck12 and ck14 go straight to the
-# block; ck0 and ck16 have the same layers and lengths up to the detector's
-# input gates: ck16 first runs back along the row, so the point where it
-# turns is solved from both routes.
+# block. ck0 and ck16 have the same metal2 length and the same vias up to the
+# detector's input gates, and metal1 risers one track pitch apart: ck16
+# first runs back along the row, so the point where it turns is solved from
+# both routes.
 set bottom [expr {[long_track $sd_index] - 0.6}]
 for {set j 0} {$j < $units} {incr j} {
     column [dict get $line($j) ck_column] $bottom $sd(unit_b)
