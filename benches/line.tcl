@@ -22,6 +22,11 @@ foreach kind {tap tb} {
     bench::print ${kind}_cap_spread_ff [expr {[capacitance::spread $values] * 1e15}]
 }
 
+# The detector races ck16 against ck0, so their loads are shown side by side.
+foreach net {ck0 ck16} {
+    bench::print ${net}_cap_ff [expr {[capacitance::of $totals $net] * 1e15}]
+}
+
 # CONTROL
 # The search runs on the line with its full latches; the phases below are
 # taken with the latches' input stage alone.

@@ -38,11 +38,13 @@ array set size {
 
 # PITCHES AND TRACKS (um)
 set track_pitch 0.52
-set track_width 0.26
 set rail_width 0.6
-set device_gap 0.45
+set device_gap 0.4
 set well_gap 1.3
-set column_gap 0.55
+set column_gap 0.6
+set diff_space 0.3
+set metal_space 0.14
+set column_half 0.16
 set units 20
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -54,6 +56,10 @@ cd $out
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc grid_up {value} {
+    return [expr {ceil($value * 100 - 1e-6) / 100.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -71,7 +77,6 @@ proc pin {net layer x y} {
     box [um $x] [um $y] [um $x] [um $y]
     label $net c $layer
 }
-
 # DEVICE CELLS
 # Each size is generated once and its contact positions are read back from
 # the saved cell, so stubs line up with the generator's own pads.
@@ -140,14 +145,33 @@ proc device_cell {key {gate top}} {
     return $cells($key,$gate)
 }
 
-# Places a device with its bounding box starting at x and its diffusion
-# bottom at y, and returns {x_after left right gate}, each terminal as
-# {x_center y_low y_high} of its metal pad.
-proc place {instance key x y {gate top}} {
+# Diffusion half width and metal reach from the centre of a device, the
+# latter counting a via pad on any of its stubs.
+proc device_reach {key {gate top}} {
+    global size
+    lassign [device_cell $key $gate] name geometry
+    lassign [dict get $geometry right] a b c d
+    lassign [dict get $geometry gate] ga gb gc gd
+    set half [expr {([dict get $geometry x2] - [dict get $geometry x1]) / 2.0}]
+    set diff [expr {[lindex $size($key) 0] eq "pfet" ? $half - 0.18 : $half}]
+    set pad [expr {($a + $c) / 2.0 + max(($c - $a) / 2.0 + 0.03, 0.16)}]
+    return [list $diff [expr {max($pad, ($gc - $ga) / 2.0 + 0.06, 0.16)}] $half]
+}
+
+# Places a device centred on x. The anchor sets y: diff puts the diffusion
+# bottom there, gate_top and gate_bottom the outer edge of the gate pad.
+# Returns {x_right left right gate}, each terminal as {x_center y_low y_high
+# half_width} of its metal pad.
+proc place {instance key x y {gate top} {anchor diff}} {
     lassign [device_cell $key $gate] name geometry
     load dll_core
-    set x0 [expr {$x - [dict get $geometry x1]}]
-    set y0 [expr {$y - [dict get $geometry diff]}]
+    set x0 [expr {$x - ([dict get $geometry x1] + [dict get $geometry x2]) / 2.0}]
+    lassign [dict get $geometry gate] ga gb gc gd
+    switch $anchor {
+        diff { set y0 [expr {$y - [dict get $geometry diff]}] }
+        gate_top { set y0 [expr {$y - $gd - 0.03}] }
+        gate_bottom { set y0 [expr {$y - $gb + 0.03}] }
+    }
     getcell $name child 0 0 parent [um $x0] [um $y0]
     identify $instance
     set result [list [expr {$x0 + [dict get $geometry x2]}]]
@@ -176,6 +200,17 @@ proc column {x y1 y2} {
     rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
+# A pad joined sideways to a column at the pad's far end from the gate
+# (top for pmos, bottom for nmos), on metal1.
+proc join_column {pad column_x end} {
+    lassign $pad x low high half
+    if {$end eq "top"} {
+        rect m1 [expr {min($x - $half, $column_x - 0.13)}] [expr {$high - 0.3}] [expr {max($x + $half, $column_x + 0.13)}] $high
+        return $high
+    }
+    rect m1 [expr {min($x - $half, $column_x - 0.13)}] $low [expr {max($x + $half, $column_x + 0.13)}] [expr {$low + 0.3}]
+    return $low
+}
 # BODY TIES
 proc tie {kind x y} {
     global ties
@@ -205,120 +240,168 @@ proc bridge {left right y} {
     rect m1 [lindex $left 0] [expr {$y - 0.16}] [lindex $right 0] [expr {$y + 0.16}]
 }
 
-# FLOORPLAN
-load dll_core
-set row_top 0
-foreach key [array names size] {
-    lassign [device_cell $key] name geometry
-    set row_top [expr {max($row_top, [lindex [dict get $geometry gate] 3] + 0.03 - [dict get $geometry diff])}]
+# LINE UNIT PLAN
+# A unit holds a tie pair, the starving pair, the switch pair and the two
+# tap inverters, pmos above nmos, with the tap, tb and ck columns between
+# them. Positions follow from the device sizes, so resized devices keep
+# their spacing.
+proc pair_reach {pkey nkey} {
+    lassign [device_reach $pkey bottom] pdiff pmetal
+    lassign [device_reach $nkey top] ndiff nmetal
+    return [list [expr {max($pdiff, $ndiff)}] [expr {max($pmetal, $nmetal)}]]
 }
+
+proc beside {x a b} {
+    global diff_space metal_space
+    lassign $a ad am
+    lassign $b bd bm
+    return [grid_up [expr {$x + max($ad + $bd + $diff_space, $am + $bm + $metal_space)}]]
+}
+
+proc across {x a} {
+    global metal_space column_half
+    return [grid_up [expr {$x + [lindex $a 1] + $metal_space + $column_half}]]
+}
+
+load dll_core
+set reach(tie) {0.225 0.16}
+set reach(starve) [pair_reach stage_ps stage_ns]
+set reach(switch) [pair_reach stage_p stage_n]
+set reach(first) [pair_reach tap_p1 tap_n1]
+set reach(second) [pair_reach tap_p2 tap_n2]
+set at(tie) 0.225
+set at(starve) [beside $at(tie) $reach(tie) $reach(starve)]
+set at(switch) [beside $at(starve) $reach(starve) $reach(switch)]
+set at(tap) [across $at(switch) $reach(switch)]
+set at(first) [across $at(tap) $reach(first)]
+set at(tb) [across $at(first) $reach(first)]
+set at(second) [across $at(tb) $reach(second)]
+set at(ck) [across $at(second) $reach(second)]
+set pitch [grid_up [expr {max([across $at(ck) $reach(tie)] - $at(tie), $at(second) + [lindex $reach(second) 0] + $diff_space)}]]
 load dll_core
 
-# Source and drain tracks below the row, gate tracks above it.
-set sd(unit_a) -0.55
-set sd(unit_b) -1.07
-set sd(vdd) -1.75
-set sd(vss) -2.55
-proc long_track {index} {
-    return [expr {-3.3 - 0.52 * $index}]
+# Line gate channel: nmos gate pads end at 0 and pmos gate pads start above
+# the last track. Dummy gates use the outer two tracks.
+set index 0
+foreach name {low vctrl tb tap vp high} {
+    set gate($name) [expr {0.45 + $track_pitch * $index}]
+    incr index
 }
-proc gate_track {index} {
-    global row_top
-    return [expr {$row_top + 0.6 + 0.52 * $index}]
-}
-set gate(tap) [gate_track 0]
-set gate(tb) [gate_track 1]
-set gate(vp) [gate_track 2]
-set gate(vctrl) [gate_track 3]
-set gate(high) [gate_track 4]
-set gate(low) [gate_track 5]
+set p_gate_edge [expr {$gate(high) + 0.45}]
 
 # LINE UNITS
 # Unit j holds stage j-1 and its tap buffer; units 0 and 19 are the dummy
-# stages. Order: n tie, xps, xp | xn, xns, p tie, tap column, xn1, xn2 |
-# tb and ck columns | xp1, xp2, so that each tap's gate wire runs from its
-# own column to the next unit's input without meeting its neighbour's.
-proc unit {j origin} {
-    global size device_gap well_gap column_gap sd gate units
+# stages. Pads are kept as {left right gate}; the left pad is the drain.
+proc unit_devices {j origin} {
+    global at p_gate_edge
+    set pads [dict create]
+    foreach {name key slot} {ps stage_ps starve p stage_p switch p1 tap_p1 first p2 tap_p2 second} {
+        dict set pads $name [lrange [place xu${j}_$name $key [expr {$origin + $at($slot)}] $p_gate_edge bottom gate_bottom] 1 3]
+    }
+    foreach {name key slot} {ns stage_ns starve n stage_n switch n1 tap_n1 first n2 tap_n2 second} {
+        dict set pads $name [lrange [place xu${j}_$name $key [expr {$origin + $at($slot)}] 0 top gate_top] 1 3]
+    }
+    return $pads
+}
+
+for {set j 0} {$j < $units} {incr j} {
+    set unit_pads($j) [unit_devices $j [expr {$j * $pitch}]]
+}
+set p_top -1e9
+set n_bottom 1e9
+foreach name {ps p p1 p2} {
+    foreach pad [lrange [dict get $unit_pads(0) $name] 0 1] {
+        set p_top [expr {max($p_top, [lindex $pad 2])}]
+    }
+}
+foreach name {ns n n1 n2} {
+    foreach pad [lrange [dict get $unit_pads(0) $name] 0 1] {
+        set n_bottom [expr {min($n_bottom, [lindex $pad 1])}]
+    }
+}
+set sd(vdd) [expr {$p_top + 0.6}]
+set sd(vss) [expr {$n_bottom - 0.6}]
+set ck_end [expr {$sd(vss) - 0.8}]
+
+proc pad {pads name side} {
+    return [lindex [dict get $pads $name] [lsearch {left right gate} $side]]
+}
+
+# Wiring of one unit; returns where its tap, tb and ck columns stand and
+# how far they reach.
+proc unit_wiring {j origin pads} {
+    global at sd gate units
     set dummy [expr {$j == 0 || $j == $units - 1}]
-    set x $origin
-    lassign [tie n $x 0.1] x ntie
-    set x [expr {$x + $device_gap}]
-    lassign [place xu${j}_ps stage_ps $x 0] x ps_l ps_r ps_g
-    set x [expr {$x + $device_gap}]
-    lassign [place xu${j}_p stage_p $x 0] x p_l p_r p_g
-    set well_left [expr {$origin - 0.35}]
-    set well_right [expr {$x + 0.35}]
-    set x [expr {$x + $well_gap}]
-    lassign [place xu${j}_n stage_n $x 0] x n_l n_r n_g
-    set x [expr {$x + $device_gap}]
-    lassign [place xu${j}_ns stage_ns $x 0] x ns_l ns_r ns_g
-    set x [expr {$x + $device_gap}]
-    lassign [tie p $x 0.1] x ptie
-    set tap_column [expr {$x + $column_gap}]
-    set x [expr {$tap_column + $column_gap}]
-    lassign [place xu${j}_n1 tap_n1 $x 0] x n1_l n1_r n1_g
-    set x [expr {$x + $device_gap}]
-    lassign [place xu${j}_n2 tap_n2 $x 0] x n2_l n2_r n2_g
-    set tb_column [expr {$x + $column_gap}]
-    set ck_column [expr {$tb_column + $column_gap}]
-    set x [expr {$ck_column + $well_gap - 0.2}]
-    set p2_left [expr {$x - 0.35}]
-    lassign [place xu${j}_p1 tap_p1 $x 0] x p1_l p1_r p1_g
-    set x [expr {$x + $device_gap}]
-    lassign [place xu${j}_p2 tap_p2 $x 0] x p2_l p2_r p2_g
-    set end [expr {$x + $device_gap}]
+    foreach slot {tap tb ck} {
+        set x($slot) [expr {$origin + $at($slot)}]
+    }
 
-    # wells
-    global row_top
-    rect nwell $well_left -0.4 $well_right [expr {$row_top + 0.25}]
-    rect nwell $p2_left -0.4 [expr {$x + 0.35}] [expr {$row_top + 0.25}]
+    # ties
+    lassign [tie n $origin [expr {$sd(vdd) - 1.0}]] - ntie
+    lassign [tie p $origin [expr {$sd(vss) + 0.55}]] - ptie
+    stub $ntie $sd(vdd)
+    stub $ptie $sd(vss)
 
-    # sources and drains
-    foreach pad [list $ntie $ps_l $p1_r $p2_r] { stub $pad $sd(vdd) }
-    foreach pad [list $ptie $ns_r $n1_l $n2_l] { stub $pad $sd(vss) }
-    foreach pad [list $ps_r $p_l $n_r $ns_l $n1_r $p1_l] { stub $pad $sd(unit_a) }
-    foreach pad [list $p_r $n_l $n2_r $p2_l] { stub $pad $sd(unit_b) }
-    track $sd(unit_a) [lindex $ps_r 0] [lindex $p_l 0]
-    track $sd(unit_a) [lindex $n_r 0] [lindex $ns_l 0]
-    track $sd(unit_a) [lindex $n1_r 0] [lindex $p1_l 0]
-    track $sd(unit_b) [lindex $p_r 0] $tap_column
-    track $sd(unit_b) [lindex $n2_r 0] [lindex $p2_l 0]
+    # sources on the rails
+    foreach name {ps p1 p2} { stub [pad $pads $name left] $sd(vdd) }
+    foreach name {ns n1 n2} { stub [pad $pads $name left] $sd(vss) }
 
-    # columns: tap output up to its gate wire, tb up to the top edge, ck
-    # down to the bottom edge
-    via1 $tap_column $sd(unit_b)
-    column $tap_column $sd(unit_b) $gate(tap)
-    via1 $tb_column $sd(unit_a)
-    via1 $tb_column $gate(tb)
-    via1 $ck_column $sd(unit_b)
+    # starved nodes
+    lassign [pad $pads ps right] xa - high_a
+    lassign [pad $pads p left] xb - high_b half
+    set top [expr {min($high_a, $high_b)}]
+    rect m1 [expr {$xa - $half}] [expr {$top - 0.3}] [expr {$xb + $half}] $top
+    lassign [pad $pads ns right] xa low_a
+    lassign [pad $pads n left] xb low_b - half
+    set bottom [expr {max($low_a, $low_b)}]
+    rect m1 [expr {$xa - $half}] $bottom [expr {$xb + $half}] [expr {$bottom + 0.3}]
+
+    # outputs onto their columns
+    set tap_high [join_column [pad $pads p right] $x(tap) top]
+    set tap_low [join_column [pad $pads n right] $x(tap) bottom]
+    column $x(tap) $tap_low $tap_high
+    join_column [pad $pads p1 right] $x(tb) top
+    set tb_low [join_column [pad $pads n1 right] $x(tb) bottom]
+    set ck_high [join_column [pad $pads p2 right] $x(ck) top]
+    join_column [pad $pads n2 right] $x(ck) bottom
+    via1 $x(tb) $gate(tb)
+    track $gate(tb) $x(tb) [lindex [pad $pads p2 gate] 0]
 
     # gates
     if {$dummy} {
-        foreach pad [list $ps_g $p_g $p1_g $p2_g] { stub $pad $gate(high) }
-        foreach pad [list $ns_g $n_g $n1_g $n2_g] { stub $pad $gate(low) }
+        foreach name {ps p p1 p2} { stub [pad $pads $name gate] $gate(high) }
+        foreach name {ns n n1 n2} { stub [pad $pads $name gate] $gate(low) }
     } else {
-        stub $ps_g $gate(vp)
-        stub $ns_g $gate(vctrl)
-        foreach pad [list $p_g $n_g $n1_g $p1_g] { stub $pad $gate(tap) }
-        foreach pad [list $n2_g $p2_g] { stub $pad $gate(tb) }
-        via1 $tap_column $gate(tap)
+        stub [pad $pads ps gate] $gate(vp)
+        stub [pad $pads ns gate] $gate(vctrl)
+        foreach name {p n p1 n1} { stub [pad $pads $name gate] $gate(tap) }
+        foreach name {p2 n2} { stub [pad $pads $name gate] $gate(tb) }
+        via1 $x(tap) $gate(tap)
     }
-    track $gate(tb) [lindex $n2_g 0] [lindex $p2_g 0]
-    return [dict create end $end tap_column $tap_column tb_column $tb_column ck_column $ck_column \
-        input [lindex $n_g 0] input_p [lindex $p_g 0]]
+    return [dict create tap_column $x(tap) tb_column $x(tb) tb_low $tb_low ck_column $x(ck) ck_high $ck_high \
+        input [lindex [pad $pads n gate] 0] last [lindex [pad $pads p2 gate] 0]]
 }
 
-set pitch [expr {[dict get [unit 0 0] end]}]
-set line(0) [unit 0 0]
-for {set j 1} {$j < $units} {incr j} {
-    set line($j) [unit $j [expr {$j * $pitch}]]
+for {set j 0} {$j < $units} {incr j} {
+    set line($j) [unit_wiring $j [expr {$j * $pitch}] $unit_pads($j)]
 }
+
+# Row ends: the tie pair that closes the last unit, then the columns that
+# tie the dummy gates and bring the bias lines and rails down to the block.
 set row_end [expr {$units * $pitch}]
-lassign [tie n $row_end 0.1] x pad
+lassign [tie n $row_end [expr {$sd(vdd) - 1.0}]] - pad
 stub $pad $sd(vdd)
-rect nwell [expr {$row_end - 0.35}] -0.4 [expr {$x + 0.35}] [expr {$row_top + 0.25}]
-set left_edge -2.0
+lassign [tie p $row_end [expr {$sd(vss) + 0.55}]] - pad
+stub $pad $sd(vss)
+set index 0
+foreach name {high low vp vctrl vdd vss} {
+    set right_column($name) [expr {$row_end + 1.0 + $column_gap * $index}]
+    incr index
+}
+set left_column(high) -0.7
+set left_column(low) -1.3
+set left_edge -1.8
+rect nwell -0.4 [expr {$p_gate_edge - 0.1}] [expr {$row_end + 0.85}] [expr {$sd(vdd) + 0.5}]
 
 # Tap k leaves unit k+1 at its column and reaches the input of unit k+2.
 for {set j 1} {$j < $units - 1} {incr j} {
@@ -327,219 +410,345 @@ for {set j 1} {$j < $units - 1} {incr j} {
 track $gate(tap) $left_edge [dict get $line(1) input]
 pin clk_line m2 [expr {$left_edge + 0.2}] $gate(tap)
 
-# Dummy gates tie to their rails through columns beyond each row end.
-set tie_right [expr {$row_end + 0.9}]
-foreach {x1 x2 column} [list $left_edge $pitch [expr {$left_edge + 0.4}] \
-                            [expr {($units - 1) * $pitch}] $tie_right $tie_right] {
-    set low_column [expr {$column + 0.6}]
-    track $gate(high) $x1 [expr {max($x2, $column)}]
-    track $gate(low) $x1 [expr {max($x2, $low_column)}]
-    via1 $column $gate(high)
-    via1 $column $sd(vdd)
-    column $column $sd(vdd) $gate(high)
-    via1 $low_column $gate(low)
-    via1 $low_column $sd(vss)
-    column $low_column $sd(vss) $gate(low)
+# dummy gates
+set right_start [expr {($units - 1) * $pitch}]
+foreach {name x1 x2} [list high $left_column(high) [dict get $line(0) last] low $left_column(low) [dict get $line(0) last] \
+                          high $right_start $right_column(high) low $right_start $right_column(low)] {
+    track $gate($name) $x1 $x2
+}
+foreach x [list $left_column(high) $right_column(high)] {
+    via1 $x $gate(high)
+    via1 $x $sd(vdd)
+    column $x $gate(high) $sd(vdd)
+}
+foreach x [list $left_column(low) $right_column(low)] {
+    via1 $x $gate(low)
+    via1 $x $sd(vss)
+    column $x $sd(vss) $gate(low)
 }
 
 # DETECTOR, MONITOR, REPLICA AND PUMP
-# Devices as {instance size drain gate source}. The detector sits last, next
-# to the columns where ck0 and ck16 arrive.
+# Devices as {instance size drain gate source}, in one row below the line.
 proc detector {prefix clk inp inn q} {
     set n ${prefix}_
-    return [list \
-        p [list ${n}xpx det_cross_p ${n}x ${n}y vdd  ${n}xpy det_cross_p ${n}y ${n}x vdd \
-                ${n}xrx det_reset ${n}x $clk vdd  ${n}xry det_reset ${n}y $clk vdd \
-                ${n}xrp det_reset ${n}p $clk vdd  ${n}xrn det_reset ${n}n $clk vdd \
-                ${n}xq1 det_out_p $q ${n}x vdd  ${n}xq2 det_out_p $q ${n}qb vdd \
-                ${n}xb1 det_out_p ${n}qb ${n}y vdd  ${n}xb2 det_out_p ${n}qb $q vdd \
-                ${n}xb5 det_out_p ${n}qb enable vdd] \
-        n [list ${n}xb6 det_nand_n ${n}b2 enable vss  ${n}xb4 det_nand_n ${n}b1 $q ${n}b2 \
-                ${n}xb3 det_nand_n ${n}qb ${n}y ${n}b1  ${n}xq4 det_out_n ${n}q1 ${n}qb vss \
-                ${n}xq3 det_out_n $q ${n}x ${n}q1  ${n}xny det_cross_n ${n}y ${n}x ${n}n \
-                ${n}xnx det_cross_n ${n}x ${n}y ${n}p  ${n}xtail det_tail ${n}s $clk vss \
-                ${n}xinn det_in ${n}n $inn ${n}s  ${n}xinp det_in ${n}p $inp ${n}s]]
+    return [dict create \
+        p_core [list ${n}xpx det_cross_p ${n}x ${n}y vdd  ${n}xpy det_cross_p ${n}y ${n}x vdd \
+                     ${n}xq1 det_out_p $q ${n}x vdd  ${n}xq2 det_out_p $q ${n}qb vdd \
+                     ${n}xb1 det_out_p ${n}qb ${n}y vdd  ${n}xb2 det_out_p ${n}qb $q vdd \
+                     ${n}xb5 det_out_p ${n}qb enable vdd] \
+        p_clock [list ${n}xrx det_reset ${n}x $clk vdd  ${n}xry det_reset ${n}y $clk vdd \
+                      ${n}xrp det_reset ${n}p $clk vdd  ${n}xrn det_reset ${n}n $clk vdd] \
+        n_core [list ${n}xb6 det_nand_n ${n}b2 enable vss  ${n}xb4 det_nand_n ${n}b1 $q ${n}b2 \
+                     ${n}xb3 det_nand_n ${n}qb ${n}y ${n}b1  ${n}xq4 det_out_n ${n}q1 ${n}qb vss \
+                     ${n}xq3 det_out_n $q ${n}x ${n}q1  ${n}xny det_cross_n ${n}y ${n}x ${n}n \
+                     ${n}xnx det_cross_n ${n}x ${n}y ${n}p] \
+        n_clock [list ${n}xtail det_tail ${n}s $clk vss] \
+        n_inp [list ${n}xinp det_in ${n}p $inp ${n}s] \
+        n_inn [list ${n}xinn det_in ${n}n $inn ${n}s]]
 }
+
+proc items {devices} {
+    set result {}
+    foreach {instance key drain gate_net source} $devices {
+        lappend result [list device $instance $key $drain $gate_net $source]
+    }
+    return $result
+}
+
+# The detector's input pair sits on the axis below ck8, so ck0 and ck16
+# reach it over mirrored routes. The other devices on ck0 (the monitor's
+# clock) and on ck16 (its stand-ins for that clock and the logic pins) sit
+# just outside the pair, on their own sides.
 set monitor [detector mon ck0 ck12 vref mon]
 set phase [detector pd ck14 ck16 ck0 early]
-set p_devices [concat \
-    {xup pump_up ua vp vdd  xus pump_up_sw vctrl up_b ua} \
-    {xrp rep_p vp vp rt  xrt rep_ps rt enable_b vdd  xei inv_p enable_b enable vdd} \
-    [dict get $monitor p] \
-    {xd16p ck16_reset vdd ck16 vdd  xd16lp ck16_pin_p vdd ck16 vdd} \
-    [dict get $phase p]]
-set n_devices [concat \
-    {xdn pump_dn da vctrl vss  xds pump_dn_sw vctrl dn da} \
-    {xrn rep_n vp vctrl rs  xrs rep_ns rs enable vss  xrg rep_ground vp enable_b vss  xen inv_n enable_b enable vss} \
-    [dict get $monitor n] \
-    {xd16n ck16_tail vss ck16 vss  xd16ln ck16_pin_n vss ck16 vss} \
-    [dict get $phase n]]
+set block_row [concat \
+    {{tie n}} [items {xup pump_up ua vp vdd  xus pump_up_sw vctrl up_b ua  xrp rep_p vp vp rt \
+                      xrt rep_ps rt enable_b vdd  xei inv_p enable_b enable vdd}] \
+    {{tie n}} [items [dict get $monitor p_core]] \
+    {{tie n}} [items [dict get $monitor p_clock]] \
+    {well} \
+    {{tie p}} [items {xdn pump_dn da vctrl vss  xds pump_dn_sw vctrl dn da  xrn rep_n vp vctrl rs \
+                      xrs rep_ns rs enable vss  xrg rep_ground vp enable_b vss  xen inv_n enable_b enable vss}] \
+    {{tie p}} [items [dict get $monitor n_core]] \
+    {{tie p}} [items [concat [dict get $monitor n_inp] [dict get $monitor n_inn] [dict get $monitor n_clock] \
+                             [dict get $phase n_inn] [dict get $phase n_inp] \
+                             {xd16n ck16_tail vss ck16 vss  xd16ln ck16_pin_n vss ck16 vss}]] \
+    {{tie p}} [items [concat [dict get $phase n_clock] [dict get $phase n_core]]] \
+    {{tie p}} \
+    {well} \
+    {{tie n}} [items {xd16p ck16_reset vdd ck16 vdd  xd16lp ck16_pin_p vdd ck16 vdd}] [items [dict get $phase p_clock]] \
+    {{tie n}} [items [dict get $phase p_core]] \
+    {{tie n}}]
 
-proc add_terminal {side net pad} {
-    global terminals
-    dict lappend terminals $net [list $side $pad]
+proc pad_offsets {key} {
+    lassign [device_cell $key] name geometry
+    lassign [dict get $geometry left] a b c d
+    lassign [dict get $geometry right] e f g h
+    return [list [expr {($a + $c) / 2.0}] [expr {($e + $g) / 2.0}]]
 }
 
-set terminals [dict create]
-set x [expr {$tie_right + 2.0}]
-set block_left $x
-lassign [tie n $x 0.1] x pad
-add_terminal sd vdd $pad
-set count 0
-foreach {instance key drain gate_net source} $p_devices {
-    set x [expr {$x + $device_gap}]
-    if {[incr count] % 6 == 0} {
-        lassign [tie n $x 0.1] x pad
-        add_terminal sd vdd $pad
-        set x [expr {$x + $device_gap}]
-    }
-    lassign [place $instance $key $x 0] x left right pad
-    add_terminal sd $drain $left
-    add_terminal sd $source $right
-    add_terminal gate $gate_net $pad
-    if {$drain eq $source} {
-        bridge $left $right [expr {$drain eq "vdd" ? $sd(vdd) : $sd(vss)}]
-    }
-}
-rect nwell [expr {$block_left - 0.35}] -0.4 [expr {$x + 0.35}] [expr {$row_top + 0.25}]
-set x [expr {$x + $well_gap}]
-lassign [tie p $x 0.1] x pad
-add_terminal sd vss $pad
-set count 0
-foreach {instance key drain gate_net source} $n_devices {
-    set x [expr {$x + $device_gap}]
-    if {[incr count] % 6 == 0} {
-        lassign [tie p $x 0.1] x pad
-        add_terminal sd vss $pad
-        set x [expr {$x + $device_gap}]
-    }
-    lassign [place $instance $key $x 0] x left right pad
-    add_terminal sd $drain $left
-    add_terminal sd $source $right
-    add_terminal gate $gate_net $pad
-    if {$drain eq $source} {
-        bridge $left $right [expr {$drain eq "vdd" ? $sd(vdd) : $sd(vss)}]
-    }
-}
-
-# Tracks: every block net has its own, and a column joins its source and
-# drain track to its gate track past the last device.
-set arriving {ck16 2 ck0 1 ck12 3 ck14 4}
-set nets [concat {ck16 ck0} [lsort [dict keys $terminals]]]
-set nets [lsort -unique -command {apply {{a b} {
-    set order {ck16 0 ck0 1}
-    set ia [expr {[dict exists $order $a] ? [dict get $order $a] : 2}]
-    set ib [expr {[dict exists $order $b] ? [dict get $order $b] : 2}]
-    expr {$ia != $ib ? $ia - $ib : [string compare $a $b]}
-}}} $nets]
-set sd_index 5
-set gate_index 6
-set x [expr {$x + $column_gap}]
-foreach net $nets {
-    set sd_pads {}
-    set gate_pads {}
-    foreach terminal [dict get $terminals $net] {
-        lassign $terminal side pad
-        lappend ${side}_pads $pad
-    }
-    if {$net in {vdd vss}} {
-        set sd_y $sd($net)
-    } elseif {[dict exists $arriving $net]} {
-        set sd_y [long_track [dict get $arriving $net]]
-    } elseif {[llength $sd_pads]} {
-        set sd_y [long_track $sd_index]
-        incr sd_index
-    } else {
-        set sd_y {}
-    }
-    if {$net in {vp vctrl}} {
-        set gate_y $gate($net)
-    } elseif {[llength $gate_pads]} {
-        set gate_y [gate_track $gate_index]
-        incr gate_index
-    } else {
-        set gate_y {}
-    }
-    set link {}
-    if {$sd_y ne {} && $gate_y ne {}} {
-        set x [expr {$x + $column_gap}]
-        set link $x
-        via1 $link $sd_y
-        via1 $link $gate_y
-        column $link $sd_y $gate_y
-        set links($net) $link
-    }
-    foreach side {sd gate} {
-        set y [set ${side}_y]
-        if {$y eq {} || ($side eq "sd" && $net in {vdd vss}) || ($side eq "gate" && $net in {vp vctrl})} {
-            foreach pad [set ${side}_pads] { stub $pad $y }
-            continue
+# x plan
+# Gaps between bounding boxes: a pmos box already holds its well margin.
+array set gap {pfet 0.15 nfet 0.3 n 0.15 p 0.3}
+set x 0
+set last_gap 0
+set plan {}
+set wells {}
+set well_start {}
+foreach item [concat $block_row {well}] {
+    switch [lindex $item 0] {
+        well {
+            if {$well_start ne {}} {
+                lappend wells [list $well_start [expr {$x - $last_gap}]]
+                set well_start {}
+            }
+            set x [expr {$x + $well_gap - $last_gap}]
         }
-        set xs $link
-        foreach pad [set ${side}_pads] {
-            stub $pad $y
-            lappend xs [lindex $pad 0]
+        tie {
+            if {[lindex $item 1] eq "n" && $well_start eq {}} {
+                set well_start $x
+            }
+            lappend plan [list tie [lindex $item 1] $x]
+            set last_gap $gap([lindex $item 1])
+            set x [expr {$x + 0.45 + $last_gap}]
         }
-        set xs [lsort -real $xs]
-        track $y [lindex $xs 0] [lindex $xs end]
-        set net_track($net,$side) [list $y [lindex $xs end]]
+        device {
+            lassign $item - instance key
+            lassign [device_reach $key] - - half
+            set centre($instance) [expr {$x + $half}]
+            lappend plan [concat $item $centre($instance)]
+            set last_gap $gap([lindex $size($key) 0])
+            set x [expr {$x + 2 * $half + $last_gap}]
+        }
     }
 }
-set block_right [expr {$x + $column_gap}]
-
-# CLOCK ROUTES
-# Every ck column runs to the bottom edge. ck12 and ck14 go straight to the
-# block. ck0 and ck16 have the same metal2 length and the same vias up to the
-# detector's input gates, and metal1 risers one track pitch apart: ck16
-# first runs back along the row, so the point where it turns is solved from
-# both routes.
-set bottom [expr {[long_track $sd_index] - 0.6}]
-for {set j 0} {$j < $units} {incr j} {
-    column [dict get $line($j) ck_column] $bottom $sd(unit_b)
-}
+set x [expr {$x - $well_gap}]
+load dll_core
 proc ck_x {k} {
     global line
     return [dict get $line([expr {$k + 1}]) ck_column]
 }
-foreach {net k} {ck12 12 ck14 14} {
-    set y [long_track [dict get $arriving $net]]
-    via1 [ck_x $k] $y
-    track $y [ck_x $k] $links($net)
+set axis [expr {([ck_x 0] + [ck_x 16]) / 2.0}]
+set shift [expr {round(($axis - ($centre(pd_xinn) + $centre(pd_xinp)) / 2.0) * 200) / 200.0}]
+set block_left [expr {$shift - 0.2}]
+set block_right [expr {$x + $shift}]
+
+# terminals by x
+set terminals [dict create]
+proc add_terminal {side net x} {
+    global terminals
+    dict lappend terminals $net [list $side $x]
 }
-set input_n [lindex [dict get $terminals ck0] end 1 0]
-set input_p [lindex [dict get $terminals ck16] end 1 0]
-set turn0 [expr {([ck_x 3] + [ck_x 4]) / 2.0}]
-set turn16 [expr {([ck_x 16] + 2 * $links(ck16) - $input_p - 2 * $links(ck0) + [ck_x 0] + $input_n) / 2.0}]
-set first [long_track 0]
-foreach {k turn net} [list 0 $turn0 ck0 16 $turn16 ck16] {
-    set second [long_track [dict get $arriving $net]]
-    via1 [ck_x $k] $first
-    track $first [ck_x $k] $turn
-    via1 $turn $first
-    via1 $turn $second
-    column $turn $first $second
-    track $second $turn $links($net)
+foreach entry $plan {
+    if {[lindex $entry 0] eq "tie"} {
+        add_terminal sd [expr {[lindex $entry 1] eq "n" ? "vdd" : "vss"}] [expr {[lindex $entry 2] + $shift + 0.225}]
+        continue
+    }
+    lassign $entry - instance key drain gate_net source x
+    set x [expr {$x + $shift}]
+    lassign [pad_offsets $key] left right
+    add_terminal sd $drain [expr {$x + $left}]
+    add_terminal sd $source [expr {$x + $right}]
+    add_terminal gate $gate_net $x
 }
-puts "ck0 m2 [expr {$links(ck0) - [ck_x 0] + $links(ck0) - $input_n}] um, ck16 m2 [expr {[ck_x 16] - $turn16 + $links(ck16) - $turn16 + $links(ck16) - $input_p}] um"
-for {set k 0} {$k < $units - 1} {incr k} {
-    if {abs($turn16 - [ck_x [expr {$k - 1}]]) < 0.6} {
-        error "the ck16 turn at $turn16 um meets the ck column of unit $k"
+foreach k {0 12 14 16} {
+    add_terminal gate ck$k [ck_x $k]
+}
+foreach net {vp vctrl} {
+    add_terminal sd $net $right_column($net)
+}
+
+# Link columns join a net's source and drain track to its gate track past
+# the last device.
+set link_x $block_right
+foreach net [lsort [dict keys $terminals]] {
+    set sides [lsort -unique [lmap terminal [dict get $terminals $net] {lindex $terminal 0}]]
+    if {[llength $sides] == 2 && $net ni {vdd vss}} {
+        set link_x [expr {$link_x + $column_gap}]
+        set link($net) $link_x
+        add_terminal sd $net $link_x
+        add_terminal gate $net $link_x
     }
 }
+puts "block from [format %.2f $block_left] to [format %.2f $link_x] um, ck0 at [format %.2f [ck_x 0]], ck16 at [format %.2f [ck_x 16]]"
+if {[ck_x 0] > $block_left - 0.6 || [ck_x 16] < $link_x + 0.6} {
+    error "the block ($block_left to $link_x um) reaches the ck0 or ck16 column"
+}
+
+# Tracks: nets whose spans leave room share a track. ck12 and ck14 come
+# first, below the line; ck0 and ck16 share the last, next to the gates,
+# with one empty track above them.
+proc span {net side} {
+    global terminals
+    set xs {}
+    foreach terminal [dict get $terminals $net] {
+        if {[lindex $terminal 0] eq $side} {
+            lappend xs [lindex $terminal 1]
+        }
+    }
+    set xs [lsort -real $xs]
+    return [list $net [lindex $xs 0] [lindex $xs end]]
+}
+
+proc pack {spans first} {
+    set ends {}
+    set rows [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set row 0
+        while {$row < [llength $ends] && [lindex $ends $row] > $x1 - 0.5} {
+            incr row
+        }
+        if {$row == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $row $x2
+        }
+        dict set rows $net [expr {$first + $row}]
+    }
+    return [list $rows [expr {$first + [llength $ends]}]]
+}
+
+set gate_spans {}
+set sd_spans {}
+foreach net [dict keys $terminals] {
+    foreach side {gate sd} {
+        if {[lsearch -index 0 [dict get $terminals $net] $side] < 0} {
+            continue
+        }
+        if {$side eq "gate" && $net ni {ck0 ck16 ck12 ck14}} {
+            lappend gate_spans [span $net gate]
+        } elseif {$side eq "sd" && $net ni {vdd vss}} {
+            lappend sd_spans [span $net sd]
+        }
+    }
+}
+lassign [pack $gate_spans 2] gate_row gate_count
+dict set gate_row ck12 0
+dict set gate_row ck14 1
+dict set gate_row ck0 [expr {$gate_count + 1}]
+dict set gate_row ck16 [expr {$gate_count + 1}]
+lassign [pack $sd_spans 2] sd_row sd_count
+dict set sd_row vdd 0
+dict set sd_row vss 1
+proc gate_y {net} {
+    global gate_row ck_end track_pitch
+    return [expr {$ck_end - 0.7 - $track_pitch * [dict get $gate_row $net]}]
+}
+set block_gate_edge [expr {[gate_y ck0] - 0.5}]
+
+# devices
+set block_pads [dict create]
+set low 1e9
+foreach entry $plan {
+    if {[lindex $entry 0] eq "tie"} {
+        continue
+    }
+    lassign $entry - instance key drain gate_net source x
+    lassign [place $instance $key [expr {$x + $shift}] $block_gate_edge top gate_top] - left right pad
+    dict set block_pads $instance [list $drain $left $source $right $gate_net $pad]
+    set low [expr {min($low, [lindex $left 1], [lindex $right 1])}]
+}
+set block_sd(vdd) [expr {$low - 0.6}]
+set block_sd(vss) [expr {$block_sd(vdd) - 0.8}]
+proc sd_y {net} {
+    global sd_row block_sd track_pitch
+    if {$net in {vdd vss}} {
+        return $block_sd($net)
+    }
+    return [expr {$block_sd(vss) - 0.7 - $track_pitch * ([dict get $sd_row $net] - 2)}]
+}
+set bottom_edge [expr {$block_sd(vss) - 0.7 - $track_pitch * ($sd_count - 2) - 0.3}]
+
+# wells and ties
+foreach well $wells {
+    lassign $well x1 x2
+    rect nwell [expr {$x1 + $shift - 0.2}] [expr {$low - 0.2}] [expr {$x2 + $shift + 0.2}] [expr {$block_gate_edge + 0.2}]
+}
+foreach entry $plan {
+    if {[lindex $entry 0] eq "tie"} {
+        lassign $entry - kind x
+        lassign [tie $kind [expr {$x + $shift}] $low] - pad
+        stub $pad $block_sd([expr {$kind eq "n" ? "vdd" : "vss"}])
+    }
+}
+
+# stubs
+dict for {instance entry} $block_pads {
+    lassign $entry drain left source right gate_net pad
+    stub $left [sd_y $drain]
+    stub $right [sd_y $source]
+    stub $pad [gate_y $gate_net]
+    if {$drain eq $source} {
+        bridge $left $right [sd_y $drain]
+    }
+}
+
+# tracks and links
+foreach net [dict keys $terminals] {
+    foreach side {gate sd} {
+        if {[lsearch -index 0 [dict get $terminals $net] $side] < 0 || ($side eq "sd" && $net in {vdd vss})} {
+            continue
+        }
+        lassign [span $net $side] - x1 x2
+        track [${side}_y $net] $x1 $x2
+    }
+    if {[info exists link($net)]} {
+        via1 $link($net) [sd_y $net]
+        via1 $link($net) [gate_y $net]
+        column $link($net) [sd_y $net] [gate_y $net]
+    }
+}
+
+# CLOCK COLUMNS
+# Every ck column runs down to the same depth below the line; ck0 and ck16
+# go on beside the block to their shared track, ck12 and ck14 to theirs.
+for {set j 0} {$j < $units} {incr j} {
+    column [dict get $line($j) ck_column] $ck_end [dict get $line($j) ck_high]
+}
+foreach k {0 16 12 14} {
+    set y [gate_y ck$k]
+    column [ck_x $k] $y $ck_end
+    via1 [ck_x $k] $y
+}
+set ck0_length [expr {[lindex [span ck0 gate] 2] - [ck_x 0]}]
+set ck16_length [expr {[ck_x 16] - [lindex [span ck16 gate] 1]}]
+puts "ck0 and ck16 routes: [format %.2f $ck0_length] and [format %.2f $ck16_length] um of metal2, [format %.2f [expr {$ck_end - [gate_y ck0]}]] um of metal1 below the line"
+if {abs($ck0_length - $ck16_length) > 0.02} {
+    error "the ck0 and ck16 routes differ"
+}
+
+# BIAS LINES AND RAILS
+foreach net {vp vctrl} {
+    track $gate($net) 0 $right_column($net)
+    via1 $right_column($net) $gate($net)
+    via1 $right_column($net) [sd_y $net]
+    column $right_column($net) [sd_y $net] $gate($net)
+}
+track $sd(vdd) $left_edge $right_column(vdd) $rail_width
+track $sd(vss) $left_edge $right_column(vss) $rail_width
+track $block_sd(vdd) $block_left $right_column(vdd) $rail_width
+track $block_sd(vss) $block_left $right_column(vss) $rail_width
+via1 $right_column(vdd) $sd(vdd)
+via1 $right_column(vdd) $block_sd(vdd)
+column $right_column(vdd) $block_sd(vdd) $sd(vdd)
 
 # TOP EDGE
 # tb16 and tb17 carry the latch inputs that the samplers put on the other
 # taps, as devices hung off their columns under a vss rail that crosses every
 # tb column alike.
-set load_row [expr {[gate_track $gate_index] + 0.6}]
+set load_row [expr {$sd(vdd) + 1.2}]
 set tb_loads {16 {xd16a latch_in xd16b latch_in} 17 {xd17a latch_in2}}
 set load_top $load_row
+set load_pads {}
+set load_pairs {}
 foreach {k devices} $tb_loads {
     set column_x [dict get $line([expr {$k + 1}]) tb_column]
     set x [expr {$column_x + 0.6}]
     set gate_pads {}
     foreach {instance key} $devices {
-        lassign [place $instance $key $x $load_row bottom] x left right pad
+        lassign [device_reach $key bottom] - - half
+        lassign [place $instance $key [expr {$x + $half}] $load_row bottom] x left right pad
         lappend gate_pads $pad
         set load_top [expr {max($load_top, [lindex $left 2])}]
         lappend load_pads $left $right
@@ -555,39 +764,31 @@ set top_rail [expr {$load_top + 0.7}]
 foreach pad $load_pads { stub $pad $top_rail }
 foreach {left right} $load_pairs { bridge $left $right $top_rail }
 set top_edge [expr {$top_rail + 0.8}]
-track $top_rail $left_edge $block_right $rail_width
-set rail_column [expr {$block_right + 0.3}]
-via1 $rail_column $top_rail
-via1 $rail_column $sd(vss)
-column $rail_column $sd(vss) $top_rail
-set right_edge [expr {$rail_column + 1.0}]
-
+track $top_rail $left_edge $right_column(vss) $rail_width
+foreach y [list $block_sd(vss) $sd(vss) $top_rail] {
+    via1 $right_column(vss) $y
+}
+column $right_column(vss) $block_sd(vss) $top_rail
 for {set j 0} {$j < $units} {incr j} {
-    column [dict get $line($j) tb_column] $sd(unit_a) $top_edge
+    column [dict get $line($j) tb_column] [dict get $line($j) tb_low] $top_edge
 }
 
-# RAILS, BIAS LINES AND PORTS
-track $sd(vdd) $left_edge $right_edge $rail_width
-track $sd(vss) $left_edge $right_edge $rail_width
-track $gate(vp) 0 $links(vp)
-track $gate(vctrl) 0 $right_edge
-pin vdd m2 [expr {$right_edge - 0.3}] $sd(vdd)
-pin vss m2 [expr {$right_edge - 0.3}] $sd(vss)
-pin vctrl m2 [expr {$right_edge - 0.3}] $gate(vctrl)
+# PORTS
+pin vdd m2 $right_column(vdd) $sd(vdd)
+pin vss m2 $right_column(vss) $sd(vss)
+pin vctrl m2 $right_column(vctrl) $gate(vctrl)
 foreach net {enable vref up_b dn early mon} {
-    lassign $net_track($net,gate) y end
-    track $y $end $right_edge
-    pin $net m2 [expr {$right_edge - 0.3}] $y
+    pin $net m2 [lindex [span $net gate] 2] [gate_y $net]
 }
 for {set k 0} {$k < 16} {incr k} {
     pin tb$k m1 [dict get $line([expr {$k + 1}]) tb_column] [expr {$top_edge - 0.1}]
 }
 foreach k {0 8 13 14} {
-    pin ck$k m1 [ck_x $k] [expr {$bottom + 0.1}]
+    pin ck$k m1 [ck_x $k] [expr {$ck_end + 0.1}]
 }
 
 paint_ties
 select top cell
 writeall force
-puts "dll_core: [format %.1f [expr {$right_edge - $left_edge}]] x [format %.1f [expr {$top_edge - $bottom}]] um, unit pitch [format %.2f $pitch] um"
+puts "dll_core: [format %.1f [expr {$right_column(vss) + 0.5 - $left_edge}]] x [format %.1f [expr {$top_edge - $bottom_edge}]] um, unit pitch [format %.2f $pitch] um"
 quit -noprompt
