@@ -26,8 +26,6 @@ for layer, datatype, colour in layers:
     node.dither_pattern = 5 if layer == 64 else 1
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
-if window:
-    view.zoom_box(db.DBox(*window))
-else:
-    view.zoom_fit()
-view.save_image(png, 1600, 220 if not window else 900)
+box = db.DBox(*window) if window else view.cellview(view.active_cellview_index).layout().top_cell().dbbox()
+view.zoom_box(box)
+view.save_image(png, 1600, int(1600 * box.height() / box.width()) + 20)
