@@ -32,13 +32,16 @@ test: all
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# Short benches at the crossings of the supply, temperature and passive
-# ranges, once before the corners are closed. Not part of CI.
+# The shortest bench of each block at the crossings of the supply,
+# temperature and passive ranges, once before the corners are closed: the
+# front end and latches, the bias, the leakage of every block, the loop
+# (clock buffer, core, filter, control) and the stop buffer and logic in the
+# power run. Not part of CI.
 CROSSINGS := ss,fast_hot_low_supply,fast_hot_low_supply_vddio_high,slow_cold_vddio_high,slow_low_rc,fast_high_rc
 
 crossings:
 	mkdir -p build
-	signoff sim benches/crossings.toml front_end bias power_down --corner $(CROSSINGS) -j 2 \
+	signoff sim benches/crossings.toml front_end bias power_down acquisition power --corner $(CROSSINGS) -j 4 \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
