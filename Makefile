@@ -39,7 +39,7 @@ signoff: all
 # power run. Not part of CI.
 CROSSINGS := ss,fast_hot_low_supply,fast_hot_low_supply_vddio_high,slow_cold_vddio_high,slow_low_rc,fast_high_rc
 
-crossings:
+crossings: all
 	mkdir -p build
 	signoff sim benches/crossings.toml front_end bias power_down acquisition power --corner $(CROSSINGS) -j 4 \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
