@@ -102,6 +102,62 @@ Input stage as the tap load
    Run: load_check at tt and ss (load_difference_ps 0.0066 and 0.0055,
    cpu_s 80 each).
 
+Phase error with mismatch: common part and scatter
+   The first cut gave 33.9 to 74.7 ps over the 20 draws at ss, 5 of them
+   over 60 ps. Split over the draws, the common part is small and the
+   scatter is not:
+
+   - The per-tap mean over the 20 draws stays within 12.5 ps (phase 8
+     +12.5 ps, phase 4 +11.5 ps, phase 11 -11.6 ps), inside the 15 ps share.
+     With only 20 draws it still carries about 6 ps of scatter (31 ps over
+     the square root of 20).
+   - The line without mismatch has 8.6 ps at worst at ss and 7.8 ps at tt.
+     Two effects make it up. The detector balances with tap 16 late by
+     8.0 ps at ss (7.3 ps at tt), which stretches the line by half a
+     picosecond a tap. The odd phases, which are falling taps read through
+     a rising buffer output, come 7 to 8.5 ps early at ss (1 to 4.5 ps at
+     tt), because the stage's falling and rising delays and the buffer's
+     rise and fall differ. Both are inside the share and neither is cured
+     yet. Note that the odd phases are steep in the buffer's ratio: with the
+     x2 sizing below and the buffer's PMOS at 2.1 um against 1.2 um (1.75:1)
+     they came 18 to 28 ps late over four draws, so the buffer stays at 2:1.
+   - The scatter about the mean has a sigma of 17 to 31 ps a phase (8.9 ps
+     at tap 16, which the loop pins), and the worst draw lies 71 ps from the
+     mean. The step into an odd phase scatters by 22 to 30 ps and the step
+     into an even phase by 9 to 19 ps, so the falling tap with its 0.5 um
+     NMOS switch, and each tap's own buffer, carry most of it. This is five
+     to six times the 5 ps a stage that the plan allows.
+
+   Run: dll_mismatch at ss, 20 draws, schematic, today's sizes
+   (build of the first cut), cpu_s 46.6 to 68.2 a draw; dll_mismatch at ss
+   and tt without mismatch (--samples 0), cpu_s 58.8 and 55.9.
+
+Scatter against device size
+   Every device that turns a slow tap edge into time (the switches and the
+   tap buffer's first inverter) mismatches in threshold, which the tap's
+   slew turns into time, while the starving pair mismatches in current by
+   its threshold over its overdrive. Four draws of each of three sizings,
+   paired with the first four draws of the first cut (rms in ps of phases 1 to 15
+   over the four draws):
+
+   ==============================================  =======  =========  =====
+   Sizing                                          Control  Min delay  rms
+   ==============================================  =======  =========  =====
+   First cut                                       1.05 V   0.72 T     24.5
+   Switches, starving pair, replica, buffer x2     0.93 V   0.52 T     21.2
+   The same x3                                     0.90 V              27.4
+   Switches x2, starving pair L 0.7 to 1.0 um      1.32 V   0.86 T     42.9
+   ==============================================  =======  =========  =====
+
+   A wider starving pair locks at a lower overdrive and loses its gain in
+   area, and a longer one puts the lock close to the switch-limited
+   minimum delay, where the switches set the delay. The x2 sizing was
+   kept.
+   Run: dll_mismatch at ss, 4 draws each, schematic (not kept as
+   sizings); the lock control and the minimum delay (control at vdd) from
+   one-off runs at ss (not kept), on the tenth edge except for the first
+   cut, whose figure is the first to fourth edge of a control sweep.
+
 Conversion logic
 ----------------
 

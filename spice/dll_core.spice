@@ -1,13 +1,13 @@
 .subckt dll_stage in out vn vp vdd vss
-xps a vp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.7 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 4x replica pmos, long for matching
-xp out in a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, sets minimum delay
-xn out in b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, sets minimum delay
-xns b vn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.7 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ 4x replica nmos, long for matching
+xps a vp vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.7 ad=1.95 as=1.95 pd=14 ps=14 $ 4x replica pmos, long and wide for matching
+xp out in a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide to match at slow input edges
+xn out in b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, wide to match at slow input edges
+xns b vn vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.7 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 4x replica nmos, long and wide for matching
 .ends dll_stage
 
 .subckt dll_tap tap tb ck vdd vss
-xp1 tb tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 $ drives two latches and xp2, rise matched to fall
-xn1 tb tap vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ half of xp1
+xp1 tb tap vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.4 ps=5.4 $ slow tap edge, wide to match; twice xn1
+xn1 tb tap vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ slow tap edge, wide to match
 xp2 ck tb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 $ clock and detector loads up to 20 fF
 xn2 ck tb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ half of xp2
 .ends dll_tap
@@ -136,9 +136,9 @@ xd17a vss tb17 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 * REPLICA BIAS
 * One quarter of a stage's starving pair, so vp gives the pmos the current
 * that vctrl gives the nmos. Off and vp grounded when disabled.
-xrn vp vctrl rs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ quarter of stage nmos
+xrn vp vctrl rs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ quarter of stage nmos
 xrs rs enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, drop under 10 mV
-xrp vp vp rt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ quarter of stage pmos
+xrp vp vp rt vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ quarter of stage pmos
 xrt rt enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, drop under 10 mV
 xrg vp enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ grounds vp when off
 cvp vp vss 20f
