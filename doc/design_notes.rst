@@ -109,36 +109,31 @@ Phase error with mismatch: common part and scatter
 
    - The per-tap mean over the 20 draws stays within 12.5 ps (phase 8
      +12.5 ps, phase 4 +11.5 ps, phase 11 -11.6 ps), inside the 15 ps share.
-     With only 20 draws it still carries about 6 ps of scatter (31 ps over
+     With only 20 draws it still carries about 6 ps of scatter (28 ps over
      the square root of 20).
    - The line without mismatch has 8.6 ps at worst at ss and 7.8 ps at tt.
-     Two effects make it up. The detector balances with tap 16 late by
-     8.0 ps at ss (7.3 ps at tt), which stretches the line by half a
-     picosecond a tap. The odd phases, which are falling taps read through
-     a rising buffer output, come 7 to 8.5 ps early at ss (1 to 4.5 ps at
-     tt), because the stage's falling and rising delays and the buffer's
-     rise and fall differ. Both are inside the share and neither is cured
-     yet. Note that the odd phases are steep in the buffer's ratio: with the
-     x2 sizing below and the buffer's PMOS at 2.1 um against 1.2 um (1.75:1)
-     they came 18 to 28 ps late over four draws, so the buffer stays at 2:1.
+     The detector balances with tap 16 late by 8.0 ps at ss (7.3 ps at tt),
+     which stretches the line by half a picosecond a tap, and the odd
+     phases come 7 to 8.5 ps early at ss (1 to 4.5 ps at tt).
    - The scatter about the mean has a sigma of 17 to 31 ps a phase (8.9 ps
      at tap 16, which the loop pins), and the worst draw lies 71 ps from the
      mean. The step into an odd phase scatters by 22 to 30 ps and the step
      into an even phase by 9 to 19 ps, so the falling tap with its 0.5 um
      NMOS switch, and each tap's own buffer, carry most of it. This is five
-     to six times the 5 ps a stage that the plan allows.
+     to six times the 5 ps a stage that the plan allows, so the scatter,
+     not the common part, broke the row.
 
-   Run: dll_mismatch at ss, 20 draws, schematic, today's sizes
-   (build of the first cut), cpu_s 46.6 to 68.2 a draw; dll_mismatch at ss
-   and tt without mismatch (--samples 0), cpu_s 58.8 and 55.9.
+   Run: dll_mismatch at ss, 20 draws, schematic, first-cut sizes,
+   cpu_s 46.6 to 68.2 a draw; dll_mismatch at ss and tt without mismatch
+   (--samples 0), cpu_s 58.8 and 55.9.
 
 Scatter against device size
    Every device that turns a slow tap edge into time (the switches and the
    tap buffer's first inverter) mismatches in threshold, which the tap's
    slew turns into time, while the starving pair mismatches in current by
-   its threshold over its overdrive. Four draws of each of three sizings,
-   paired with the first four draws of the first cut (rms in ps of phases 1 to 15
-   over the four draws):
+   its threshold over its overdrive. Four draws of each of three sizings
+   were paired with the first four draws of the first cut (rms in ps of
+   phases 1 to 15 over the four draws):
 
    ==============================================  =======  =========  =====
    Sizing                                          Control  Min delay  rms
@@ -149,14 +144,98 @@ Scatter against device size
    Switches x2, starving pair L 0.7 to 1.0 um      1.32 V   0.86 T     42.9
    ==============================================  =======  =========  =====
 
-   A wider starving pair locks at a lower overdrive and loses its gain in
-   area, and a longer one puts the lock close to the switch-limited
-   minimum delay, where the switches set the delay. The x2 sizing was
-   kept.
-   Run: dll_mismatch at ss, 4 draws each, schematic (not kept as
-   sizings); the lock control and the minimum delay (control at vdd) from
-   one-off runs at ss (not kept), on the tenth edge except for the first
-   cut, whose figure is the first to fourth edge of a control sweep.
+   In the x2 and x3 rows the buffer's PMOS was 1.75 times its NMOS, which
+   puts the odd phases about 20 ps late, so their rms holds that offset as
+   well as the scatter. A wider starving pair locks at a lower overdrive
+   and loses its gain in area, and a longer one puts the lock close to the
+   switch-limited minimum delay, where the switches set the delay and
+   their mismatch dominates. The x2 sizing was kept: the switches, the
+   starving pair, the replica and the buffer's first inverter are twice as
+   wide at the same lengths, so the line keeps its 1:4 replica and its
+   delay against control, and its minimum delay at ss falls from 0.72 to
+   0.52 of a period.
+   Run: dll_mismatch at ss, 4 draws each, schematic (sizings not kept);
+   the lock control and the minimum delay (control at vdd) from one-off
+   runs at ss (not kept), on the tenth edge except for the first cut,
+   whose figure is the first to fourth edge of a control sweep.
+
+Phase error with mismatch after resizing
+   With the x2 sizing and the tap buffer at 2.25:1 the 20 draws at ss give
+   16.0 to 37.5 ps, all within 60 ps.
+
+   ==========================================  ============  ============
+   20 draws at ss                              First cut     Now
+   ==========================================  ============  ============
+   Worst draw (edge_error_ps)                  74.7 ps       37.5 ps
+   Best draw                                   33.9 ps       16.0 ps
+   Per-tap mean, largest over phases 1 to 15   12.5 ps       10.0 ps
+   Per-tap mean at tap 16                      5.3 ps        11.3 ps
+   Per-tap sigma, phases 1 to 15               17 to 31 ps   10.5 to 16 ps
+   Per-tap sigma at tap 16                     8.9 ps        6.9 ps
+   Worst draw's distance from the mean         71 ps         35.5 ps
+   Step sigma into odd / even phases           22-30 / 9-19  10-14 / 7-9
+   ==========================================  ============  ============
+
+   The scatter is about half the first cut's, and the mid-line sigma of
+   13 to 15 ps still points to about 7 ps a stage, above the 5 ps that
+   the plan assumes. The margin to the limit comes from the lower common
+   part as much as from the scatter.
+   Run: dll_mismatch at ss, 20 draws, schematic, cpu_s 38.5 to 69.8 a
+   draw (on a loaded machine).
+
+Odd phases set by the tap buffer's ratio
+   With the x2 sizing and the tap buffer still at 2:1, the odd phases came
+   9 to 23 ps late at tt and up to 28 ps at ff without mismatch. An odd
+   phase is a falling tap read through a rising buffer output. The tap
+   edge is slow (the stage is starved), so the first inverter's switching
+   threshold against mid-rail sets when the odd phases come relative to
+   the even ones, and the wider devices now drive a load that is small
+   beside them, which leaves the threshold to decide. The odd phases moved
+   by about 33 ps per micrometre of the buffer's PMOS at tt:
+
+   ========  =============  ============  ============
+   xp1       tt             ss            ff
+   ========  =============  ============  ============
+   2.4 um    23.7 ps        9.7 ps        28.3 ps
+   2.7 um    15.8 (11.6)    8.9 (7.7)     17.1 (15.7)
+   3.0 um    15.6 (11.6)
+   3.6 um    27.3                         31.5
+   ========  =============  ============  ============
+
+   The figure is the bench's edge_error_ps, with the largest over phases 1
+   to 15 alone in brackets. The buffer's PMOS is now 2.7 um against 1.2 um
+   (2.25:1), which centres the odd phases at tt and leaves them 5 ps early
+   at ss and 8 ps late at ff.
+   Run: dll_mismatch at tt, ss and ff without mismatch (--samples 0),
+   schematic, one run per size (sizes not kept), cpu_s 45 to 62 each.
+
+Detector balance with tap 16 late
+   With the x2 sizing the loop balances with tap 16 late by 14.7 ps at tt,
+   8.4 ps at ss and 14.6 ps at ff, against 7.3 and 8.0 ps in the first
+   cut. The line is long evenly, about 1 ps a stage at tt, so phase 15
+   carries most of it. The offset is not in the detector's sense
+   amplifier: with its inputs and its output sense swapped the search
+   lands on the same control to 0.01 mV, wider pull-downs on x (equal
+   loads on x and y) changed nothing, and a whole monitor copy on ck16 in
+   place of the tail and precharge dummies moved tap 16 by 0.1 ps. At
+   mid-rail the tap-to-ck delays of taps 0 and 16 agree within 1.5 ps. The
+   cause is still open and the common part stays inside its 15 ps share
+   only at tt and ss, 15.7 ps over phases 1 to 15 at ff.
+   Run: dll_mismatch at tt without mismatch on each variant (not kept),
+   and a held line at tt probing the tap, tb and ck nodes (not kept).
+
+Simulator settings and phase accuracy
+   The benches run with bypass=1 and a 50 ps step. Held at one control
+   at tt, tap 16 came 14.8 ps late with those settings, and 25.4, 15.0,
+   13.8 and 13.55 ps late with bypass off and steps of 50, 20, 10 and 5 ps,
+   so the line converges near a 10 ps step. Every tap with the bench's
+   settings lay within 3.4 ps of the 5 ps run. Bypass with a small step is
+   badly wrong (tap 16 at -13.4, -28.3, -40.5 and -31.4 ps for 20, 10, 5 and
+   2 ps), so the step must never be cut without turning bypass off. A
+   converged run costs five to ten times the bench's, so the benches keep
+   their settings and the phase errors carry about 3 ps of simulator error.
+   Run: the held line at tt without mismatch at each setting (not kept),
+   cpu_s 5.5 (bench settings) to 104 (2 ps step).
 
 Conversion logic
 ----------------
