@@ -72,21 +72,22 @@ Control search too slow
    The first search bisected the control over 0.5 to 1.7 V in 14 steps of
    48 ns each, with the 32 whole latches on the taps, and took 188 s at tt.
    The search now takes a secant on the reciprocal of the tap-16 delay from
-   1.0 and 1.15 V, and then bisects on the detector's own decision inside a
+   0.95 and 1.1 V, and then bisects on the detector's own decision inside a
    bracket of 2 to a few millivolts around the secant's point, down to
    0.15 mV, all in one ngspice session. The replica's vp needs about ten
    periods to settle after each start (the first edge through the line is
-   46 ps short of the settled one at ss), so the secant times the sixth edge
-   and each decision is read after ten periods. At tt the two searches land
-   0.04 mV apart (0.95795 V and 0.95791 V), which moves tap 16 by 0.4 ps
-   (6.9 and 7.3 ps late, both with the whole latches on the taps).
+   46 ps short of the settled one at ss), so the secant times the fifth edge
+   and each decision is read after ten periods. On the first cut at tt the
+   two searches land 0.01 mV apart (0.95795 V and 0.95796 V), and tap 16
+   sits 6.91 and 6.77 ps late at the two controls, both with the whole
+   latches on the taps.
 
    ====================================  ========  ========
-   Search at tt                          Control   CPU
+   Search at tt, first-cut sizes         Control   CPU
    ====================================  ========  ========
    14-step bisection, whole latches      0.95795   188 s
-   Secant and bisection, whole latches   0.95791   118 s
-   Secant and bisection, input stage     0.95791   55 s
+   Secant and bisection, whole latches   0.95796   111 s
+   Secant and bisection, input stage     0.95796   54 s
    ====================================  ========  ========
 
    Run: the old and new searches at tt through signoff sim (not kept), and
@@ -96,11 +97,11 @@ Input stage as the tap load
    Where no latch fires, the taps may carry the latches' input stage alone
    (benches/latch_load.spice). With the line held at the searched control,
    the tap delays with the input stage and with the whole latches differ by
-   at most 0.007 ps at tt and 0.005 ps at ss, and tap 16 sits 7.3 ps and
-   8.0 ps late either way. dll_mismatch and the searches now use the input
-   stage.
-   Run: load_check at tt and ss (load_difference_ps 0.0066 and 0.0055,
-   cpu_s 80 each).
+   at most 0.018 ps at tt and 0.011 ps at ss, and tap 16 sits 11.6 and
+   9.0 ps late either way (0.007 and 0.005 ps on the first cut). The
+   searches and dll_mismatch use the input stage.
+   Run: load_check at tt and ss, schematic (load_difference_ps 0.0179 and
+   0.0106, cpu_s 86 and 85; first cut 0.0066 and 0.0055, cpu_s 80 each).
 
 Phase error with mismatch: common part and scatter
    The first cut gave 33.9 to 74.7 ps over the 20 draws at ss, 5 of them
@@ -160,27 +161,26 @@ Scatter against device size
    whose figure is the first to fourth edge of a control sweep.
 
 Phase error with mismatch after resizing
-   With the x2 sizing and the tap buffer at 2.25:1 the 20 draws at ss give
-   16.0 to 37.5 ps, all within 60 ps.
+   With the x2 sizing and the tap buffer at 2.4:1 the 20 draws at ss give
+   15.3 to 41.6 ps, all within 60 ps.
 
    ==========================================  ============  ============
    20 draws at ss                              First cut     Now
    ==========================================  ============  ============
-   Worst draw (edge_error_ps)                  74.7 ps       37.5 ps
-   Best draw                                   33.9 ps       16.0 ps
-   Per-tap mean, largest over phases 1 to 15   12.5 ps       10.0 ps
+   Worst draw (edge_error_ps)                  74.7 ps       41.6 ps
+   Best draw                                   33.9 ps       15.3 ps
+   Per-tap mean, largest over phases 1 to 15   12.5 ps       9.9 ps
    Per-tap mean at tap 16                      5.3 ps        11.3 ps
-   Per-tap sigma, phases 1 to 15               17 to 31 ps   10.5 to 16 ps
-   Per-tap sigma at tap 16                     8.9 ps        6.9 ps
-   Worst draw's distance from the mean         71 ps         35.5 ps
-   Step sigma into odd / even phases           22-30 / 9-19  10-14 / 7-9
+   Per-tap sigma, phases 1 to 15               17 to 31 ps   10 to 15 ps
+   Per-tap sigma at tap 16                     8.9 ps        6.7 ps
+   Worst draw's distance from the mean         71 ps         35.2 ps
+   Step sigma into odd / even phases           22-30 / 9-19  10-14 / 7-10
    ==========================================  ============  ============
 
-   The scatter is about half the first cut's, and the mid-line sigma of
-   13 to 15 ps still points to about 7 ps a stage, above the 5 ps that
-   the plan assumes. The margin to the limit comes from the lower common
-   part as much as from the scatter.
-   Run: dll_mismatch at ss, 20 draws, schematic, cpu_s 38.5 to 69.8 a
+   The scatter is about half the first cut's. The mid-line sigma of 13 to
+   15 ps still points to about 7 ps a stage, above the 5 ps that the plan
+   assumes, so the margin comes from the smaller common part as well.
+   Run: dll_mismatch at ss, 20 draws, schematic, cpu_s 46.5 to 69.0 a
    draw (on a loaded machine).
 
 Odd phases set by the tap buffer's ratio
@@ -191,38 +191,44 @@ Odd phases set by the tap buffer's ratio
    threshold against mid-rail sets when the odd phases come relative to
    the even ones, and the wider devices now drive a load that is small
    beside them, which leaves the threshold to decide. The odd phases moved
-   by about 33 ps per micrometre of the buffer's PMOS at tt:
+   by about 33 ps per micrometre of the buffer's PMOS at tt, and by less
+   at ss than at ff:
 
-   ========  =============  ============  ============
-   xp1       tt             ss            ff
-   ========  =============  ============  ============
-   2.4 um    23.7 ps        9.7 ps        28.3 ps
-   2.7 um    15.8 (11.6)    8.9 (7.7)     17.1 (15.7)
+   ========  =============  =============  =============
+   xp1       tt             ss             ff
+   ========  =============  =============  =============
+   2.4 um    23.7 ps        9.7 ps         28.3 ps
+   2.7 um    16.3 (11.9)    9.3 (7.6)      19.7 (18.3)
+   2.85 um   12.7 (8.1)     12.2 (12.1)    17.4 (11.7)
    3.0 um    15.6 (11.6)
-   3.6 um    27.3                         31.5
-   ========  =============  ============  ============
+   3.6 um    27.3                          31.5
+   ========  =============  =============  =============
 
-   The figure is the bench's edge_error_ps, with the largest over phases 1
-   to 15 alone in brackets. The buffer's PMOS is now 2.7 um against 1.2 um
-   (2.25:1), which centres the odd phases at tt and leaves them 5 ps early
-   at ss and 8 ps late at ff.
+   The figure is the bench's edge_error_ps, which takes tap 16 as well,
+   with the largest over phases 1 to 15 alone in brackets. No ratio
+   centres every corner, because the detector's balance adds a ramp at tt
+   and ff (below). The buffer's PMOS is now 2.85 um against 1.2 um
+   (2.4:1), which leaves the odd phases about 5 ps early at tt, 10 ps early
+   at ss and level at ff, and every phase within 12.1 ps of ideal.
    Run: dll_mismatch at tt, ss and ff without mismatch (--samples 0),
-   schematic, one run per size (sizes not kept), cpu_s 45 to 62 each.
+   schematic, one run per size, cpu_s 45 to 71 each.
 
 Detector balance with tap 16 late
-   With the x2 sizing the loop balances with tap 16 late by 14.7 ps at tt,
-   8.4 ps at ss and 14.6 ps at ff, against 7.3 and 8.0 ps in the first
-   cut. The line is long evenly, about 1 ps a stage at tt, so phase 15
-   carries most of it. The offset is not in the detector's sense
-   amplifier: with its inputs and its output sense swapped the search
-   lands on the same control to 0.01 mV, wider pull-downs on x (equal
-   loads on x and y) changed nothing, and a whole monitor copy on ck16 in
-   place of the tail and precharge dummies moved tap 16 by 0.1 ps. At
-   mid-rail the tap-to-ck delays of taps 0 and 16 agree within 1.5 ps. The
-   cause is still open and the common part stays inside its 15 ps share
-   only at tt and ss, 15.7 ps over phases 1 to 15 at ff.
-   Run: dll_mismatch at tt without mismatch on each variant (not kept),
-   and a held line at tt probing the tap, tb and ck nodes (not kept).
+   With the x2 sizing and the 2.4:1 buffer the loop balances with tap 16
+   late by 11.6 ps at tt, 9.0 ps at ss and 15.8 ps at ff, against 7.3 and
+   8.0 ps at tt and ss in the first cut. The line is long evenly, about 1 ps a
+   stage at tt, so the late end of the line carries most of it. The offset
+   is not in the detector's sense amplifier: with its inputs and its
+   output sense swapped the search lands on the same control to 0.01 mV,
+   wider pull-downs on x (equal loads on x and y) changed nothing, and a
+   whole monitor copy on ck16 in place of the tail and precharge dummies
+   moved tap 16 by 0.1 ps. Whole latch input stages on tb16 in place of
+   its two gate dummies made it worse (tap 16 +15.0 ps, phase 14 +16.6 ps
+   at tt). At mid-rail the tap-to-ck delays of taps 0 and 16 agree within
+   1.5 ps. The cause is still open.
+   Run: dll_mismatch at tt without mismatch on each variant (variants not
+   kept), and a held line at tt probing the tap, tb and ck nodes (not
+   kept).
 
 Simulator settings and phase accuracy
    The benches run with bypass=1 and a 50 ps step. Held at one control

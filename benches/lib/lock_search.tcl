@@ -70,16 +70,17 @@ cmon mon 0 5.1f
 # A secant on the reciprocal of the tap-16 delay first brings tap 16 close to
 # one period after tap 0, starting from two controls near lock at every
 # corner. A step is kept inside the bracket once there is one, and at most
-# 150 mV below the lowest control tried before, so that tap 16 still falls
-# inside the window. A bisection on the detector's own decision then narrows
+# 100 mV below the lowest control tried before, so that tap 16 still falls
+# inside the window (the line stops near 0.8 V at ss). A bisection on the detector's own decision then narrows
 # a bracket of a few millivolts around that point: early means the line is
 # short, so the control must come down.
 #
 # The replica's vp settles with a time constant near two periods after each
 # start, and the first edge through the line is 40 to 50 ps short of the
-# settled one at ss. So the secant times the sixth edge (a few picoseconds
+# settled one at ss. So the secant times the fifth edge (a few picoseconds
 # short, which the bisection absorbs) and each decision is read after ten
-# periods. Tap 0 and tap 16 are taken at their buffers' falling edges, which
+# periods. A bisection that finds no reversal within 126 mV of the secant's
+# point prints an error, which stops the bench. Tap 0 and tap 16 are taken at their buffers' falling edges, which
 # are phase 0 and phase 16.
 #
 # Every vector is made before the first run. One made later belongs to that
@@ -87,12 +88,12 @@ cmon mon 0 5.1f
 proc lock_search::search {half} {
     return "
 let period = 4e-9
-let vlowest = 1.0
+let vlowest = 0.95
 let vshort = 10
 let vlong = 0
-let va = 1.0
+let va = 0.95
 let ga = 0
-let vb = 1.15
+let vb = 1.1
 let gb = 0
 let vnext = 0
 let error16 = 1
@@ -106,7 +107,7 @@ let vlock = 0
 * DELAY SECANT
 alter vcontrol = $&va
 tran 50p 30n
-meas tran delay16 trig v(tb0) val=$half fall=6 targ v(xcore.tb16) val=$half fall=6
+meas tran delay16 trig v(tb0) val=$half fall=5 targ v(xcore.tb16) val=$half fall=5
 let ga = 1 / delay16 - 1 / period
 if ga > 0
   let vshort = va
@@ -116,7 +117,7 @@ end
 while abs(error16) > 1e-12 & count < 10
   alter vcontrol = $&vb
   tran 50p 30n
-  meas tran delay16 trig v(tb0) val=$half fall=6 targ v(xcore.tb16) val=$half fall=6
+  meas tran delay16 trig v(tb0) val=$half fall=5 targ v(xcore.tb16) val=$half fall=5
   let gb = 1 / delay16 - 1 / period
   let error16 = delay16 - period
   if gb > 0
@@ -131,8 +132,8 @@ while abs(error16) > 1e-12 & count < 10
       let vnext = (vshort + vlong) / 2
     end
   end
-  if vnext < vlowest - 0.15
-    let vnext = vlowest - 0.15
+  if vnext < vlowest - 0.1
+    let vnext = vlowest - 0.1
   end
   let va = vb
   let ga = gb
@@ -163,6 +164,9 @@ if early_end > $half
     end
     let count = count + 1
   end
+  if early_end > $half
+    echo search error: the detector reads early down to 126 mV below the secant
+  end
 else
   let vhigh = vsecant + vstep
   while early_end < $half & count < 6
@@ -175,6 +179,9 @@ else
       let vhigh = vhigh + vstep
     end
     let count = count + 1
+  end
+  if early_end < $half
+    echo search error: the detector reads late up to 126 mV above the secant
   end
 end
 while vhigh - vlow > 0.15e-3
