@@ -183,6 +183,29 @@ Phase error with mismatch after resizing
    Run: dll_mismatch at ss, 20 draws, schematic, cpu_s 46.5 to 69.0 a
    draw (on a loaded machine).
 
+Cost of the wider line
+   The wider devices move the line's range and current:
+
+   ============================================  ===========  ===========
+   Figure                                        First cut    Now
+   ============================================  ===========  ===========
+   Lock control at tt                            0.958 V      0.899 V
+   Lock control at ss                            1.049 V      0.950 V
+   Lock control at ff                            not run      0.874 V
+   Minimum delay at ss (control at vdd)          2.88 ns      2.21 ns
+   Delay at ff with the control at 0.8 V         7.8 ns       6.5 ns
+   Supply current at tt, locked                  306 uA       376 uA
+   ============================================  ===========  ===========
+
+   The minimum delay at ss is 0.55 of a period (0.75 needed) and the delay
+   at ff reaches 1.6 periods at 0.8 V (1.25 needed). The current is that of
+   the search circuit (line, tap buffers, replica, detector, bias generator
+   and the latches' input stages), so the 70 uA more is the line's own,
+   0.13 mW at 1.8 V. The power bench has not been run on the new sizes.
+   Run: one-off control sweeps at ss and ff and locked runs at tt (not
+   kept), schematic; first-cut figures from the same runs on the old
+   sizes, whose minimum delay is from the fourth edge.
+
 Odd phases set by the tap buffer's ratio
    With the x2 sizing and the tap buffer still at 2:1, the odd phases came
    9 to 23 ps late at tt and up to 28 ps at ff without mismatch. An odd
