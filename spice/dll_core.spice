@@ -6,7 +6,7 @@ xns b vn vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.7 ad=0.974 as=0.974 pd=7.3 p
 .ends dll_stage
 
 .subckt dll_tap tap tb ck vdd vss
-xp1 tb tap vdd vdd sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 ad=0.83 as=0.83 pd=6.3 ps=6.3 $ slow tap edge, wide to match; ratio to xn1 spreads rise against fall over the corners
+xp1 tb tap vdd vdd sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 ad=0.83 as=0.83 pd=6.3 ps=6.3 $ slow tap edge, wide to match; 2.4:1 spreads rise against fall over corners
 xn1 tb tap vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ slow tap edge, wide to match
 xp2 ck tb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 $ clock and detector loads up to 20 fF
 xn2 ck tb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ half of xp2

@@ -67,21 +67,22 @@ cmon mon 0 5.1f
 # Control lines that find the locked control and leave it in the vector
 # vlock.
 #
-# A secant on the reciprocal of the tap-16 delay first brings tap 16 close to
-# one period after tap 0, starting from two controls near lock at every
+# A secant on the reciprocal of the tap-16 delay first brings tap 16 close
+# to one period after tap 0, starting from two controls near lock at every
 # corner. A step is kept inside the bracket once there is one, and at most
 # 100 mV below the lowest control tried before, so that tap 16 still falls
-# inside the window (the line stops near 0.8 V at ss). A bisection on the detector's own decision then narrows
-# a bracket of a few millivolts around that point: early means the line is
-# short, so the control must come down.
+# inside the window (the line stops near 0.8 V at ss). A bisection on the
+# detector's own decision then narrows a bracket of a few millivolts around
+# that point: early means the line is short, so the control must come down.
+# A bisection that finds no reversal within 126 mV of the secant's point
+# prints an error, which stops the bench.
 #
 # The replica's vp settles with a time constant near two periods after each
 # start, and the first edge through the line is 40 to 50 ps short of the
 # settled one at ss. So the secant times the fifth edge (a few picoseconds
 # short, which the bisection absorbs) and each decision is read after ten
-# periods. A bisection that finds no reversal within 126 mV of the secant's
-# point prints an error, which stops the bench. Tap 0 and tap 16 are taken at their buffers' falling edges, which
-# are phase 0 and phase 16.
+# periods. Tap 0 and tap 16 are taken at their buffers' falling edges,
+# which are phase 0 and phase 16.
 #
 # Every vector is made before the first run. One made later belongs to that
 # run's plot and is out of sight once the next run starts.
