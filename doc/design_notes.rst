@@ -154,7 +154,7 @@ Scatter against device size
    starving pair, the replica and the buffer's first inverter are twice as
    wide at the same lengths, so the line keeps its 1:4 replica and its
    delay against control, and its minimum delay at ss falls from 0.72 to
-   0.52 of a period.
+   0.55 of a period with the final buffer.
    Run: dll_mismatch at ss, 4 draws each, schematic (sizings not kept);
    the lock control and the minimum delay (control at vdd) from one-off
    runs at ss (not kept), on the tenth edge except for the first cut,
