@@ -72,21 +72,22 @@ Control search too slow
    The first search bisected the control over 0.5 to 1.7 V in 14 steps of
    48 ns each, with the 32 whole latches on the taps, and took 188 s at tt.
    The search now takes a secant on the reciprocal of the tap-16 delay from
-   1.0 and 1.15 V, and then bisects on the detector's own decision inside a
+   0.95 and 1.1 V, and then bisects on the detector's own decision inside a
    bracket of 2 to a few millivolts around the secant's point, down to
    0.15 mV, all in one ngspice session. The replica's vp needs about ten
    periods to settle after each start (the first edge through the line is
-   46 ps short of the settled one at ss), so the secant times the sixth edge
-   and each decision is read after ten periods. At tt the two searches land
-   0.04 mV apart (0.95795 V and 0.95791 V), which moves tap 16 by 0.4 ps
-   (6.9 and 7.3 ps late, both with the whole latches on the taps).
+   46 ps short of the settled one at ss), so the secant times the fifth edge
+   and each decision is read after ten periods. On the first cut at tt the
+   two searches land 0.01 mV apart (0.95795 V and 0.95796 V), and tap 16
+   sits 6.91 and 6.77 ps late at the two controls, both with the whole
+   latches on the taps.
 
    ====================================  ========  ========
-   Search at tt                          Control   CPU
+   Search at tt, first-cut sizes         Control   CPU
    ====================================  ========  ========
    14-step bisection, whole latches      0.95795   188 s
-   Secant and bisection, whole latches   0.95791   118 s
-   Secant and bisection, input stage     0.95791   55 s
+   Secant and bisection, whole latches   0.95796   111 s
+   Secant and bisection, input stage     0.95796   54 s
    ====================================  ========  ========
 
    Run: the old and new searches at tt through signoff sim (not kept), and
@@ -96,11 +97,174 @@ Input stage as the tap load
    Where no latch fires, the taps may carry the latches' input stage alone
    (benches/latch_load.spice). With the line held at the searched control,
    the tap delays with the input stage and with the whole latches differ by
-   at most 0.007 ps at tt and 0.005 ps at ss, and tap 16 sits 7.3 ps and
-   8.0 ps late either way. dll_mismatch and the searches now use the input
-   stage.
-   Run: load_check at tt and ss (load_difference_ps 0.0066 and 0.0055,
-   cpu_s 80 each).
+   at most 0.018 ps at tt and 0.011 ps at ss, and tap 16 sits 11.6 and
+   9.0 ps late either way (0.007 and 0.005 ps on the first cut). The
+   searches and dll_mismatch use the input stage.
+   Run: load_check at tt and ss, schematic (load_difference_ps 0.0179 and
+   0.0106, cpu_s 86 and 85; first cut 0.0066 and 0.0055, cpu_s 80 each).
+
+Phase error with mismatch: common part and scatter
+   The first cut gave 33.9 to 74.7 ps over the 20 draws at ss, 5 of them
+   over 60 ps. Split over the draws, the common part is small and the
+   scatter is not:
+
+   - The per-tap mean over the 20 draws stays within 12.5 ps (phase 8
+     +12.5 ps, phase 4 +11.5 ps, phase 11 -11.6 ps), inside the 15 ps share.
+     With only 20 draws it still carries about 6 ps of scatter (28 ps over
+     the square root of 20).
+   - The line without mismatch has 8.6 ps at worst at ss and 7.8 ps at tt.
+     The detector balances with tap 16 late by 8.0 ps at ss (7.3 ps at tt),
+     which stretches the line by half a picosecond a tap, and the odd
+     phases come 7 to 8.5 ps early at ss (1 to 4.5 ps at tt).
+   - The scatter about the mean has a sigma of 17 to 31 ps a phase (8.9 ps
+     at tap 16, which the loop pins), and the worst draw lies 71 ps from the
+     mean. The step into an odd phase scatters by 22 to 30 ps and the step
+     into an even phase by 9 to 19 ps, so the falling tap with its 0.5 um
+     NMOS switch, and each tap's own buffer, carry most of it. This is five
+     to six times the 5 ps a stage that the plan allows, so the scatter,
+     not the common part, broke the row.
+
+   Run: dll_mismatch at ss, 20 draws, schematic, first-cut sizes,
+   cpu_s 46.6 to 68.2 a draw; dll_mismatch at ss and tt without mismatch
+   (--samples 0), cpu_s 58.8 and 55.9.
+
+Scatter against device size
+   Every device that turns a slow tap edge into time (the switches and the
+   tap buffer's first inverter) mismatches in threshold, which the tap's
+   slew turns into time, while the starving pair mismatches in current by
+   its threshold over its overdrive. Four draws of each of three sizings
+   were paired with the first four draws of the first cut (rms in ps of
+   phases 1 to 15 over the four draws):
+
+   ==============================================  =======  =========  =====
+   Sizing                                          Control  Min delay  rms
+   ==============================================  =======  =========  =====
+   First cut                                       1.05 V   0.72 T     24.5
+   Switches, starving pair, replica, buffer x2     0.93 V   0.52 T     21.2
+   The same x3                                     0.90 V              27.4
+   Switches x2, starving pair L 0.7 to 1.0 um      1.32 V   0.86 T     42.9
+   ==============================================  =======  =========  =====
+
+   In the x2 and x3 rows the buffer's PMOS was 1.75 times its NMOS, which
+   puts the odd phases about 20 ps late, so their rms holds that offset as
+   well as the scatter. A wider starving pair locks at a lower overdrive
+   and loses its gain in area, and a longer one puts the lock close to the
+   switch-limited minimum delay, where the switches set the delay and
+   their mismatch dominates. The x2 sizing was kept: the switches, the
+   starving pair, the replica and the buffer's first inverter are twice as
+   wide at the same lengths, so the line keeps its 1:4 replica and its
+   delay against control, and its minimum delay at ss falls from 0.72 to
+   0.55 of a period with the final buffer.
+   Run: dll_mismatch at ss, 4 draws each, schematic (sizings not kept);
+   the lock control and the minimum delay (control at vdd) from one-off
+   runs at ss (not kept), on the tenth edge except for the first cut,
+   whose figure is the first to fourth edge of a control sweep.
+
+Phase error with mismatch after resizing
+   With the x2 sizing and the tap buffer at 2.4:1 the 20 draws at ss give
+   15.3 to 41.6 ps, all within 60 ps.
+
+   ==========================================  ============  ============
+   20 draws at ss                              First cut     Now
+   ==========================================  ============  ============
+   Worst draw (edge_error_ps)                  74.7 ps       41.6 ps
+   Best draw                                   33.9 ps       15.3 ps
+   Per-tap mean, largest over phases 1 to 15   12.5 ps       9.9 ps
+   Per-tap mean at tap 16                      5.3 ps        11.3 ps
+   Per-tap sigma, phases 1 to 15               17 to 31 ps   10 to 15 ps
+   Per-tap sigma at tap 16                     8.9 ps        6.7 ps
+   Worst draw's distance from the mean         71 ps         35.2 ps
+   Step sigma into odd / even phases           22-30 / 9-19  10-14 / 7-10
+   ==========================================  ============  ============
+
+   The scatter is about half the first cut's. The mid-line sigma of 13 to
+   15 ps still points to about 7 ps a stage, above the 5 ps that the plan
+   assumes, so the margin comes from the smaller common part as well.
+   Run: dll_mismatch at ss, 20 draws, schematic, cpu_s 46.5 to 69.0 a
+   draw (on a loaded machine).
+
+Cost of the wider line
+   The wider devices move the line's range and current:
+
+   ============================================  ===========  ===========
+   Figure                                        First cut    Now
+   ============================================  ===========  ===========
+   Lock control at tt                            0.958 V      0.899 V
+   Lock control at ss                            1.049 V      0.950 V
+   Lock control at ff                            not run      0.874 V
+   Minimum delay at ss (control at vdd)          2.88 ns      2.21 ns
+   Delay at ff with the control at 0.8 V         7.8 ns       6.5 ns
+   Supply current at tt, locked                  306 uA       376 uA
+   ============================================  ===========  ===========
+
+   The minimum delay at ss is 0.55 of a period (0.75 needed) and the delay
+   at ff reaches 1.6 periods at 0.8 V (1.25 needed). The current is that of
+   the search circuit (line, tap buffers, replica, detector, bias generator
+   and the latches' input stages), so the 70 uA more is the line's own,
+   0.13 mW at 1.8 V. The power bench has not been run on the new sizes.
+   Run: one-off control sweeps at ss and ff and locked runs at tt (not
+   kept), schematic; first-cut figures from the same runs on the old
+   sizes, whose minimum delay is from the fourth edge.
+
+Odd phases set by the tap buffer's ratio
+   With the x2 sizing and the tap buffer still at 2:1, the odd phases came
+   9 to 23 ps late at tt and up to 28 ps at ff without mismatch. An odd
+   phase is a falling tap read through a rising buffer output. The tap
+   edge is slow (the stage is starved), so the first inverter's switching
+   threshold against mid-rail sets when the odd phases come relative to
+   the even ones, and the wider devices now drive a load that is small
+   beside them, which leaves the threshold to decide. The odd phases moved
+   by about 33 ps per micrometre of the buffer's PMOS at tt, and by less
+   at ss than at ff:
+
+   ========  =============  =============  =============
+   xp1       tt             ss             ff
+   ========  =============  =============  =============
+   2.4 um    23.7 ps        9.7 ps         28.3 ps
+   2.7 um    16.3 (11.9)    9.3 (7.6)      19.7 (18.3)
+   2.85 um   12.7 (8.1)     12.2 (12.1)    17.4 (11.7)
+   3.0 um    15.6 (11.6)
+   3.6 um    27.3                          31.5
+   ========  =============  =============  =============
+
+   The figure is the bench's edge_error_ps, which takes tap 16 as well,
+   with the largest over phases 1 to 15 alone in brackets. No ratio
+   centres every corner, because the detector's balance adds a ramp at tt
+   and ff (below). The buffer's PMOS is now 2.85 um against 1.2 um
+   (2.4:1), which leaves the odd phases about 5 ps early at tt, 10 ps early
+   at ss and level at ff, and every phase within 12.1 ps of ideal.
+   Run: dll_mismatch at tt, ss and ff without mismatch (--samples 0),
+   schematic, one run per size, cpu_s 45 to 71 each.
+
+Detector balance with tap 16 late
+   With the x2 sizing and the 2.4:1 buffer the loop balances with tap 16
+   late by 11.6 ps at tt, 9.0 ps at ss and 15.8 ps at ff, against 7.3 and
+   8.0 ps at tt and ss in the first cut. The line is long evenly, about 1 ps a
+   stage at tt, so the late end of the line carries most of it. The offset
+   is not in the detector's sense amplifier: with its inputs and its
+   output sense swapped the search lands on the same control to 0.01 mV,
+   wider pull-downs on x (equal loads on x and y) changed nothing, and a
+   whole monitor copy on ck16 in place of the tail and precharge dummies
+   moved tap 16 by 0.1 ps. Whole latch input stages on tb16 in place of
+   its two gate dummies made it worse (tap 16 +15.0 ps, phase 14 +16.6 ps
+   at tt). At mid-rail the tap-to-ck delays of taps 0 and 16 agree within
+   1.5 ps. The cause is still open.
+   Run: dll_mismatch at tt without mismatch on each variant (variants not
+   kept), and a held line at tt probing the tap, tb and ck nodes (not
+   kept).
+
+Simulator settings and phase accuracy
+   The benches run with bypass=1 and a 50 ps step. Held at one control
+   at tt, tap 16 came 14.8 ps late with those settings, and 25.4, 15.0,
+   13.8 and 13.55 ps late with bypass off and steps of 50, 20, 10 and 5 ps,
+   so the line converges near a 10 ps step. Every tap with the bench's
+   settings lay within 3.4 ps of the 5 ps run. Bypass with a small step is
+   badly wrong (tap 16 at -13.4, -28.3, -40.5 and -31.4 ps for 20, 10, 5 and
+   2 ps), so the step must never be cut without turning bypass off. A
+   converged run costs five to ten times the bench's, so the benches keep
+   their settings and the phase errors carry about 3 ps of simulator error.
+   Run: the held line at tt without mismatch at each setting (not kept),
+   cpu_s 5.5 (bench settings) to 104 (2 ps step).
 
 Control logic
 -------------
