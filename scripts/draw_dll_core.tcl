@@ -1,13 +1,13 @@
 # DEVICE SIZES
 # type w l, as in spice/dll_core.spice; the row is redrawn from these alone.
 array set size {
-    stage_ps     {pfet 3.36 0.7}
-    stage_p      {pfet 1    0.15}
-    stage_n      {nfet 0.5  0.15}
-    stage_ns     {nfet 1.68 0.7}
-    tap_p1       {pfet 1.2  0.15}
-    tap_n1       {nfet 0.6  0.15}
-    tap_p2       {pfet 1.2  0.15}
+    stage_ps     {pfet 6.72 0.7}
+    stage_p      {pfet 2    0.18}
+    stage_n      {nfet 1    0.15}
+    stage_ns     {nfet 3.36 0.7}
+    tap_p1       {pfet 3.3  0.18}
+    tap_n1       {nfet 1.2  0.15}
+    tap_p2       {pfet 1.44 0.18}
     tap_n2       {nfet 0.6  0.15}
     det_tail     {nfet 1    0.15}
     det_in       {nfet 0.84 0.15}
@@ -17,10 +17,10 @@ array set size {
     det_out_p    {pfet 0.42 0.15}
     det_out_n    {nfet 0.64 0.15}
     det_nand_n   {nfet 0.84 0.15}
-    rep_n        {nfet 0.42 0.7}
+    rep_n        {nfet 0.84 0.7}
     rep_ns       {nfet 2    0.15}
-    rep_p        {pfet 0.84 0.7}
-    rep_ps       {pfet 4    0.15}
+    rep_p        {pfet 1.68 0.7}
+    rep_ps       {pfet 4    0.18}
     rep_ground   {nfet 0.42 0.15}
     inv_p        {pfet 0.42 0.15}
     inv_n        {nfet 0.42 0.15}

@@ -1,26 +1,26 @@
 .subckt dll_stage in out vn vp vdd vss
 xps a vp vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.7 ad=1.95 as=1.95 pd=14 ps=14 $ 4x replica pmos, long and wide for matching
-xp out in a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide to match at slow input edges
+xp out in a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide to match at slow input edges, 0.18 um against leakage when off
 xn out in b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, wide to match at slow input edges
 xns b vn vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.7 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 4x replica nmos, long and wide for matching
 .ends dll_stage
 
 .subckt dll_tap tap tb ck vdd vss
-xp1 tb tap vdd vdd sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 ad=0.83 as=0.83 pd=6.3 ps=6.3 $ slow tap edge, wide to match; 2.4:1 spreads rise against fall over corners
+xp1 tb tap vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.18 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ slow tap edge, wide to match; width spreads rise against fall over corners
 xn1 tb tap vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ slow tap edge, wide to match
-xp2 ck tb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 $ clock and detector loads up to 20 fF
+xp2 ck tb vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.18 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ clock and detector loads up to 20 fF, 0.18 um against leakage
 xn2 ck tb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ half of xp2
 .ends dll_tap
 
 .subckt dll_dummy vdd vss
-xps a vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.7 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ as dll_stage
-xp out vdd a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as dll_stage
-xn out vss b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as dll_stage
-xns b vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.7 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ as dll_stage
-xp1 tb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 $ as dll_tap
-xn1 tb vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ as dll_tap
-xp2 ck vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=3.0 ps=3.0 $ as dll_tap
-xn2 ck vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ as dll_tap
+xps a vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.7 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ as dll_stage
+xp out vdd a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as dll_stage
+xn out vss b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as dll_stage
+xns b vss vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.7 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as dll_stage
+xp1 tb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.18 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ as dll_tap
+xn1 tb vss vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as dll_tap
+xp2 ck vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.18 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ as dll_tap
+xn2 ck vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as dll_tap
 .ends dll_dummy
 
 .subckt dll_detector clk inp inn q enable vdd vss
@@ -112,7 +112,7 @@ xd17a vss tb17 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 xrn vp vctrl rs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ quarter of stage nmos
 xrs rs enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, drop under 10 mV
 xrp vp vp rt vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.7 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ quarter of stage pmos
-xrt rt enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, drop under 10 mV
+xrt rt enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, drop under 10 mV, 0.18 um against leakage
 xrg vp enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ grounds vp when off
 xei enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
 xen enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ minimum
