@@ -5,7 +5,7 @@ array set size {
     stage_p      {pfet 2    0.18}
     stage_n      {nfet 1    0.15}
     stage_ns     {nfet 3.36 0.7}
-    tap_p1       {pfet 3.3  0.18}
+    tap_p1       {pfet 2.9 0.18}
     tap_n1       {nfet 1.2  0.15}
     tap_p2       {pfet 1.44 0.18}
     tap_n2       {nfet 0.6  0.15}

@@ -6,7 +6,7 @@ xns b vn vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.7 ad=0.974 as=0.974 pd=7.3 p
 .ends dll_stage
 
 .subckt dll_tap tap tb ck vdd vss
-xp1 tb tap vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.18 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ slow tap edge, wide to match; width spreads rise against fall over corners
+xp1 tb tap vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.18 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ slow tap edge, wide to match; width spreads rise against fall over corners
 xn1 tb tap vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ slow tap edge, wide to match
 xp2 ck tb vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.18 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ clock and detector loads up to 20 fF, 0.18 um against leakage
 xn2 ck tb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.8 ps=1.8 $ half of xp2
@@ -17,7 +17,7 @@ xps a vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.7 ad=1.949 as=1.949 pd=14.0
 xp out vdd a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as dll_stage
 xn out vss b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as dll_stage
 xns b vss vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.7 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ as dll_stage
-xp1 tb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.18 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ as dll_tap
+xp1 tb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.18 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as dll_tap
 xn1 tb vss vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as dll_tap
 xp2 ck vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.44 l=0.18 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ as dll_tap
 xn2 ck vss vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as dll_tap
