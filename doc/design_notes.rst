@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first transistor cut of
-the channel, with its cause and the fix that went in. Every figure is from
-the schematic (nothing is drawn yet) and was taken on the design as it
-stood at the time; the line "Run:" under each entry names the run. Runs
+Each entry is a failure met while building the channel, with its cause and
+the fix that went in. Each figure was taken on the design as it stood at
+the time, and says whether it comes from the schematic or from the
+extracted dll_core; the line "Run:" under each entry names the run. Runs
 marked "not kept" were one-off decks or scripts during design and are not
 in the project.
 
@@ -266,6 +266,51 @@ Simulator settings and phase accuracy
    Run: the held line at tt without mismatch at each setting (not kept),
    cpu_s 5.5 (bench settings) to 104 (2 ps step).
 
+Drawn core
+----------
+
+Stale cell drawn over
+   On the first runs LVS reported enable, vctrl, vref, early, mon, ck0 and
+   ck14 shorted to the substrate. The draw script loaded the dll_core.mag
+   left by the previous run and placed the new devices on top of the old
+   ones (274 instances instead of 220). The script now empties build/layout
+   before drawing.
+   Run: signoff extract signoff/dll_core.toml dll_core.
+
+PMOS group with no n-tap
+   The last unit's tap-buffer well had no neighbour holding a tie (Magic
+   nwell.4), and the block's devices broke the latch-up distance rules. A
+   closing n-tap sits at the row end, and the block has a tie every six
+   devices.
+   Run: Magic drc check under drc(full), in batch (not kept).
+
+Line did not lock on the extracted core
+   The first floorplan put the detector at the row end, so ck0 and ck16 each
+   ran about 410 um of metal2 and carried 88.6 and 95.9 fF, against about
+   5 fF planned. The tap buffers' second inverter can't drive such loads
+   into the race, and the control search ran to 1.677 V without finding a
+   lock. The taps also carried 6.1 fF against a 3 fF estimate, because of a
+   17 um pitch and gate stubs climbing to a channel sized for the tallest
+   block device. The unit pitch is now about 6.5 um with PMOS over NMOS and
+   a gate channel of the line's own, and the detector's input pair sits
+   under ck8 in a row below the line, so that ck0 and ck16 reach it over
+   mirror-image routes of 50.2 um of metal2. On the first-cut sizes ck0 and
+   ck16 then carried 9.50 and 9.66 fF and the taps 4.10 fF, and the line
+   locked with worst edge errors of 17.9, 31.1 and 33.2 ps at tt, ss and ff.
+   Run: signoff sim signoff/dll_core.toml line at tt, ss and ff, extracted.
+
+Odd phases moved by the extraction
+   The tap buffer's PMOS was set at 2.85/0.15 um on the schematic, whose
+   estimated tb load was 10 fF. Extracted, tb carries 4.4 fF, and the odd
+   phases (a falling tap read through the buffer's rising output) came
+   early by up to 32 ps at tt and 36 ps at ss without mismatch. The PMOS
+   was also lengthened to 0.18 um against leakage. Without mismatch the
+   largest edge error at tt, ss and ff was 16.4, 8.6 and 26.1 ps with a
+   2.6 um PMOS, 9.7, 18.2 and 16.2 ps with 2.9 um, and 16.2, 28.7 and
+   8.6 ps with 3.3 um. 2.9/0.18 um was kept.
+   Run: dll_mismatch at tt, ss and ff without mismatch (--samples 0),
+   extracted, one run per size (sizes other than 2.9 um not kept).
+
 Control logic
 -------------
 
@@ -363,6 +408,38 @@ Crowbar current on the timing ramps
    Minimum-length inverters on the slow hold-off and reset ramps conducted
    through both devices for about 10 ns. They are now 1 um long.
    Run: front_end deck at tt.
+
+Power-down leak from 0.15 um PMOS devices
+   At ff and 85 C a 0.15 um PMOS that is off leaks 45 to 52 nA per um,
+   against about 2 nA at 0.18 um and 4 pA at 0.25 um. The first cut drew
+   2.05 uA: the stop buffer 0.31 uA (0.20 of it in its clock driver), the
+   32 latch outputs 0.22 uA, the clock buffer 0.06 uA, and dll_core 1.38 uA
+   from the off PMOS devices of its 18 tap buffers (0.94 uA) and 9 stage
+   switches (0.40 uA). Those devices are now 0.18 um long, the stop buffer's
+   clock driver wider to keep its delay (398 against 399 ps at ss, 248
+   against 256 ps at ff). The power_down bench now gives every block its
+   own supply and prints its share; the channel draws 0.167 uA at ff, 0.049
+   uA of it in the extracted dll_core.
+   Run: power_down at ff, 2.053 uA before, 1.496 uA with every block but
+   dll_core mended (schematic), 0.167 uA with dll_core mended (extracted);
+   an operating point listing every device's current (not kept).
+
+Stop buffer NOR pull-ups miswired
+   In the stop buffer's stacked NOR pull-ups xs1 and xs5 the source and body
+   were swapped, so seen sat at about 0.6 V through every frame with two
+   devices fighting, one of them leaking 32 nA. Both are wired as drawn
+   now, and seen sits at 0 V.
+   Run: power_down at ff (a per-device listing, not kept) and a stop_buffer
+   transient at ff (not kept).
+
+Clock buffer share read high
+   With the power_down deck's 1 ns step the edge currents of the running
+   reference read as about 20 nA in the clock buffer's share at every
+   corner. The buffer alone with a 10 ps step draws 1 nA at ss and 4 nA at
+   ff. A 0.1 ns step in the whole deck still read 19 nA and took 1.7 times
+   as long, so the 1 ns step was kept and the deck says so.
+   Run: power_down at tt, ss and ff; clock_buffer alone with a 10 ps step
+   (not kept).
 
 Bias generator
 --------------
