@@ -409,6 +409,9 @@ Crowbar current on the timing ramps
    through both devices for about 10 ns. They are now 1 um long.
    Run: front_end deck at tt.
 
+Power-down
+----------
+
 Power-down leak from 0.15 um PMOS devices
    At ff and 85 C a 0.15 um PMOS that is off leaks 45 to 52 nA per um,
    against about 2 nA at 0.18 um and 4 pA at 0.25 um. The first cut drew
