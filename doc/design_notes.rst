@@ -183,6 +183,21 @@ Phase error with mismatch after resizing
    Run: dll_mismatch at ss, 20 draws, schematic, cpu_s 46.5 to 69.0 a
    draw (on a loaded machine).
 
+Phase error with mismatch on the extracted line
+   On the drawn core, with the tap buffer's PMOS at 2.9/0.18 um and the line's
+   other PMOS switches at 0.18 um, the 20 draws at ss give 16.7 to 54.2 ps,
+   all within 60 ps but with less margin than the schematic. The per-tap
+   mean over the draws reaches 16.9 ps (phase 15; phases 11, 13 and 15 lie
+   13.5 to 16.9 ps early), a little over the plan's 15 ps share, and the
+   per-tap sigma is 11 to 22 ps, 14.4 ps at tap 16 against 6.7 ps on the
+   schematic. The worst draw lies 49 ps from the mean. Doubling the second
+   tap inverter (ck) to spread the detector's input edges made it worse
+   (18.5 to 71.5 ps, two draws over), so it was not kept. The cause of the
+   larger scatter at tap 16 on the extraction is open.
+   Run: dll_mismatch at ss, 20 draws, extracted dll_core, cpu_s 45 to 68 a
+   draw; the same with the second tap inverter at 2.88/0.18 and 1.2/0.15 um
+   (not kept).
+
 Cost of the wider line
    The wider devices move the line's range and current:
 
