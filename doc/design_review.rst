@@ -118,10 +118,9 @@ the finding today.
      - serious
      - The power bench starts at a searched lock control; faults aim at the
        short benches; every bench's CPU time is measured.
-     - Every command bench prints cpu_s; the README lists the CPU time of
-       every bench at tt. The channel (67 min), power (59 min), harmonic
-       (26 min) and relock (22 min) benches are over 20 minutes, a finding
-       that is not mended yet; see the README.
+     - Every command bench prints cpu_s, and the README lists every
+       bench's processor time at every corner from one whole CI run, with
+       the sum. See V1.
    * - R12
      - At ss and -20 C a gate in series with a two-stage clock drive brings
        the start delay to about 1.04 ns.
@@ -165,3 +164,96 @@ the finding today.
      - Acquisition bench: tap16_at_locked_ps over the 32 periods after
        locked rises (row settled_when_locked). The channel bench starts
        locked and checks the line at every START instead.
+   * - V1
+     - One CI cost about 480 processor-minutes (channel 64 to 67 a corner,
+       20 mismatch draws at 6 to 7 each, power 59, harmonic 26, relock 22),
+       nearly four hours on a 2-core machine against CI's 120 minutes.
+     - serious
+     - The channel and power benches start locked at a searched control;
+       the channel's twelve conversions run as two parallel sessions of
+       about 1 us; acquisition, relock and the harmonic start share one
+       bench that stops once locked has held for 32 periods; every search
+       is a secant on the tap-16 delay and a short bisection in one session;
+       the searches, dll_mismatch and the line load the taps with the
+       latches' input stage; dll_control is hand-written (346 transistors
+       in place of 482); CI runs at most four sign-off jobs at a time.
+     - README CPU table: every bench at every corner, the sum, the core
+       count and the wall time of .ci/run, from one whole CI run.
+   * - V2
+     - An idle transistor costs as much as a switching one, so dll_control's
+       482 kit-cell transistors and the 608 of the latches set a third and
+       two fifths of the channel's cost even when still.
+     - moderate
+     - Benches leave out blocks that their figures don't need; the control
+       logic is hand-written with fewer transistors; where no latch fires
+       the taps carry the latches' input stage (5 of 19 transistors).
+     - README CPU table; design note "Control logic set the cost of every
+       loop bench" (60 ns of the locked channel: 46 s with the kit cells,
+       27 s without the block); row input_stage_load (load_check at tt and
+       ss, under 0.02 ps).
+   * - V3
+     - 20 draws at ss gave 34 to 75 ps, 5 over 60 ps; the common error and
+       the scatter were not separated.
+     - serious
+     - The draws were split into the per-tap mean and the scatter about it.
+       The common part was 12.5 ps at most; the scatter (17 to 31 ps a
+       phase) broke the row. The switches, the starving pair, the replica
+       and the tap buffer's first inverter are twice as wide, and the tap
+       buffer's ratio balances odd against even phases over the corners.
+     - dll_mismatch at ss, 20 draws, extracted dll_core (row
+       phase_error_mismatch); per-tap mean and sigma before and after in
+       the design notes.
+   * - V4
+     - Power-down drew 2.05 uA at ff and 85 C with no breakdown by block.
+     - moderate
+     - The power_down bench gives every block its own supply and prints its
+       share; the off PMOS devices that leaked (0.15 um long) are 0.18 um.
+     - power_down at every corner (row powerdown_current), with each
+       block's share.
+   * - V5
+     - An acquisition bench started locked with no power-down interval would
+       lock in 100 to 250 ns without acquiring; a detector never cleared on
+       enable would pass too.
+     - serious
+     - The acquisition bench starts from a locked state with the detector
+       holding early and enable low; enable rises only once the control is
+       within 10 mV of vdd and the bias is off, which the bench checks and
+       prints at the edge; lock is timed from that edge. One more start
+       comes from a supply ramp.
+     - acquisition at every corner (rows lock_time, settled_when_locked;
+       figures control_below_vdd_mv, bias_at_enable_ua);
+       acquisition_ramp at tt (row lock_from_supply_ramp).
+   * - V6
+     - In a channel bench started locked the control logic's clock is
+       stopped, so "locked stays high" passes whatever the line does.
+     - minor
+     - The channel bench checks the line at every START: tap-16 error under
+       25 ps and the tap-12 monitor high, and fails otherwise.
+     - channel at every corner (tap16_at_start_ps).
+   * - V7
+     - Equal-length ck0 and ck16 routes across the row add 5 to 11 fF to a
+       tap node if they hang there; one femtofarad costs about 25 ps.
+     - serious
+     - The detector and the clock outputs hang only off the second tap
+       buffer (ck); the detector's input pair sits under the middle of the
+       row so that ck0 and ck16 have mirror-image routes; every tap and tb
+       net is extracted whole.
+     - line bench on the drawn core at every corner (rows
+       line_phase_error, tap_cap_spread and tb_cap_spread, and the ck0 and
+       ck16 capacitances printed).
+   * - V8
+     - A separate model_density bench would simulate each line draw again
+       (about 35 processor-minutes more), and a fault aimed at a 20-sample
+       row reruns all 20.
+     - serious
+     - dll_mismatch is the one bench per draw; the linearity rows take their
+       figures from it once the model exists. Faults aim at single-run rows:
+       the bias start-up row, LVS and the line row of the drawn core.
+     - dll_mismatch at ss (20 draws); the [[fault]] entries of both
+       configurations. The model is not built yet (signoff/pending).
+   * - V9
+     - The parts list on signoff/pending missed the jitter estimate from
+       .noise and the datasheet.
+     - moderate
+     - Both are listed under keys of their own until built.
+     - signoff/pending (jitter, datasheet).
