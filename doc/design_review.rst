@@ -150,11 +150,12 @@ the finding today.
      - The phase-error, lock and linearity rows apply to the extracted line,
        but a schematic run can meet them while the drawn line misses.
      - serious
-     - The channel, dll_mismatch and model benches will use the extracted
-       dll_core once it is drawn; until then their figures are labelled
-       schematic.
-     - Not covered yet: the drawn core is not built (signoff/pending). Every
-       figure in the README says schematic.
+     - dll_core is drawn, and every bench that lists it (channel,
+       acquisition, dll_mismatch, power and the others) simulates its
+       extraction, capacitance only.
+     - The dll_core layout key in signoff/alkeda.toml; the line bench of
+       signoff/dll_core.toml. Every figure in the README says which blocks
+       were extracted. The model is not built yet.
    * - S3
      - locked rose 8 periods after entering fine whatever the phase error,
        so an edge could be 77 ps off while locked and valid are high.
