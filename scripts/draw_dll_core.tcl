@@ -38,6 +38,10 @@ array set size {
 
 # PITCHES AND TRACKS (um)
 set track_pitch 0.52
+# The block's tracks are twice as far apart: at 0.52 um the long, parallel
+# x, y, q and qb tracks of the monitor coupled 10 to 15 fF to each other,
+# and its set-reset output could no longer flip within an evaluation at ss.
+set block_pitch 1.04
 set rail_width 0.6
 set device_gap 0.4
 set well_gap 1.3
@@ -462,13 +466,15 @@ proc items {devices} {
 set monitor [detector mon ck0 ck12 vref mon]
 set phase [detector pd ck14 ck16 ck0 early]
 set block_row [concat \
-    {{tie n}} [items {xup pump_up ua vp vdd  xus pump_up_sw vctrl up_b ua  xrp rep_p vp vp rt \
-                      xrt rep_ps rt enable_b vdd  xei inv_p enable_b enable vdd}] \
-    {{tie n}} [items [dict get $monitor p_core]] \
-    {{tie n}} [items [dict get $monitor p_clock]] \
-    {well} \
     {{tie p}} [items {xdn pump_dn da vctrl vss  xds pump_dn_sw vctrl dn da  xrn rep_n vp vctrl rs \
                       xrs rep_ns rs enable vss  xrg rep_ground vp enable_b vss  xen inv_n enable_b enable vss}] \
+    {{tie p}} \
+    {well} \
+    {{tie n}} [items {xup pump_up ua vp vdd  xus pump_up_sw vctrl up_b ua  xrp rep_p vp vp rt \
+                      xrt rep_ps rt enable_b vdd  xei inv_p enable_b enable vdd}] \
+    {{tie n}} [items [dict get $monitor p_clock]] \
+    {{tie n}} [items [dict get $monitor p_core]] \
+    {well} \
     {{tie p}} [items [dict get $monitor n_core]] \
     {{tie p}} [items [concat [dict get $monitor n_inp] [dict get $monitor n_inn] [dict get $monitor n_clock] \
                              [dict get $phase n_inn] [dict get $phase n_inp] \
@@ -476,8 +482,8 @@ set block_row [concat \
     {{tie p}} [items [concat [dict get $phase n_clock] [dict get $phase n_core]]] \
     {{tie p}} \
     {well} \
-    {{tie n}} [items {xd16p ck16_reset vdd ck16 vdd  xd16lp ck16_pin_p vdd ck16 vdd}] [items [dict get $phase p_clock]] \
     {{tie n}} [items [dict get $phase p_core]] \
+    {{tie n}} [items {xd16p ck16_reset vdd ck16 vdd  xd16lp ck16_pin_p vdd ck16 vdd}] [items [dict get $phase p_clock]] \
     {{tie n}}]
 
 proc pad_offsets {key} {
@@ -632,8 +638,8 @@ lassign [pack $sd_spans 2] sd_row sd_count
 dict set sd_row vdd 0
 dict set sd_row vss 1
 proc gate_y {net} {
-    global gate_row ck_end track_pitch
-    return [expr {$ck_end - 0.7 - $track_pitch * [dict get $gate_row $net]}]
+    global gate_row ck_end block_pitch
+    return [expr {$ck_end - 0.7 - $block_pitch * [dict get $gate_row $net]}]
 }
 set block_gate_edge [expr {[gate_y ck0] - 0.5}]
 
@@ -652,13 +658,13 @@ foreach entry $plan {
 set block_sd(vdd) [expr {$low - 0.6}]
 set block_sd(vss) [expr {$block_sd(vdd) - 0.8}]
 proc sd_y {net} {
-    global sd_row block_sd track_pitch
+    global sd_row block_sd block_pitch
     if {$net in {vdd vss}} {
         return $block_sd($net)
     }
-    return [expr {$block_sd(vss) - 0.7 - $track_pitch * ([dict get $sd_row $net] - 2)}]
+    return [expr {$block_sd(vss) - 0.7 - $block_pitch * ([dict get $sd_row $net] - 2)}]
 }
-set bottom_edge [expr {$block_sd(vss) - 0.7 - $track_pitch * ($sd_count - 2) - 0.3}]
+set bottom_edge [expr {$block_sd(vss) - 0.7 - $block_pitch * ($sd_count - 2) - 0.3}]
 
 # wells and ties
 foreach well $wells {
