@@ -14,9 +14,9 @@ array set size {
     det_cross_n  {nfet 0.84 0.15}
     det_cross_p  {pfet 0.42 0.15}
     det_reset    {pfet 0.42 0.15}
-    det_out_p    {pfet 0.42 0.15}
-    det_out_n    {nfet 0.64 0.15}
-    det_nand_n   {nfet 0.84 0.15}
+    det_out_p    {pfet 0.84 0.15}
+    det_out_n    {nfet 1.28 0.15}
+    det_nand_n   {nfet 1.68 0.15}
     rep_n        {nfet 0.84 0.7}
     rep_ns       {nfet 2    0.15}
     rep_p        {pfet 1.68 0.7}
