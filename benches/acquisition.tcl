@@ -19,9 +19,12 @@ set search_cpu 0
 # detector holding early, control at 1 V) with enable low, and enable rises
 # once power-down has clamped the control to vdd and stopped the bias.
 # ramp: the supply ramps up from zero with enable low, then enable rises.
-# harmonic: the control logic starts locked while the control sits 100 mV
-# below the searched locked value, a line near two periods long, and the
-# tap-12 monitor must restart acquisition.
+# harmonic: the control logic starts locked while the control sits 130 mV
+# below the searched locked value, a line about five thirds of a period long
+# at tt, and the tap-12 monitor must restart acquisition. At that length tap
+# 12 lies a quarter period from both of its edges when ck0 rises, so the
+# monitor decides cleanly; 100 mV below gave half a period and a monitor
+# sample within 0.6 ns of a tap-12 edge.
 set supply "{vdd}"
 set hold 0
 if {$case eq "enable"} {
@@ -36,7 +39,7 @@ if {$case eq "enable"} {
     set hold {vdd}
     set locked_control [lock_search::run $folder "Control voltage search" $half]
     set search_cpu [bench::cpu_seconds]
-    set initial [locked_start::initial {} $vdd [expr {$locked_control - 0.1}]]
+    set initial [locked_start::initial {} $vdd [expr {$locked_control - 0.13}]]
 }
 if {$from > 0} {
     set enable_points [list 0 0 $from 0 [expr {$from + 200e-12}] {vdd}]
