@@ -23,8 +23,8 @@ set search_cpu 0
 # below the searched locked value, a line about five thirds of a period long
 # at tt, and the tap-12 monitor must restart acquisition. At that length tap
 # 12 lies a quarter period from both of its edges when ck0 rises, so the
-# monitor decides cleanly; 100 mV below gave half a period and a monitor
-# sample within 0.6 ns of a tap-12 edge.
+# monitor decides cleanly. 100 mV below gave about one and a half periods,
+# where ck0 rose within 0.6 ns of a tap-12 edge.
 set supply "{vdd}"
 set hold 0
 if {$case eq "enable"} {
