@@ -33,16 +33,20 @@ signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # The shortest bench of each block at the crossings of the supply,
-# temperature and passive ranges, once before the corners are closed: the
-# front end and latches, the bias, the leakage of every block, the loop
-# (clock buffer, core, filter, control) and the stop buffer and logic in the
-# power run. Not part of CI.
-CROSSINGS := ss,fast_hot_low_supply,fast_hot_low_supply_vddio_high,slow_cold_vddio_high,slow_low_rc,fast_high_rc
+# temperature and passive ranges, once before the corners are closed, outside
+# CI: the front end and start latches at both ends of vddio, and the bias, the
+# leakage of every block, the loop (clock buffer, core, filter, control) and
+# the stop buffer and logic in the power run. Slow and cold is the ss corner,
+# which CI runs.
+CROSSINGS := fast_hot_low_supply,slow_low_rc,fast_high_rc
+VDDIO_CROSSINGS := fast_hot_low_supply_vddio_high,slow_cold_vddio_high
 
 crossings: all
 	mkdir -p build
 	signoff sim benches/crossings.toml front_end bias power_down acquisition power --corner $(CROSSINGS) -j 4 \
-	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
+	signoff sim benches/crossings.toml front_end --corner $(VDDIO_CROSSINGS) -j 2 \
+	    --out build/crossings_vddio > build/crossings_vddio.log 2>&1 || status=1; cat build/crossings_vddio.log; exit $$status
 
 clean:
 	rm -rf build
