@@ -129,6 +129,7 @@ echo "vref_kick_mv = $&vref_kick_mv"
 echo "pd_current_ua = $&pd_current_ua"
 echo "idd_ua = $&idd_ua"
 echo "power_uw = $&power_uw"
+rusage everything
 .endc
 
 .end
