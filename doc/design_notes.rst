@@ -326,6 +326,34 @@ Odd phases moved by the extraction
    Run: dll_mismatch at tt, ss and ff without mismatch (--samples 0),
    extracted, one run per size (sizes other than 2.9 um not kept).
 
+Monitor stuck on the extracted core
+   At ss the acquisition never locked: every time the line entered fine the
+   control logic restarted, because the monitor's output stayed low. Its
+   sense amplifier decided correctly, but its set-reset output rose to only
+   1 V in the 2 ns of evaluation and fell back once x and y precharged. The
+   block's router had run the monitor's x, y, q and qb tracks side by side
+   over its whole width at a 0.52 um pitch: q coupled 13.1 fF to qb, x 14.8
+   fF to y, and q 5.1 fF to vctrl, and the minimum-size output stage could
+   not flip against that. Each detector's PMOS and NMOS halves now sit side
+   by side, the block's tracks are 1.04 um apart (q to qb 6.8 fF, x to y 8.4
+   fF), and the set-reset stage is twice as wide. The acquisition then
+   locked at ss in 692.5 ns.
+   Run: acquisition at ss, extracted, with the monitor's nodes saved (not
+   kept), and the extracted netlist's capacitors; acquisition at ss and ff
+   after the fix.
+
+Harmonic lock on the monitor's edge
+   With the wider line the harmonic case, 100 mV below lock, started at
+   about one and a half periods, and 130 mV below it started near two
+   periods and the detector locked the line at two periods. No restart came
+   in either case. On a line of two periods tap 12 is at 1.5 periods, so its
+   edge coincides with ck0 and the monitor has no time to decide. The
+   monitor now samples tap 10: at lock it rose 0.5 ns before ck0 and holds
+   for 1.5 ns after, and on a line of two periods it is a quarter period
+   from both edges. The window in which it reads high is 0.8 to 1.6 periods.
+   Run: harmonic at tt, extracted (tap 12: no restart at 100 and 130 mV
+   below lock).
+
 Control logic
 -------------
 
