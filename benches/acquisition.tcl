@@ -20,9 +20,11 @@ set search_cpu 0
 # once power-down has clamped the control to vdd and stopped the bias.
 # ramp: the supply ramps up from zero with enable low, then enable rises.
 # harmonic: the control logic starts locked while the control sits 130 mV
-# below the searched locked value, a line near two periods long at tt, on
-# which the detector alone would lock a harmonic, and the tap-10 monitor must
-# restart acquisition.
+# below the searched locked value, a line about five thirds of a period long
+# at tt, and the tap-12 monitor must restart acquisition. At that length tap
+# 12 lies a quarter period from both of its edges when ck0 rises, so the
+# monitor decides cleanly. 100 mV below gave about one and a half periods,
+# where ck0 rose within 0.6 ns of a tap-12 edge.
 set supply "{vdd}"
 set hold 0
 if {$case eq "enable"} {
@@ -73,7 +75,7 @@ xfilter vctrl clamp_b vdd 0 loop_filter
 xcontrol clk8 ck13 ck14 early mon enable up_b dn clamp_b locked vdd 0 dll_control
 
 * START-UP HOLD
-* A line that starts from rest has not yet carried the clock to tap 10 when
+* A line that starts from rest has not yet carried the clock to tap 12 when
 * ck0 first rises, and the monitor would read a wrong lock. In the harmonic
 * case the monitor output is held high for 20 ns while the line fills, then
 * released, so that only the long line can restart acquisition.
