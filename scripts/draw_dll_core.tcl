@@ -463,7 +463,7 @@ proc items {devices} {
 # reach it over mirrored routes. The other devices on ck0 (the monitor's
 # clock) and on ck16 (its stand-ins for that clock and the logic pins) sit
 # just outside the pair, on their own sides.
-set monitor [detector mon ck0 ck10 vref mon]
+set monitor [detector mon ck0 ck12 vref mon]
 set phase [detector pd ck14 ck16 ck0 early]
 set block_row [concat \
     {{tie p}} [items {xdn pump_dn da vctrl vss  xds pump_dn_sw vctrl dn da  xrn rep_n vp vctrl rs \
@@ -557,7 +557,7 @@ foreach entry $plan {
     add_terminal sd $source [expr {$x + $right}]
     add_terminal gate $gate_net $x
 }
-foreach k {0 10 14 16} {
+foreach k {0 12 14 16} {
     add_terminal gate ck$k [ck_x $k]
 }
 foreach net {vp vctrl} {
@@ -581,7 +581,7 @@ if {[ck_x 0] > $block_left - 0.6 || [ck_x 16] < $link_x + 0.6} {
     error "the block ($block_left to $link_x um) reaches the ck0 or ck16 column"
 }
 
-# Tracks: nets whose spans leave room share a track. ck10 and ck14 come
+# Tracks: nets whose spans leave room share a track. ck12 and ck14 come
 # first, below the line; ck0 and ck16 share the last, next to the gates,
 # with one empty track above them.
 proc span {net side} {
@@ -622,7 +622,7 @@ foreach net [dict keys $terminals] {
         if {[lsearch -index 0 [dict get $terminals $net] $side] < 0} {
             continue
         }
-        if {$side eq "gate" && $net ni {ck0 ck16 ck10 ck14}} {
+        if {$side eq "gate" && $net ni {ck0 ck16 ck12 ck14}} {
             lappend gate_spans [span $net gate]
         } elseif {$side eq "sd" && $net ni {vdd vss}} {
             lappend sd_spans [span $net sd]
@@ -630,7 +630,7 @@ foreach net [dict keys $terminals] {
     }
 }
 lassign [pack $gate_spans 2] gate_row gate_count
-dict set gate_row ck10 0
+dict set gate_row ck12 0
 dict set gate_row ck14 1
 dict set gate_row ck0 [expr {$gate_count + 1}]
 dict set gate_row ck16 [expr {$gate_count + 1}]
@@ -708,11 +708,11 @@ foreach net [dict keys $terminals] {
 
 # CLOCK COLUMNS
 # Every ck column runs down to the same depth below the line; ck0 and ck16
-# go on beside the block to their shared track, ck10 and ck14 to theirs.
+# go on beside the block to their shared track, ck12 and ck14 to theirs.
 for {set j 0} {$j < $units} {incr j} {
     column [dict get $line($j) ck_column] $ck_end [dict get $line($j) ck_high]
 }
-foreach k {0 16 10 14} {
+foreach k {0 16 12 14} {
     set y [gate_y ck$k]
     column [ck_x $k] $y $ck_end
     via1 [ck_x $k] $y

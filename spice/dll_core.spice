@@ -129,14 +129,10 @@ xdn da vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.12 as=0.12 pd=1.4
 * The detector races ck16 against ck0 in a sense amplifier that starts
 * evaluating on ck14, two stages earlier, so neither input
 * waits on the other's clock and the decision has no aperture offset.
-* The monitor samples tap 10 on ck0 against vref. At lock tap 10 rose half
-* a nanosecond before ck0 and holds for 1.5 ns after it; on a line two
-* periods long it sits a quarter period from both of its edges. Tap 12 put
-* a line of two periods on its edge, where the monitor can't decide. ck0
-* and ck16 carry the same load: one detector input, one latch clock and a
-* logic pin.
+* The monitor samples tap 12 on ck0 against vref. ck0 and ck16 carry the
+* same load: one detector input, one latch clock and a logic pin.
 xpd ck14 ck16 ck0 early enable vdd vss dll_detector
-xmon ck0 ck10 vref mon enable vdd vss dll_detector
+xmon ck0 ck12 vref mon enable vdd vss dll_detector
 xd16n vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ monitor tail
 xd16p vdd ck16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ four precharge gates
 xd16ln vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ with xd16lp, the 7.7 fF of the logic clk0 pins
