@@ -342,17 +342,20 @@ Monitor stuck on the extracted core
    kept), and the extracted netlist's capacitors; acquisition at ss and ff
    after the fix.
 
-Harmonic lock on the monitor's edge
+Harmonic start not restarted on the extracted core (open)
    With the wider line the harmonic case, 100 mV below lock, started at
    about one and a half periods, and 130 mV below it started near two
-   periods and the detector locked the line at two periods. No restart came
-   in either case. On a line of two periods tap 12 is at 1.5 periods, so its
-   edge coincides with ck0 and the monitor has no time to decide. The
-   monitor now samples tap 10: at lock it rose 0.5 ns before ck0 and holds
-   for 1.5 ns after, and on a line of two periods it is a quarter period
-   from both edges. The window in which it reads high is 0.8 to 1.6 periods.
-   Run: harmonic at tt, extracted (tap 12: no restart at 100 and 130 mV
-   below lock).
+   periods, where the detector held the line at two periods. No restart came
+   in either case, so the harmonic rows are not met on the extracted core.
+   On a line of two periods tap 12 sits at 1.5 periods, so its edge
+   coincides with ck0 and the monitor can't decide, and its set-reset output
+   has still to flip from high to low within one evaluation. Sampling tap 10
+   instead (a quarter period from both edges on a line of two periods, 1.5
+   ns after ck0 at lock) gave no restart either at tt, and the acquisition
+   at ss no longer locked with it, so tap 12 was kept.
+   Run: harmonic at tt, extracted (tap 12 at 100 and 130 mV below lock; tap
+   10 at 130 mV below); acquisition at ss with tap 10 (ran to its limit
+   without lock). Not mended yet; signoff/pending lists both rows.
 
 Control logic
 -------------
