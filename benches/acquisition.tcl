@@ -20,11 +20,8 @@ set search_cpu 0
 # once power-down has clamped the control to vdd and stopped the bias.
 # ramp: the supply ramps up from zero with enable low, then enable rises.
 # harmonic: the control logic starts locked while the control sits 130 mV
-# below the searched locked value, a line about five thirds of a period long
-# at tt, and the tap-12 monitor must restart acquisition. At that length tap
-# 12 lies a quarter period from both of its edges when ck0 rises, so the
-# monitor decides cleanly. 100 mV below gave about one and a half periods,
-# where ck0 rose within 0.6 ns of a tap-12 edge.
+# below the searched locked value, a line near two periods long at tt, and
+# the tap-12 monitor must restart acquisition.
 set supply "{vdd}"
 set hold 0
 if {$case eq "enable"} {
