@@ -57,8 +57,12 @@ in signoff/, so it never runs these.
 Results
 -------
 
-Every figure is from the schematic (no block is drawn yet), from one run
-of ``make crossings``. Every row held at every crossing.
+Every figure comes from one run of ``make crossings`` on the design as it
+stands, with dll_core simulated as its extraction (capacitance only) and
+every other block as its schematic. Slow and cold is the ss corner, which
+CI runs, and its figures are in the README. The vddio_high corners change
+only the front end's supply, so only the front_end bench ran there. Every
+row held at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -69,59 +73,71 @@ of ``make crossings``. Every row held at every crossing.
      - Early avalanche passed (0)
      - Bias start-up, enable / ramp (250 ns)
      - Power-down current (2 uA)
-   * - ss
-     - 0.735 ns
-     - 28.7 ns
-     - 0
-     - 45.1 / 41.0 ns
-     - 0.028 uA
-   * - slow_cold_vddio_high
-     - 0.711 ns
-     - 29.0 ns
-     - 0
-     - 45.1 / 41.0 ns
-     - 0.028 uA
+     - Lock time (1.5 us)
+     - Tap-16 error after locked (25 ps)
+     - Active power (1.6 mW)
    * - fast_hot_low_supply
      - 0.577 ns
      - 20.2 ns
      - 0
      - 34.3 / 21.8 ns
-     - 1.04 uA
+     - 0.218 uA
+     - 696.5 ns
+     - 14.6 ps
+     - 1.036 mW
    * - fast_hot_low_supply_vddio_high
      - 0.562 ns
      - 20.4 ns
      - 0
-     - 34.3 / 21.8 ns
-     - 1.04 uA
+     -
+     -
+     -
+     -
+     -
+   * - slow_cold_vddio_high
+     - 0.711 ns
+     - 29.0 ns
+     - 0
+     -
+     -
+     -
+     -
+     -
    * - slow_low_rc
      - 0.735 ns
      - 23.2 ns
      - 0
      - 40.6 / 36.2 ns
-     - 0.028 uA
+     - 0.027 uA
+     - 572.5 ns
+     - 16.0 ps
+     - 0.919 mW
    * - fast_high_rc
      - 0.496 ns
      - 26.6 ns
      - 0
      - 35.6 / 23.0 ns
-     - 1.50 uA
+     - 0.284 uA
+     - 944.4 ns
+     - 13.7 ps
+     - 1.385 mW
 
-The run took 14.7 processor-minutes on two cores (8.1 minutes of wall
-time). Each power_down run took 78 to 111 s and each front_end run 30 to
-38 s, as ngspice reported.
+The lock time comes from the acquisition bench (loop from power-down), the
+active power from the power bench over one full-scale conversion; both codes
+of that run were 1018 and 1019 for a 255 ns interval. The first run of
+crossings, on the first cut with only the front end, bias and power-down
+benches, gave 1.04 and 1.50 uA of power-down current at fast_hot_low_supply
+and fast_high_rc, most of it in dll_core's 0.15 um PMOS devices, which are
+now 0.18 um long.
 
 Notes
 -----
 
-- At fast_hot_low_supply the hold-off is 19.0 ns, so the START of the
-  avalanche 20 ns before frame rises has already fallen at the frame edge
-  (start_at_frame_v is 0 V). The early_avalanche_blocked row still reads 0,
-  but at that crossing it does not exercise a START that is high at the
-  frame edge.
-- At ss and slow_low_rc the front_end deck reads q_low_v as 1.73 V at
-  152 ns. The set-reset output of that latch switches about 1.3 ns after
-  its clock at the slow corner, just after the probe, and the logic reads
-  it two periods later.
-- The power-down current is set by dll_core at every fast crossing
-  (0.94 uA of 1.04 uA at fast_hot_low_supply, 1.38 uA of 1.50 uA at
-  fast_high_rc).
+- At fast_hot_low_supply the hold-off is about 19 ns, so the START of the
+  avalanche 20 ns before frame rises has already fallen at the frame edge.
+  The early_avalanche_blocked row still reads 0, but at that crossing it
+  does not exercise a START that is high at the frame edge.
+- The slowest lock is at fast_high_rc (944.4 ns): the coarse step there falls
+  to 2.0 ps a period at its smallest.
+- The channel, dll_mismatch, harmonic and line benches were not run at the
+  crossings: each block they hold has a shorter bench above.
