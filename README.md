@@ -19,46 +19,58 @@ The analog blocks and the loop's control logic are hand-written SPICE on the kit
 
 ## Results
 
-Every figure below comes from the **schematic** (hand-written netlists with junction areas and estimated wire loads, the logic as RTL behind bridges or as its synthesised netlist on the kit's cell transistors), never from a drawn or extracted layout: nothing is drawn yet. Each names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER`; tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C; ff is fast devices at 1.9 V, 3.6 V and 85 C. Rows not met, and parts not built yet, are in signoff/pending.
+Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads, and the logic is RTL behind bridges or its synthesised netlist on the kit's cell transistors. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The figures come from one whole CI run on a clean clone of commit 58bd551 (2584 s of wall time; SIGNOFF OPEN for alkeda, SIGNOFF PASS for dll_core; 192 tests passed, 0 failed). Rows not met, and parts not built yet, are in signoff/pending.
 
-| Figure | Limit | tt | ss | ff | Run (schematic) |
+| Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Twelve conversions, worst error after offset removal | 1 LSB | 0.68 LSB | 0.54 LSB | 0.78 LSB | channel |
-| Phase-edge error from locked rising, conversions included | 60 ps | 18.9 ps | 22.8 ps | 20.4 ps | channel |
-| Lock time from enable (tap 16 within 25 ps) | 1.5 us | 859.5 ns | 735.6 ns | 819.5 ns | channel |
-| Tap-16 error over the 8 periods after locked rises | 25 ps | 7.8 ps | 3.8 ps | 6.3 ps | channel |
-| Relock after power-down with the detector holding early | 1.5 us | 859.5 ns | | | relock |
-| Harmonic start: restarts / lock time | 1 or more / 1.5 us | 1 / 769.5 ns | | | harmonic |
+| Twelve conversions, worst error after offset removal | 1 LSB | 0.82 LSB | 0.60 LSB | 0.76 LSB | channel |
+| Phase-edge error over the run, conversions included | 60 ps | 28.1 ps | 33.0 ps | 26.0 ps | channel |
+| Lock time from enable out of power-down (tap 16 within 25 ps) | 1.5 us | 796.5 ns | 692.5 ns | 768.4 ns | acquisition |
+| Tap-16 error over the 32 periods after locked rises | 25 ps | 16.3 ps | 14.4 ps | 16.9 ps | acquisition |
+| Lock from enable after a supply ramp | 1.5 us | 796.5 ns | | | acquisition_ramp |
+| Harmonic start: restarts / lock time | 1 or more / 1.5 us | **no restart, not met** | | | harmonic |
+| Tap delays, latch input stage against whole latches | 1 ps | 0.005 ps | 0.013 ps | | load_check |
 | Avalanche to START at the latches | 1 ns | 0.585 ns | 0.735 ns | 0.496 ns | front_end |
 | SPAD re-armed to 90% | 50 ns | 24.2 ns | 28.7 ns | 21.2 ns | front_end |
 | Avalanche 20 ns before frame passed | 0 | 0 | 0 | 0 | front_end |
 | Bias start-up from enable / from a supply ramp | 250 ns | 37.5 / 28.5 ns | 45.1 / 41.0 ns | 31.2 / 18.6 ns | bias |
-| Active power, both rails | 1.6 mW | 0.846 mW | | | power |
-| Power-down current, both rails | 2 uA | 0.041 uA | 0.027 uA | **2.05 uA, not met** | power_down |
-| Phase error with mismatch, 20 draws | 60 ps | 8.1 ps (nominal, no draw) | **34 to 75 ps, 5 draws over, not met** | | dll_mismatch |
+| Active power over a full-scale conversion, both rails | 1.6 mW | 1.062 mW | | | power |
+| Power-down current, both rails | 2 uA | 0.032 uA | 0.027 uA | 0.284 uA | power_down |
+| Phase error with mismatch, 20 draws, each at its own locked control | 60 ps | | 20.3 to 58.4 ps | | dll_mismatch |
+| Line alone on the drawn core, phase-edge error | 60 ps | 8.6 ps | 15.8 ps | 12.7 ps | line (dll_core) |
+| Spread of the tap nets' extracted capacitance | 0.3 fF | 0.0006 fF | 0.0006 fF | 0.0006 fF | line (dll_core) |
+| Spread of the tb nets' extracted capacitance | 1 fF | 0.69 fF | 0.69 fF | 0.69 fF | line (dll_core) |
 
-The channel bench also prints when locked rises (966.3, 934.7 and 910.1 ns after enable at tt, ss and ff), the settled tap-16 error over the conversions (12.3, 11.2 and 14.7 ps), the coarse pump step per period during acquisition (3.2 to 23.5 ps at tt, 3.4 to 12.2 ps at ss, 3.2 to 31.1 ps at ff) and the fine step once locked (2.0, 0.9 and 2.5 ps). The specification's stretch goal for the lock time, 640 ns, is not reached at any corner.
+The channel bench starts locked and prints the tap-16 error at each of its twelve STARTs (14.4, 17.3 and 15.0 ps at tt, ss and ff at worst, checked under 25 ps) with the monitor high. The acquisition bench prints the coarse pump step per period during acquisition (3.0 to 20.2 ps at tt, 2.9 to 9.5 ps at ss, 2.5 to 26.7 ps at ff) and the fine step once locked (4.2, 1.7 and 5.4 ps). The specification's stretch goal for the lock time, 640 ns, is not reached at any corner. The harmonic start is not met on the extracted core: the monitor never restarts acquisition from a line near two periods long (signoff/pending, doc/design_notes.rst).
 
 ### CPU time
 
-One core of this machine, one ngspice thread, as each bench printed (cpu_s) or as ngspice reported. Runs over 20 minutes are findings of their own: the channel, power, relock and harmonic benches are all over, and the slow and fast channel runs take as long again each.
+Processor time of that CI run on this machine (8 cores, at most four sign-off jobs at a time), as each command bench printed it (cpu_s), or for a deck the elapsed time that ngspice reported, which bounds its processor time. The channel bench runs its twelve conversions as two ngspice sessions in parallel, so its largest single ngspice run is about half of its figure.
 
-| Bench | CPU at tt |
-|---|---|
-| channel | 67 min (3995 s) (ss 64 min, ff 67 min) |
-| power (search and frames) | 59 min (3567 s) |
-| harmonic | 26 min (1553 s) |
-| relock | 22 min (1318 s) |
-| dll_mismatch | 5.8 min nominal (350 s); 6.3 to 7.2 min a draw at ss (378 to 430 s) |
-| power_down | 2.3 min |
-| front_end | 1.2 min (68 s of analysis) |
-| bias | 0.7 min (41 s) |
+| Bench | Runs | Processor time | Largest run |
+|---|---|---|---|
+| channel | tt 26.1, ss 26.2, ff 27.3 | 79.6 min | 27.3 min (two sessions of about 13) |
+| dll_mismatch | 20 draws at ss, 0.7 to 1.4 each | 22.0 min | 1.4 min |
+| harmonic | tt, search and a run to its 1.6 us limit (no restart) | about 17.5 min (elapsed, from the files' times) | about 16.5 min |
+| acquisition | tt 5.7, ss 4.5, ff 5.3 | 15.5 min | 5.7 min |
+| power | tt 11.0 | 11.0 min | 11.0 min |
+| acquisition_ramp | tt 5.8 | 5.8 min | 5.8 min |
+| power_down | tt 1.6, ss 1.6, ff 1.4 | 4.6 min | 1.6 min |
+| load_check | tt 1.5, ss 1.6 | 3.1 min | 1.6 min |
+| front_end | tt 0.9, ss 1.0, ff 0.8 | 2.7 min | 1.0 min |
+| line (dll_core) | tt 0.9, ss 0.8, ff 1.0 | 2.7 min | 1.0 min |
+| bias | tt 0.5, ss 0.5, ff 0.4 | 1.5 min | 0.5 min |
+| fault startup_clamp_polarity (bias) | tt, ss, ff 0.3 each | 1.0 min | 0.3 min |
+| fault tb4_via_missing (LVS), DRC, LVS, extraction, build and tests | | under 4 min | |
+| Sum | | about 171 min | |
+
+`.ci/run` took 2584 s (43 minutes) of wall time on this machine.
 
 ## Commands
 
-The sign-off command `signoff` is a tool that the project needs: it comes with the machine, and it judges the benches against the specification's limits (signoff/alkeda.limits.toml, an equal copy of the locked limits, included from signoff/alkeda.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. Today a whole run ends in SIGNOFF OPEN: what fails is all on signoff/pending.
+The sign-off command `signoff` is a tool that the project needs: it comes with the machine, and it judges the benches against the specification's limits (signoff/alkeda.limits.toml and signoff/dll_core.limits.toml, equal copies of the locked limits, included from signoff/alkeda.toml and signoff/dll_core.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. Today a whole run of signoff/alkeda.toml ends in SIGNOFF OPEN: what fails is all on signoff/pending.
 
-The main job, which builds the logic from source and runs the whole sign-off (about an hour and a half on 8 cores):
+The main job, which builds the logic and draws dll_core from source and runs the whole sign-off of both configurations:
 
     make signoff
 
@@ -66,7 +78,9 @@ The tests (the measurements, and the RTL and netlist of the conversion block), e
 
     make test
 
-`.ci/run` does both on a clean clone. The other tools are the machine's: ngspice 45, Icarus Verilog 13, Yosys, Tcl 8.6 and the sky130A kit in $PDK_ROOT.
+`.ci/run` does both on a clean clone. The other tools are the machine's: ngspice 45, Icarus Verilog 13, Yosys, Magic, Tcl 8.6 and the sky130A kit in $PDK_ROOT.
+
+Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.rst), and `make layout_png` draws doc/dll_core_layout.png again (KLayout's Python module in $PYTHON_EXE).
 
 ## Blocks
 
