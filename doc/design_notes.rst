@@ -193,7 +193,9 @@ Phase error with mismatch on the extracted line
    schematic. The worst draw lies 49 ps from the mean. Doubling the second
    tap inverter (ck) to spread the detector's input edges made it worse
    (18.5 to 71.5 ps, two draws over), so it was not kept. The cause of the
-   larger scatter at tap 16 on the extraction is open.
+   larger scatter at tap 16 on the extraction is open. After the detector's
+   set-reset stage was doubled and the block rerouted (below), the whole CI
+   run gave 20.3 to 58.4 ps, so the row holds by 1.6 ps.
    Run: dll_mismatch at ss, 20 draws, extracted dll_core, cpu_s 45 to 68 a
    draw; the same with the second tap inverter at 2.88/0.18 and 1.2/0.15 um
    (not kept).
