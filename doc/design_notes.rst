@@ -4,7 +4,8 @@ Design notes
 Each entry is a failure met while building the channel, with its cause and
 the fix that went in. Each figure was taken on the design as it stood at
 the time, and says whether it comes from the schematic or from the
-extracted dll_core; the line "Run:" under each entry names the run. Runs
+extracted dll_core; entries that name neither come from the first cut's
+schematic. The line "Run:" under each entry names the run. Runs
 marked "not kept" were one-off decks or scripts during design and are not
 in the project.
 
@@ -315,6 +316,15 @@ Line did not lock on the extracted core
    ck16 then carried 9.50 and 9.66 fF and the taps 4.10 fF, and the line
    locked with worst edge errors of 17.9, 31.1 and 33.2 ps at tt, ss and ff.
    Run: signoff sim signoff/dll_core.toml line at tt, ss and ff, extracted.
+
+Layout fault that voided its run
+   A planted fault that ran ck16 three times along the block (22.1 fF
+   against 9.5 fF on ck0) missed the line row at tt and ff (107.6 and
+   97.7 ps), but at ss the line no longer locked and the bench stopped,
+   which is no catch. It also cost about 10 processor-minutes a CI, so it
+   was dropped, and the layout fault is the missing via on tb4, which LVS
+   catches.
+   Run: signoff run signoff/dll_core.toml in CI (faults check), extracted.
 
 Odd phases moved by the extraction
    The tap buffer's PMOS was set at 2.85/0.15 um on the schematic, whose
