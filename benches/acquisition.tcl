@@ -21,7 +21,7 @@ set search_cpu 0
 # ramp: the supply ramps up from zero with enable low, then enable rises.
 # harmonic: the control logic starts locked while the control sits 130 mV
 # below the searched locked value, a line near two periods long at tt, and
-# the tap-12 monitor must restart acquisition.
+# the tap-11 monitor must restart acquisition.
 set supply "{vdd}"
 set hold 0
 if {$case eq "enable"} {
@@ -66,13 +66,13 @@ xbias enable ib_fe vref vdd 0 bias_gen
 vbias ib_fe fe 0
 xfe fe fe 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb clk_ref enable clk_line vdd 0 clock_buffer
-xcore clk_line enable vctrl vref up_b dn early mon
+xcore clk_line enable vctrl up_b dn early mon
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd 0 dll_core
 xfilter vctrl clamp_b vdd 0 loop_filter
 xcontrol clk8 ck13 ck14 early mon enable up_b dn clamp_b locked vdd 0 dll_control
 
 * START-UP HOLD
-* A line that starts from rest has not yet carried the clock to tap 12 when
+* A line that starts from rest has not yet carried the clock to taps 11 and 12 when
 * ck0 first rises, and the monitor would read a wrong lock. In the harmonic
 * case the monitor output is held high for 20 ns while the line fills, then
 * released, so that only the long line can restart acquisition.

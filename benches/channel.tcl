@@ -200,7 +200,7 @@ foreach part {a b} {
     # locked starts high and the control logic's clock is stopped, so locked
     # proves nothing here. The line itself is checked instead: at each START
     # the last tap-16 edge lies within 25 ps of a period after its tap-0
-    # edge, and the tap-12 monitor reads high.
+    # edge, and the tap-11 monitor reads high.
     set last_tap [measure::offsets [lindex $edges 0] [lindex $edges 16] $period [expr {$period / 2}]]
     set errors [measure::at_events $last_tap $starts]
     set monitor [measure::column $table v(xchan.mon)]

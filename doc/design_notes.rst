@@ -354,20 +354,34 @@ Monitor stuck on the extracted core
    kept), and the extracted netlist's capacitors; acquisition at ss and ff
    after the fix.
 
-Harmonic start not restarted on the extracted core (open)
+Harmonic start not restarted on the extracted core
    With the wider line the harmonic case, 100 mV below lock, started at
    about one and a half periods, and 130 mV below it started near two
    periods, where the detector held the line at two periods. No restart came
-   in either case, so the harmonic rows are not met on the extracted core.
-   On a line of two periods tap 12 sits at 1.5 periods, so its edge
-   coincides with ck0 and the monitor can't decide, and its set-reset output
-   has still to flip from high to low within one evaluation. Sampling tap 10
-   instead (a quarter period from both edges on a line of two periods, 1.5
-   ns after ck0 at lock) gave no restart either at tt, and the acquisition
-   at ss no longer locked with it, so tap 12 was kept.
-   Run: harmonic at tt, extracted (tap 12 at 100 and 130 mV below lock; tap
-   10 at 130 mV below); acquisition at ss with tap 10 (ran to its limit
-   without lock). Not mended yet; signoff/pending lists both rows.
+   in either case. Two causes were found. On a line of two periods tap 12
+   lies at 1.5 periods, so its edge falls on ck0's and the plan's monitor
+   (tap 12 against vref) has no margin at the harmonic that it must catch.
+   And with tap 12 low only the vref side of the sense amplifier conducts,
+   at 0.9 V of gate drive, so x and y on the extracted core (29 and 31 fF)
+   took more than 2 ns to part. The line started at 7.54 ns with tap 12
+   low at ck0, yet no decision came before the next precharge. Sampling tap
+   10 against vref failed for the second reason, and racing tap 10 against
+   tap 6 (both rail to rail) left only 500 ps before tap 10 fell, in which
+   the amplifier reached 0.96 V on x at ss and froze, so the ss acquisition
+   did not lock.
+   The monitor now races tap 11 (inverted) against tap 12 on ck0. At lock
+   tap 11 is low and tap 12 high from 1 ns before ck0 to about 750 ps after
+   it, and on a line of two periods tap 11 is high from 500 ps before to
+   1.5 ns after, whatever tap 12 does. mon is high for a line from 0.73 to
+   1.45 periods, low from 1.45 to 2.18, and still low on a short line. At
+   ss x fell to 0.45 V before tap 11 rose and the amplifier regenerated.
+   vref is no longer a port of dll_core.
+   Run: harmonic at tt, extracted, tap 12 against vref with the monitor's
+   nodes saved over 100 ns (not kept); tap 10 against vref (harmonic at tt,
+   acquisition at ss); tap 10 against tap 6 (acquisition at ss, locked start
+   at ss over 60 ns with the nodes saved). After the fix: acquisition at tt,
+   ss and ff (796.5, 692.5 and 768.4 ns) and harmonic at tt (one restart,
+   lock in 672.5 ns), extracted.
 
 Control logic
 -------------

@@ -80,7 +80,7 @@ the finding today.
        once, and the line locks at minimum delay.
      - serious
      - Detector cleared while enable is low; four agreeing decisions to leave
-       force and coarse; the tap-12 monitor gates locked and restarts
+       force and coarse; the tap-11 monitor gates locked and restarts
        acquisition with the filter clamped for one period.
      - Acquisition bench at every corner: it starts from a locked state with
        the detector holding early and enable low, and locks again from the
@@ -229,7 +229,7 @@ the finding today.
        stopped, so "locked stays high" passes whatever the line does.
      - minor
      - The channel bench checks the line at every START: tap-16 error under
-       25 ps and the tap-12 monitor high, and fails otherwise.
+       25 ps and the tap-11 monitor high, and fails otherwise.
      - channel at every corner (tap16_at_start_ps).
    * - V7
      - Equal-length ck0 and ck16 routes across the row add 5 to 11 fF to a

@@ -463,7 +463,7 @@ proc items {devices} {
 # reach it over mirrored routes. The other devices on ck0 (the monitor's
 # clock) and on ck16 (its stand-ins for that clock and the logic pins) sit
 # just outside the pair, on their own sides.
-set monitor [detector mon ck0 ck12 vref mon]
+set monitor [detector mon ck0 ck12 ck11 mon]
 set phase [detector pd ck14 ck16 ck0 early]
 set block_row [concat \
     {{tie p}} [items {xdn pump_dn da vctrl vss  xds pump_dn_sw vctrl dn da  xrn rep_n vp vctrl rs \
@@ -557,7 +557,7 @@ foreach entry $plan {
     add_terminal sd $source [expr {$x + $right}]
     add_terminal gate $gate_net $x
 }
-foreach k {0 12 14 16} {
+foreach k {0 11 12 14 16} {
     add_terminal gate ck$k [ck_x $k]
 }
 foreach net {vp vctrl} {
@@ -581,8 +581,8 @@ if {[ck_x 0] > $block_left - 0.6 || [ck_x 16] < $link_x + 0.6} {
     error "the block ($block_left to $link_x um) reaches the ck0 or ck16 column"
 }
 
-# Tracks: nets whose spans leave room share a track. ck12 and ck14 come
-# first, below the line; ck0 and ck16 share the last, next to the gates,
+# Tracks: nets whose spans leave room share a track. ck12, ck11 and ck14
+# come first, below the line; ck0 and ck16 share the last, next to the gates,
 # with one empty track above them.
 proc span {net side} {
     global terminals
@@ -622,16 +622,17 @@ foreach net [dict keys $terminals] {
         if {[lsearch -index 0 [dict get $terminals $net] $side] < 0} {
             continue
         }
-        if {$side eq "gate" && $net ni {ck0 ck16 ck12 ck14}} {
+        if {$side eq "gate" && $net ni {ck0 ck16 ck12 ck11 ck14}} {
             lappend gate_spans [span $net gate]
         } elseif {$side eq "sd" && $net ni {vdd vss}} {
             lappend sd_spans [span $net sd]
         }
     }
 }
-lassign [pack $gate_spans 2] gate_row gate_count
+lassign [pack $gate_spans 3] gate_row gate_count
 dict set gate_row ck12 0
-dict set gate_row ck14 1
+dict set gate_row ck11 1
+dict set gate_row ck14 2
 dict set gate_row ck0 [expr {$gate_count + 1}]
 dict set gate_row ck16 [expr {$gate_count + 1}]
 lassign [pack $sd_spans 2] sd_row sd_count
@@ -708,11 +709,12 @@ foreach net [dict keys $terminals] {
 
 # CLOCK COLUMNS
 # Every ck column runs down to the same depth below the line; ck0 and ck16
-# go on beside the block to their shared track, ck12 and ck14 to theirs.
+# go on beside the block to their shared track, ck12, ck11 and ck14 to
+# theirs.
 for {set j 0} {$j < $units} {incr j} {
     column [dict get $line($j) ck_column] $ck_end [dict get $line($j) ck_high]
 }
-foreach k {0 16 12 14} {
+foreach k {0 16 12 11 14} {
     set y [gate_y ck$k]
     column [ck_x $k] $y $ck_end
     via1 [ck_x $k] $y
@@ -783,7 +785,7 @@ for {set j 0} {$j < $units} {incr j} {
 pin vdd m2 $right_column(vdd) $sd(vdd)
 pin vss m2 $right_column(vss) $sd(vss)
 pin vctrl m2 $right_column(vctrl) $gate(vctrl)
-foreach net {enable vref up_b dn early mon} {
+foreach net {enable up_b dn early mon} {
     pin $net m2 [lindex [span $net gate] 2] [gate_y $net]
 }
 for {set k 0} {$k < 16} {incr k} {

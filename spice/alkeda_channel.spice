@@ -11,7 +11,7 @@ xsb stop frame stop_clk stop_evt vdd vss stop_buffer
 
 * DELAY-LOCKED LINE
 xcb clk_ref enable clk_line vdd vss clock_buffer
-xcore clk_line enable vctrl vref up_b dn early mon
+xcore clk_line enable vctrl up_b dn early mon
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd vss dll_core
 xfilter vctrl clamp_b vdd vss loop_filter
 xcontrol clk8 ck13 ck14 early mon enable up_b dn clamp_b locked vdd vss dll_control

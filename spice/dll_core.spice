@@ -50,7 +50,7 @@ xb4 b1 q b2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 
 xb6 b2 enable vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ stack of three
 .ends dll_detector
 
-.subckt dll_core clk_line enable vctrl vref up_b dn early mon
+.subckt dll_core clk_line enable vctrl up_b dn early mon
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 ck0 ck8 ck13 ck14 vdd vss
 
 * LINE
@@ -129,10 +129,17 @@ xdn da vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.1 ad=0.12 as=0.12 pd=1.4
 * The detector races ck16 against ck0 in a sense amplifier that starts
 * evaluating on ck14, two stages earlier, so neither input
 * waits on the other's clock and the decision has no aperture offset.
-* The monitor samples tap 12 on ck0 against vref. ck0 and ck16 carry the
-* same load: one detector input, one latch clock and a logic pin.
+* The monitor reads tap 11 on ck0, raced against ck12, so that both inputs
+* swing rail to rail and one side of the sense amplifier is fully on. On a
+* line of one period ck11 (inverted) is low and ck12 high from 1 ns before
+* ck0's edge to 750 ps after it, and mon is high for a line from 0.73 to
+* 1.45 periods. On a line of two periods ck11 is high from 500 ps before to
+* 1.5 ns after, so mon is low from 1.45 to 2.18 periods. Tap 12 against vref
+* had its edge on ck0 at two periods.
+* ck0 and ck16 carry the same load: one detector input, one latch clock and
+* a logic pin.
 xpd ck14 ck16 ck0 early enable vdd vss dll_detector
-xmon ck0 ck12 vref mon enable vdd vss dll_detector
+xmon ck0 ck12 ck11 mon enable vdd vss dll_detector
 xd16n vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ monitor tail
 xd16p vdd ck16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ four precharge gates
 xd16ln vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ with xd16lp, the 7.7 fF of the logic clk0 pins

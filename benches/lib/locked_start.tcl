@@ -6,7 +6,7 @@ namespace eval locked_start {
 # searched voltage, dll_control in its locked state (s2 s1 s0 = 110, counter
 # clear, set on each flip-flop's slave latch), the monitor agreeing and the
 # taps as a locked line holds them just before tap 0 rises. The reference
-# must rise at time zero, so that the monitor's first sample of tap 12
+# must rise at time zero, so that the monitor's first sample of tap 11
 # already reads a locked line. prefix is the instance path of the channel
 # ("" when the blocks sit at the top of the deck).
 proc locked_start::initial {prefix vdd control} {

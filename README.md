@@ -91,7 +91,7 @@ Outside CI, `make crossings` runs the shortest bench of each block at the crossi
 | start_gate | spice/start_gate.spice | First START of a frame only, armed once START is low while frame is high; drives the 16 start latch clocks with a 1 ns evaluate pulse |
 | stop_buffer | spice/stop_buffer.spice | First STOP of a frame; drives the 16 stop latch clocks with a 1 ns evaluate pulse |
 | clock_buffer | spice/clock_buffer.spice | Reference input, gated at its first stage in power-down |
-| dll_core | spice/dll_core.spice, scripts/draw_dll_core.tcl | 18 current-starved stages with a dummy stage at each end of the row, two buffers on every tap, 1:4 replica bias, bang-bang detector cleared while disabled, tap-12 monitor, and a pump whose currents are copies of the replica current. The pump runs for the whole period during acquisition and for one phase step (a sixteenth) once fine. Drawn by the script (doc/dll_core_layout.png), 135 x 58 um |
+| dll_core | spice/dll_core.spice, scripts/draw_dll_core.tcl | 18 current-starved stages with a dummy stage at each end of the row, two buffers on every tap, 1:4 replica bias, bang-bang detector cleared while disabled, tap-11 monitor raced against tap 12, and a pump whose currents are copies of the replica current. The pump runs for the whole period during acquisition and for one phase step (a sixteenth) once fine. Drawn by the script (doc/dll_core_layout.png), 135 x 58 um |
 | loop_filter | spice/loop_filter.spice | 8 pF cap_mim_m3_1 and its clamp to vdd |
 | dll_control | spice/dll_control.spice | Force, coarse and fine acquisition with four agreeing decisions, locked after eight fine periods that follow a sign change each way, restart when the monitor disagrees; 346 hand-written transistors (static flip-flops cleared by enable, a latch clock gate), clock stopped once locked |
 | sa_latch | spice/sa_latch.spice | StrongARM latch with a set-reset output, clocked by the 1 ns evaluate pulse that start_gate or stop_buffer forms once for its 16 latches |
