@@ -83,7 +83,7 @@ row held at every crossing.
      - 34.3 / 21.8 ns
      - 0.218 uA
      - 696.5 ns
-     - 14.6 ps
+     - 14.4 ps
      - 1.036 mW
    * - fast_hot_low_supply_vddio_high
      - 0.562 ns
@@ -110,7 +110,7 @@ row held at every crossing.
      - 40.6 / 36.2 ns
      - 0.027 uA
      - 572.5 ns
-     - 16.0 ps
+     - 16.2 ps
      - 0.919 mW
    * - fast_high_rc
      - 0.496 ns
@@ -119,10 +119,15 @@ row held at every crossing.
      - 35.6 / 23.0 ns
      - 0.284 uA
      - 944.4 ns
-     - 13.7 ps
+     - 13.8 ps
      - 1.385 mW
 
-The lock time comes from the acquisition bench (loop from power-down), the
+The lock time and the tap-16 error come from a second run of the acquisition
+bench alone at the three crossings, after the monitor was changed to race
+tap 11 against tap 12 (``signoff sim benches/crossings.toml acquisition``).
+The lock times were those of the first run to 0.1 ns. The other columns are
+from the first run, on the monitor that sampled tap 12 against vref, and
+were not run again. The lock time comes from the acquisition bench (loop from power-down), the
 active power from the power bench over one full-scale conversion; both codes
 of that run were 1018 and 1019 for a 255 ns interval. The first run of
 crossings, on the first cut with only the front end, bias and power-down
