@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
+source [file join $root benches lib logic.tcl]
 
 set folder [file normalize [bench::setting dir]]
 set rtl {rtl/clock_gate.sv rtl/fine_decoder.sv rtl/conversion.sv}
@@ -69,59 +70,19 @@ proc simulate {image arguments label} {
 }
 
 # MODEL BENCH
-# Every case line and every comment is passed on. A line of any other kind,
-# or a count of cases that differs from the end line, voids the run.
 set image [file join $folder logic_tb.vvp]
 compile logic_tb [concat model/alkeda_model_pkg.sv benches/logic_tb.sv $rtl] $image
 set failures 0
 foreach offset $offsets {
     set label "logic bench at a clock offset of $offset ns"
     set output [simulate $image "+offset=$offset +seed=$seed" $label]
-    set cases 0
-    set end {}
-    foreach line [split $output \n] {
-        if {[regexp {^(not )?ok - } $line]} {
-            puts $line
-            incr cases
-        } elseif {[regexp {^# finished (\d+) cases, (\d+) failed, (\d+) of (\d+) frames failed$} $line -> announced failed frames_failed frames]} {
-            set end [list $announced $failed $frames_failed $frames]
-            puts $line
-        } elseif {[string match "#*" $line]} {
-            puts $line
-        } elseif {$line ne "" && ![regexp {: \$finish called at \d+} $line]} {
-            puts $line
-            error "$label printed a line that is not a case or a comment"
-        }
-    }
-    if {$end eq ""} {
-        error "$label gave no end line"
-    }
-    lassign $end announced failed frames_failed frames
-    if {$announced != $cases || $cases == 0 || $frames == 0} {
-        error "$label reported $cases cases, its end line $announced"
-    }
-    incr failures $frames_failed
+    incr failures [logic::failed_frames $output $label]
 }
 
 # RESET TEST
 set image [file join $folder logic_reset_tb.vvp]
 compile logic_reset_tb [concat benches/logic_reset_tb.sv $rtl] $image
-set output [simulate $image "" "reset test"]
-set unknown {}
-foreach line [split $output \n] {
-    if {[regexp {^# (\d+) output samples, (\d+) unknown output bits$} $line -> samples count]} {
-        if {$samples == 0} {
-            error "the reset test took no samples"
-        }
-        set unknown $count
-    }
-    if {[string match "#*" $line]} {
-        puts $line
-    }
-}
-if {$unknown eq ""} {
-    error "the reset test gave no count of unknown outputs"
-}
+set unknown [logic::unknown_outputs [simulate $image "" "reset test"]]
 
 bench::print failures $failures
 bench::print unknown_outputs $unknown
