@@ -114,7 +114,7 @@ module logic_tb;
   endtask
 
   // FRAME PLAN
-  bit plan_start, plan_stop, plan_second, plan_locked, plan_rejected;
+  bit plan_start, plan_stop, plan_second, plan_locked;
   real plan_rise, plan_start_time, plan_stop_time, plan_second_time;
   real plan_check_time, plan_fall;
   int frame_index = 0;
@@ -136,7 +136,6 @@ module logic_tb;
     plan_stop = 1'b0;
     plan_second = 1'b0;
     plan_locked = 1'b1;
-    plan_rejected = 1'b0;
   endtask
 
   // First period at which events may be placed, six full periods after the rise
@@ -145,9 +144,9 @@ module logic_tb;
   endfunction
 
   // REFERENCE
-  // The model gives the code of a START and STOP pair, and the frame rules
-  // give valid and overflow: a START without STOP times out, and a START
-  // before lock or too close to the frame rise gives no valid code.
+  // The model gives the code of a START and STOP pair, or says that there is
+  // none or that it overflows. A START without STOP times out, and a START
+  // before lock gives no valid code.
   task automatic predict(output logic expect_valid, output logic expect_overflow,
                          output int expect_code);
     int value;
@@ -159,7 +158,7 @@ module logic_tb;
     end else if (plan_start) begin
       value = expected_code(plan_start_time, plan_stop_time, model);
       if (value == CODE_OVERFLOW) expect_overflow = 1'b1;
-      else if (value != CODE_NONE && plan_locked && !plan_rejected) begin
+      else if (value != CODE_NONE && plan_locked) begin
         expect_valid = 1'b1;
         expect_code  = value;
       end
