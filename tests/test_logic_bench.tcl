@@ -93,6 +93,14 @@ set bench [list model/alkeda_model_pkg.sv benches/logic_tb.sv]
 
 check "no unknown output from the RTL" \
     {quiet {logic::unknown_outputs [simulate logic_reset_tb [concat benches/logic_reset_tb.sv $rtl] {}]}} 0
+if {[info exists env(PDK_ROOT)] && [file readable build/synth/conversion.v]} {
+    set models $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+    set netlist [list build/synth/conversion.v rtl/fine_decoder.sv $models/primitives.v $models/sky130_fd_sc_hd.v]
+    check "no unknown output from the synthesised netlist" \
+        {quiet {logic::unknown_outputs [simulate logic_reset_tb [concat -DFUNCTIONAL -DUNIT_DELAY= benches/logic_reset_tb.sv $netlist] {}]}} 0
+} else {
+    puts "not ok - no unknown output from the synthesised netlist (needs PDK_ROOT and build/synth/conversion.v from make synth)"
+}
 if {[catch {quiet {logic::unknown_outputs [simulate logic_reset_tb [concat benches/logic_reset_tb.sv [lrange $rtl 0 1] $unreset] {}]}} count]} {
     puts "not ok - unknown outputs counted without the output reset (error: $count)"
 } else {
