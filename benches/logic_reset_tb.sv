@@ -53,13 +53,17 @@ module logic_reset_tb;
   // CLOCKS
   bit clocks_on = 1'b0;
 
+  // The clocks start on the next clk0 edge of the phase grid and stop at the
+  // end of a period.
   always begin
     wait (clocks_on);
     #(EVENT_DELAY + PERIOD * $ceil(($realtime - EVENT_DELAY) / PERIOD) - $realtime);
-    clk0 = 1'b1;
-    #(PERIOD / 2) clk0 = 1'b0;
-    clk8 = clocks_on;
-    #(PERIOD / 2) clk8 = 1'b0;
+    while (clocks_on) begin
+      clk0 = 1'b1;
+      #(PERIOD / 2) clk0 = 1'b0;
+      clk8 = 1'b1;
+      #(PERIOD / 2) clk8 = 1'b0;
+    end
   end
 
   // EVENTS
