@@ -1,0 +1,139 @@
+namespace eval jitter {
+    namespace export *
+}
+
+# TAP JITTER ESTIMATE
+# ngspice has no periodic noise analysis and its devices are silent in a
+# transient, so the jitter is an estimate. Stage 0 of the line is held at
+# its switching point by a source on clk_line, with the control at the
+# locked value. .noise gives the output noise of tap 0 from 1 MHz, below
+# which the loop tracks the line, to 100 GHz, well past the stage's
+# bandwidth. A short transient of the running line gives the slew of the
+# middle taps at vdd/2. The stage's edge error is the noise over the slew,
+# and tap 16 adds sixteen independent stages.
+proc jitter::circuit {control} {
+    return "
+.include [file join $::bench::root benches latch_load.spice]
+vdd vdd 0 {vdd}
+venable enable 0 {vdd}
+xbias enable ib_fe vref vdd 0 bias_gen
+xfe ib_fe ib_fe 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcore clk_line enable vctrl vdd 0 early mon
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd 0 dll_core
+vcontrol vctrl 0 $control
+cclk0 clk0 0 7.7f
+cclk8 clk8 0 9.3f
+cck13 ck13 0 3.4f
+cck14 ck14 0 3.4f
+cearly early 0 5.1f
+cmon mon 0 5.1f
+[join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        set inputs [expr {$k % 2 ? "tb$k vref" : "vref tb$k"}]
+        string cat "xstart$k 0 $inputs vdd 0 latch_load\nxstop$k 0 $inputs vdd 0 latch_load"
+    }] \n]
+"
+}
+
+# Writes and runs both decks in folder and returns a dict with the stage's
+# output noise (V rms), the slew (V/s), the stage's edge error and that of
+# tap 16 (s).
+proc jitter::estimate {folder control} {
+    set half "{vdd / 2}"
+    set noise_deck [file join $folder jitter_noise.sp]
+    set handle [open $noise_deck w]
+    puts $handle "Tap jitter estimate, stage noise at its switching point
+.include [bench::setting header]
+.include [bench::setting netlist]
+[jitter::circuit $control]
+vin clk_line 0 dc 0.9 ac 1
+.control
+set num_threads=1
+dc vin 0.3 1.5 5m
+meas dc trip when v(xcore.tap0)=$half
+echo trip_v = \$&trip
+alter vin dc = \$&trip
+noise v(xcore.tap0) vin dec 20 1e6 1e11
+setplot noise2
+echo output_noise_v = \$&onoise_total
+.endc
+.end"
+    close $handle
+
+    set slew_deck [file join $folder jitter_slew.sp]
+    set handle [open $slew_deck w]
+    puts $handle "Tap jitter estimate, slew of the running line
+.include [bench::setting header]
+.include [bench::setting netlist]
+[jitter::circuit $control]
+vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+rclock clock_source clk_ref 50
+xcb clk_ref enable clk_line vdd 0 clock_buffer
+.options klu
+.tran 20p 14n
+.control
+set num_threads=1
+run
+[join [lmap k {4 5 6 7 8 9 10 11 12} {
+        string cat "let slope$k = deriv(v(xcore.tap$k))\n" \
+            "meas tran rise$k find slope$k when v(xcore.tap$k)=$half rise=2\n" \
+            "meas tran fall$k find slope$k when v(xcore.tap$k)=$half fall=2"
+    }] \n]
+echo slew_v_per_s = \$&rise4 \$&fall4 \$&rise5 \$&fall5 \$&rise6 \$&fall6 \$&rise7 \$&fall7 \$&rise8 \$&fall8 \$&rise9 \$&fall9 \$&rise10 \$&fall10 \$&rise11 \$&fall11 \$&rise12 \$&fall12
+.endc
+.end"
+    close $handle
+
+    lassign [bench::ngspice_all [list $noise_deck $slew_deck]] noise_log slew_log
+    set cpu [bench::cpu_seconds]
+    set noise [jitter::read_values $noise_log output_noise_v]
+    set slews [jitter::read_values $slew_log slew_v_per_s]
+    set result [jitter::combine [lindex $noise 0] $slews 16]
+    dict set result cpu_s $cpu
+    return $result
+}
+
+# Values echoed under a name, as numbers; anything else is an error.
+proc jitter::read_values {log name} {
+    if {![regexp -line "^$name = (.*)\$" $log -> text]} {
+        error "no line '$name = ...' in the jitter run"
+    }
+    set values [regexp -all -inline {\S+} $text]
+    if {![llength $values]} {
+        error "'$name' has no value in the jitter run"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$name' holds '$value', not a number"
+        }
+    }
+    return $values
+}
+
+# A finite number above zero; Tcl refuses NaN in arithmetic.
+proc jitter::positive {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {$value > 0 && $value < 1e300}} above] && $above}]
+}
+
+# The slowest edge sets the stage's error: the mean of the slews' magnitudes
+# would hide a slow rise behind a fast fall.
+proc jitter::combine {noise slews stages} {
+    if {![jitter::positive $noise]} {
+        error "output noise '$noise' is not a positive number"
+    }
+    if {![llength $slews]} {
+        error "no slew was measured"
+    }
+    set slowest {}
+    foreach slew $slews {
+        if {![jitter::positive [string trimleft $slew -]]} {
+            error "slew '$slew' is not a non-zero number"
+        }
+        set slew [expr {abs($slew)}]
+        if {$slowest eq {} || $slew < $slowest} {
+            set slowest $slew
+        }
+    }
+    set stage [expr {$noise / $slowest}]
+    return [dict create noise_v $noise slew_v_per_s $slowest stage_s $stage \
+        tap16_s [expr {$stage * sqrt($stages)}]]
+}
