@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout layout_png test signoff crossings clean
+.PHONY: all rtl synth layout layout_png plots test signoff crossings clean
 
 all: rtl synth layout
 
@@ -19,6 +19,10 @@ layout_png: doc/dll_core_layout.png
 doc/dll_core_layout.png: build/layout/dll_core.mag scripts/plot_layout.py
 	signoff extract signoff/dll_core.toml dll_core
 	$(PYTHON_EXE) scripts/plot_layout.py build/extracted/dll_core.gds $@
+
+# The datasheet's curves, from the run folders of a whole sign-off run.
+plots:
+	tclsh scripts/plot_datasheet.tcl
 
 # Fails when the committed spice/conversion.spice is not the fresh netlist.
 synth: build/synth/conversion.spice
