@@ -3,6 +3,7 @@ source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib lock_search.tcl]
 source [file join $root benches lib capacitance.tcl]
+source [file join $root benches lib jitter.tcl]
 
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
@@ -105,7 +106,16 @@ set worst {}
 foreach row $rows {
     lappend worst [measure::worst [lrange $row 1 end]]
 }
+set run_cpu [bench::cpu_seconds]
 bench::print control_v $control
 bench::print periods [llength $rows]
 bench::print edge_error_ps [expr {abs([measure::worst $worst]) * 1e12}]
-bench::print cpu_s [expr {$search_cpu + [bench::cpu_seconds]}]
+
+# JITTER ESTIMATE
+# From .noise at the same control, not from the transient above.
+set jitter [jitter::estimate $folder $control]
+bench::print stage_noise_mv [expr {[dict get $jitter noise_v] * 1e3}]
+bench::print stage_slew_v_per_ns [expr {[dict get $jitter slew_v_per_s] * 1e-9}]
+bench::print jitter_stage_estimate_ps [expr {[dict get $jitter stage_s] * 1e12}]
+bench::print jitter_tap16_estimate_ps [expr {[dict get $jitter tap16_s] * 1e12}]
+bench::print cpu_s [expr {$search_cpu + $run_cpu + [dict get $jitter cpu_s]}]
