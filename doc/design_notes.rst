@@ -443,6 +443,17 @@ START before the gated clocks run
    through a lock synchroniser that is cleared with each frame, so a START
    needs about 21 ns after frame rises (the channel bench gives 30 ns).
 
+Unknown outputs when enable starts low in simulation
+   The output registers clear on the falling edge of enable. In the RTL a
+   run that holds enable low from time zero has no such edge, so code,
+   valid and overflow stayed unknown until the first frame (5280 unknown
+   bits over 250 periods). The kit's flip-flops clear on the level, and the
+   synthesised netlist gave no unknown output in the same run, so the RTL
+   was left as it is. The reset test starts enable unknown and then drives
+   it low, as power-up does.
+   Run: the logic bench's reset test with enable low from time zero, on the
+   RTL and on the synthesised netlist (the kit's functional cell models).
+
 Code doubled in co-simulation
    The first co-simulation gave 638 for an expected 318. Each adc_bridge
    reports an unknown level while its input lies between in_low and in_high,
