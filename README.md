@@ -19,29 +19,29 @@ The analog blocks and the loop's control logic are hand-written SPICE on the kit
 
 ## Results
 
-Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads, and the logic is RTL behind bridges or its synthesised netlist on the kit's cell transistors. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The figures come from one whole CI run on a clean clone of commit 58bd551 (2584 s of wall time; SIGNOFF OPEN for alkeda, SIGNOFF PASS for dll_core; 192 tests passed, 0 failed). Rows not met, and parts not built yet, are in signoff/pending.
+Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads, and the logic is RTL behind bridges or its synthesised netlist on the kit's cell transistors. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The figures come from one whole CI run on a clean clone of commit c7cf182 (2007 s of wall time; SIGNOFF OPEN for alkeda, SIGNOFF PASS for dll_core; 192 tests passed, 0 failed). Rows not met, and parts not built yet, are in signoff/pending.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Twelve conversions, worst error after offset removal | 1 LSB | 0.82 LSB | 0.60 LSB | 0.76 LSB | channel |
-| Phase-edge error over the run, conversions included | 60 ps | 28.1 ps | 33.0 ps | 26.0 ps | channel |
+| Phase-edge error over the run, conversions included | 60 ps | 24.8 ps | 34.7 ps | 25.8 ps | channel |
 | Lock time from enable out of power-down (tap 16 within 25 ps) | 1.5 us | 796.5 ns | 692.5 ns | 768.4 ns | acquisition |
-| Tap-16 error over the 32 periods after locked rises | 25 ps | 16.3 ps | 14.4 ps | 16.9 ps | acquisition |
+| Tap-16 error over the 32 periods after locked rises | 25 ps | 13.2 ps | 14.5 ps | 17.6 ps | acquisition |
 | Lock from enable after a supply ramp | 1.5 us | 796.5 ns | | | acquisition_ramp |
-| Harmonic start: restarts / lock time | 1 or more / 1.5 us | **no restart, not met** | | | harmonic |
-| Tap delays, latch input stage against whole latches | 1 ps | 0.005 ps | 0.013 ps | | load_check |
+| Harmonic start: restarts / lock time | 1 or more / 1.5 us | 1 / 672.5 ns | | | harmonic |
+| Tap delays, latch input stage against whole latches | 1 ps | 0.004 ps | 0.016 ps | | load_check |
 | Avalanche to START at the latches | 1 ns | 0.585 ns | 0.735 ns | 0.496 ns | front_end |
 | SPAD re-armed to 90% | 50 ns | 24.2 ns | 28.7 ns | 21.2 ns | front_end |
 | Avalanche 20 ns before frame passed | 0 | 0 | 0 | 0 | front_end |
 | Bias start-up from enable / from a supply ramp | 250 ns | 37.5 / 28.5 ns | 45.1 / 41.0 ns | 31.2 / 18.6 ns | bias |
-| Active power over a full-scale conversion, both rails | 1.6 mW | 1.062 mW | | | power |
-| Power-down current, both rails | 2 uA | 0.032 uA | 0.027 uA | 0.284 uA | power_down |
-| Phase error with mismatch, 20 draws, each at its own locked control | 60 ps | | 20.3 to 58.4 ps | | dll_mismatch |
-| Line alone on the drawn core, phase-edge error | 60 ps | 8.6 ps | 15.8 ps | 12.7 ps | line (dll_core) |
-| Spread of the tap nets' extracted capacitance | 0.3 fF | 0.0006 fF | 0.0006 fF | 0.0006 fF | line (dll_core) |
+| Active power over a full-scale conversion, both rails | 1.6 mW | 1.068 mW | | | power |
+| Power-down current, both rails | 2 uA | 0.031 uA | 0.027 uA | 0.284 uA | power_down |
+| Phase error with mismatch, 20 draws, each at its own locked control | 60 ps | | 20.5 to 44.2 ps | | dll_mismatch |
+| Line alone on the drawn core, phase-edge error | 60 ps | 7.9 ps | 16.0 ps | 12.8 ps | line (dll_core) |
+| Spread of the tap nets' extracted capacitance | 0.3 fF | 0.001 fF | 0.001 fF | 0.001 fF | line (dll_core) |
 | Spread of the tb nets' extracted capacitance | 1 fF | 0.69 fF | 0.69 fF | 0.69 fF | line (dll_core) |
 
-The channel bench starts locked and prints the tap-16 error at each of its twelve STARTs (14.4, 17.3 and 15.0 ps at tt, ss and ff at worst, checked under 25 ps) with the monitor high. The acquisition bench prints the coarse pump step per period during acquisition (3.0 to 20.2 ps at tt, 2.9 to 9.5 ps at ss, 2.5 to 26.7 ps at ff) and the fine step once locked (4.2, 1.7 and 5.4 ps). The specification's stretch goal for the lock time, 640 ns, is not reached at any corner. The harmonic start is not met on the extracted core: the monitor never restarts acquisition from a line near two periods long (signoff/pending, doc/design_notes.rst).
+The channel bench starts locked and prints the tap-16 error at each of its twelve STARTs (19.1, 16.1 and 15.9 ps at tt, ss and ff at worst, checked under 25 ps) with the monitor high. The acquisition bench prints the coarse pump step per period during acquisition (3.1 to 20.2 ps at tt, 2.9 to 9.5 ps at ss, 2.5 to 26.8 ps at ff) and the fine step once locked (4.1, 1.7 and 5.4 ps). The specification's stretch goal for the lock time, 640 ns, is not reached at any corner. The mismatch draws are not those of earlier runs: the extraction numbers its devices afresh whenever the drawing changes, so each device draws a different deviation.
 
 ### CPU time
 
@@ -49,22 +49,22 @@ Processor time of that CI run on this machine (8 cores, at most four sign-off jo
 
 | Bench | Runs | Processor time | Largest run |
 |---|---|---|---|
-| channel | tt 26.1, ss 26.2, ff 27.3 | 79.6 min | 27.3 min (two sessions of about 13) |
-| dll_mismatch | 20 draws at ss, 0.7 to 1.4 each | 22.0 min | 1.4 min |
-| harmonic | tt, search and a run to its 1.6 us limit (no restart) | about 17.5 min (elapsed, from the files' times) | about 16.5 min |
-| acquisition | tt 5.7, ss 4.5, ff 5.3 | 15.5 min | 5.7 min |
-| power | tt 11.0 | 11.0 min | 11.0 min |
+| channel | tt 20.8, ss 20.5, ff 21.5 | 62.8 min | 21.5 min (two sessions of about 11) |
+| dll_mismatch | 20 draws at ss, 0.9 to 1.4 each | 22.1 min | 1.4 min |
+| acquisition | tt 5.6, ss 5.4, ff 5.3 | 16.3 min | 5.6 min |
+| power | tt 10.8 | 10.8 min | 10.8 min |
 | acquisition_ramp | tt 5.8 | 5.8 min | 5.8 min |
-| power_down | tt 1.6, ss 1.6, ff 1.4 | 4.6 min | 1.6 min |
-| load_check | tt 1.5, ss 1.6 | 3.1 min | 1.6 min |
-| front_end | tt 0.9, ss 1.0, ff 0.8 | 2.7 min | 1.0 min |
-| line (dll_core) | tt 0.9, ss 0.8, ff 1.0 | 2.7 min | 1.0 min |
-| bias | tt 0.5, ss 0.5, ff 0.4 | 1.5 min | 0.5 min |
-| fault startup_clamp_polarity (bias) | tt, ss, ff 0.3 each | 1.0 min | 0.3 min |
+| harmonic | tt 5.7 | 5.7 min | 5.7 min |
+| power_down | tt 1.5, ss 1.6, ff 1.4 | 4.6 min | 1.6 min |
+| front_end | tt 1.1, ss 1.0, ff 0.9 | 3.0 min | 1.1 min |
+| line (dll_core) | tt 1.0, ss 1.0, ff 1.0 | 3.0 min | 1.0 min |
+| load_check | tt 1.2, ss 1.3 | 2.5 min | 1.3 min |
+| fault startup_clamp_polarity (bias) | tt, ss, ff | 1.5 min | 0.5 min |
+| bias | tt 0.4, ss 0.4, ff 0.4 | 1.2 min | 0.4 min |
 | fault tb4_via_missing (LVS), DRC, LVS, extraction, build and tests | | under 4 min | |
-| Sum | | about 171 min | |
+| Sum | | about 143 min | |
 
-`.ci/run` took 2584 s (43 minutes) of wall time on this machine.
+`.ci/run` took 2007 s (33 minutes) of wall time on this machine, while up to four other simulations and builds shared its cores.
 
 ## Commands
 
