@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout layout_png test signoff crossings clean
+.PHONY: all rtl synth layout layout_png test signoff crossings flow clean
 
 all: rtl synth layout
 
@@ -47,6 +47,11 @@ crossings: all
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 	signoff sim benches/crossings.toml front_end --corner $(VDDIO_CROSSINGS) -j 2 \
 	    --out build/crossings_vddio > build/crossings_vddio.log 2>&1 || status=1; cat build/crossings_vddio.log; exit $$status
+
+# The conversion block through the OpenROAD flow, which also writes the
+# routed delays for the channel bench again.
+flow:
+	tclsh scripts/flow_conversion.tcl --update build/flow
 
 clean:
 	rm -rf build

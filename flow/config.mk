@@ -1,0 +1,30 @@
+export DESIGN_NAME = conversion
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(ALKEDA_ROOT)/rtl/clock_gate.sv $(ALKEDA_ROOT)/rtl/fine_decoder.sv $(ALKEDA_ROOT)/rtl/conversion.sv
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES = -D SKY130_CELLS
+export SDC_FILE = $(ALKEDA_ROOT)/flow/constraint.sdc
+
+# SLOW AND FAST CORNERS
+# The kit's views that enclose the channel's supply and temperature range
+# (1.7 to 1.9 V, -20 to 85 C): slow devices at 1.60 V and -40 C, the slower
+# end at this supply, and fast devices at 1.95 V and -40 C.
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND REPAIR
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# Hold repair on the event inputs builds their delay from plain buffers, in
+# steps of about 60 ps at the fast corner, so that the event paths end close
+# to the clock tree's delay. The platform limits resizing to cells of the same
+# footprint, which left slow or4 and maj3 cells on the decoder paths, and
+# its setting comes after this file, hence the override.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__clkdlybuf* sky130_fd_sc_hd__dlymetal*
+override export MATCH_CELL_FOOTPRINT = 0
