@@ -8,8 +8,9 @@ export SDC_FILE = $(ALKEDA_ROOT)/flow/constraint.sdc
 
 # SLOW AND FAST CORNERS
 # The kit's views that enclose the channel's supply and temperature range
-# (1.7 to 1.9 V, -20 to 85 C): slow devices at 1.60 V and -40 C, the slower
-# end at this supply, and fast devices at 1.95 V and -40 C.
+# (1.7 to 1.9 V, -20 to 85 C), as it has none at 1.7 V: slow devices at
+# 1.60 V and fast devices at 1.95 V, both at -40 C, which is the slower end
+# at 1.60 V and the faster one at 1.95 V.
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
@@ -23,8 +24,5 @@ export SETUP_SLACK_MARGIN = 0.05
 
 # Hold repair on the event inputs builds their delay from plain buffers, in
 # steps of about 60 ps at the fast corner, so that the event paths end close
-# to the clock tree's delay. The platform limits resizing to cells of the same
-# footprint, which left slow or4 and maj3 cells on the decoder paths, and
-# its setting comes after this file, hence the override.
+# to the clock tree's delay.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__clkdlybuf* sky130_fd_sc_hd__dlymetal*
-override export MATCH_CELL_FOOTPRINT = 0

@@ -19,10 +19,10 @@ set_false_path -from [get_ports {enable frame locked}]
 # EVENTS
 # The same-edge hold check pulls each event path up to the delay of the clock
 # tree to its capture register, so that the register decides at the tap edge
-# as the latches do. The 0.2 ns input delay offsets the derate and the hold
+# as the latches do. The 0.3 ns input delay offsets the derate and the hold
 # margin, which would otherwise leave the event path 15% longer than the tree.
-set_input_delay 0.2 -clock clk0 [get_ports {start_evt stop_evt}]
-set_input_delay 0.2 -clock clk8 -add_delay [get_ports {start_evt stop_evt}]
+set_input_delay 0.3 -clock clk0 [get_ports {start_evt stop_evt}]
+set_input_delay 0.3 -clock clk8 -add_delay [get_ports {start_evt stop_evt}]
 
 # PHASE SAMPLES
 # The latch outputs settle within the 1 ns evaluate pulse. An event just

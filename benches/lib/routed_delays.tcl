@@ -4,7 +4,7 @@
 # a rising and a falling input, and the shortest and longest paths from the phase samples
 # (start_q, stop_q) to any register.
 set routed_delays {
-    tt {liberty sky130_fd_sc_hd__tt_025C_1v80 clk0 0.843 start_evt_rise 0.987 start_evt_fall 1.166 clk8 0.764 stop_evt_rise 0.942 stop_evt_fall 1.135 samples_min 0.669 samples_max 3.004}
-    slow {liberty sky130_fd_sc_hd__ss_n40C_1v60 clk0 1.644 start_evt_rise 1.875 start_evt_fall 2.500 clk8 1.480 stop_evt_rise 1.770 stop_evt_fall 2.448 samples_min 1.372 samples_max 6.933}
-    fast {liberty sky130_fd_sc_hd__ff_n40C_1v95 clk0 0.574 start_evt_rise 0.652 start_evt_fall 0.743 clk8 0.515 stop_evt_rise 0.621 stop_evt_fall 0.722 samples_min 0.423 samples_max 1.828}
+    tt {liberty sky130_fd_sc_hd__tt_025C_1v80 clk0 0.823 start_evt_rise 0.930 start_evt_fall 1.085 clk8 0.767 stop_evt_rise 0.851 stop_evt_fall 1.025 samples_min 0.649 samples_max 3.142}
+    slow {liberty sky130_fd_sc_hd__ss_n40C_1v60 clk0 1.598 start_evt_rise 1.776 start_evt_fall 2.313 clk8 1.485 stop_evt_rise 1.598 stop_evt_fall 2.215 samples_min 1.312 samples_max 6.937}
+    fast {liberty sky130_fd_sc_hd__ff_n40C_1v95 clk0 0.559 start_evt_rise 0.615 start_evt_fall 0.694 clk8 0.517 stop_evt_rise 0.561 stop_evt_fall 0.653 samples_min 0.406 samples_max 1.917}
 }
