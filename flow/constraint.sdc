@@ -25,9 +25,9 @@ set_input_delay 0.3 -clock clk0 [get_ports {start_evt stop_evt}]
 set_input_delay 0.3 -clock clk8 -add_delay [get_ports {start_evt stop_evt}]
 
 # PHASE SAMPLES
-# The latch outputs settle within the 1 ns evaluate pulse. An event just
-# before a clk0 edge is read from the edge after the next one, so the samples
-# have one period less that pulse.
+# The latch outputs settle within the 1 ns evaluate pulse. Their fine codes
+# are first taken at the second clk0 edge after the event, which for an event
+# just before an edge leaves a period minus that pulse.
 set phase_samples [get_ports {start_q[*] stop_q[*]}]
 set_input_delay 1.0 -clock clk0 $phase_samples
 

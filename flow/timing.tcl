@@ -29,8 +29,8 @@ report_checks -path_delay min -fields {slew cap}
 # Taken without the derate, as the channel bench will see them. The event
 # delay runs from the port to the register's D pin, and the clock delay from
 # the clock port to the same register's CLK pin. An event is resolved on its
-# rising edge, which at the slow corner is about a third faster through the
-# buffers than the falling one, so each edge is given.
+# rising edge. The falling edge takes about 40% longer through the buffers at
+# the slow corner, so each edge is given.
 unset_timing_derate
 
 proc path_delays {port edge} {
