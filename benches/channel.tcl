@@ -3,6 +3,7 @@ source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib lock_search.tcl]
 source [file join $root benches lib locked_start.tcl]
+source [file join $root benches lib routed_delays.tcl]
 
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
@@ -52,6 +53,10 @@ foreach half_name {a b} numbers $halves {
     dict set sources $half_name [dict create frame $frame_pulses trigger $trigger_pulses stop $stop_pulses \
         end [expr {$stop + 24e-9}]]
 }
+
+# ROUTED DELAYS
+# The Liberty corner of the routed block nearest this process corner.
+set routed [dict get $routed_delays [dict get {tt tt ss slow ff fast} [bench::setting process]]]
 
 # LOGIC PINS
 # Input capacitance of the pins that each channel output drives in the
@@ -118,18 +123,25 @@ xchan anode clk_ref stop enable frame locked clk0 clk8 start_evt stop_evt
 
 * CONVERSION LOGIC
 * The RTL runs in Icarus. Each input bridge carries the pin load of the
-* synthesised block. The clock bridges add 350 ps for the clock gate and
-* tree, the data bridges 150 ps for the event path, an estimate until the
-* routed block gives its own delays.
-.model clock_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=350p fall_delay=350p
-.model data_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=150p fall_delay=150p
+* synthesised block and the routed block's delay at the [dict get $routed liberty]
+* Liberty corner: clk0 and clk8 to their capture registers, the events to
+* theirs by edge, and the other inputs by the shortest sample path, since the
+* RTL reads them on the same edges as the routed block.
+.model clk0_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=[dict get $routed clk0]n fall_delay=[dict get $routed clk0]n
+.model clk8_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=[dict get $routed clk8]n fall_delay=[dict get $routed clk8]n
+.model start_evt_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=[dict get $routed start_evt_rise]n fall_delay=[dict get $routed start_evt_fall]n
+.model stop_evt_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=[dict get $routed stop_evt_rise]n fall_delay=[dict get $routed stop_evt_fall]n
+.model data_in adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=[dict get $routed samples_min]n fall_delay=[dict get $routed samples_min]n
 .model data_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"./conversion_cosim.vvp\"\]"
     foreach {name load} $pins {
         puts $handle "cpin_$name $name 0 $load"
     }
-    puts $handle "aclocks \[clk0 clk8\] \[d_clk0 d_clk8\] clock_in"
-    puts $handle "adata \[[lrange $inputs 2 end]\] \[[lmap name [lrange $inputs 2 end] {string cat d_ $name}]\] data_in"
+    foreach name {clk0 clk8 start_evt stop_evt} {
+        puts $handle "a$name \[$name\] \[d_$name\] ${name}_in"
+    }
+    set data [lmap name $inputs {expr {$name in {clk0 clk8 start_evt stop_evt} ? [continue] : $name}}]
+    puts $handle "adata \[$data\] \[[lmap name $data {string cat d_ $name}]\] data_in"
     puts $handle "alogic \[[lmap name $inputs {string cat d_ $name}]\] \[[lmap name $outputs {string cat d_ $name}]\] logic"
     puts $handle "aout \[[lmap name $outputs {string cat d_ $name}]\] \[$outputs\] data_out"
     foreach name $outputs {
