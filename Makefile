@@ -1,13 +1,22 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout layout_png test signoff crossings clean
+.PHONY: all rtl synth layout layout_png model test signoff crossings clean
 
-all: rtl synth layout
+all: rtl synth layout model
 
 rtl: build/rtl/conversion_cosim.vvp
 
 build/rtl/conversion_cosim.vvp: benches/conversion_cosim.sv $(wildcard rtl/*.sv)
 	tclsh scripts/build_rtl.tcl
+
+# The code-density run of the model. The old binary is removed first, so
+# that a failed build never leaves one behind.
+model: build/model/code_density
+
+build/model/code_density: model/alkeda_model_pkg.sv model/code_density.sv
+	rm -f $@
+	verilator --binary --quiet --build-jobs 1 -O3 -MAKEFLAGS "OPT_FAST=-O3 OPT_SLOW=-O3 OPT_GLOBAL=-O3" \
+	    --Mdir build/model -o code_density --top-module code_density $^
 
 layout: build/layout/dll_core.mag
 
