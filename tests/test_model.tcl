@@ -1,0 +1,118 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib linearity.tcl]
+
+set binary [file join $root build model code_density]
+set work [file join $root build model tests]
+file mkdir $work
+
+proc report {good name {detail {}}} {
+    if {$good} {
+        puts "ok - $name"
+    } else {
+        puts "not ok - $name[expr {$detail eq {} ? {} : " ($detail)"}]"
+    }
+}
+
+proc case {name} {
+    return [file join $::root tests cases $name]
+}
+
+# MODEL TESTBENCH
+# The package must build in Icarus as well, since the logic bench uses it
+# there.
+set image [file join $work model_tb.vvp]
+file delete -force $image
+set sources [list [file join $root model alkeda_model_pkg.sv] [file join $root model model_tb.sv]]
+if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} output]} {
+    report 0 "model testbench compiles in Icarus" [string range $output 0 400]
+} else {
+    set status [catch {exec vvp -n $image 2>@1} output]
+    set cases 0
+    foreach line [split $output \n] {
+        if {[regexp {^(not )?ok - } $line]} {
+            puts $line
+            incr cases
+        } elseif {[string match "#*" $line]} {
+            puts $line
+        }
+    }
+    report [expr {!$status && $cases == 11 && [string match {*$finish called*} $output]}] \
+        "model testbench runs its 11 cases to the end" "$cases cases, status $status"
+}
+
+# CODE DENSITY
+proc density {params hits} {
+    set histogram [file join $::work [file rootname [file tail $params]].txt]
+    file delete -force $histogram
+    exec $::binary +params=$params +histogram=$histogram +hits=$hits 2>@1
+    return [linearity::read_histogram $histogram]
+}
+
+proc rejects {name params pattern} {
+    set histogram [file join $::work rejected.txt]
+    file delete -force $histogram
+    set status [catch {exec $::binary +params=$params +histogram=$histogram +hits=10 2>@1} output]
+    report [expr {$status && [string match $pattern $output] && ![file exists $histogram]}] $name \
+        [lindex [split $output \n] 0]
+}
+
+proc mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+if {![file executable $binary]} {
+    report 0 "code-density binary is built (make model)"
+    exit 1
+}
+
+# An ideal converter leaves only the counting floor, 1/sqrt(2000) = 2.24%,
+# and code 0 gets half the hits of a full code.
+if {[catch {density [case model_ideal.params] 2000} counts]} {
+    report 0 "ideal converter runs" $counts
+} else {
+    set figures [linearity::figures $counts]
+    set dnl [dict get $figures dnl_rms_pct]
+    report [expr {abs($dnl - 2.236) < 0.25}] "ideal converter, DNL at the counting floor" "[format %.3f $dnl]%"
+    set full [mean [lrange $counts 1 end-1]]
+    report [expr {abs($full - 2000) < 2}] "ideal converter, 2000 hits per code" "[format %.1f $full]"
+    report [expr {abs([lindex $counts 0] - 1000) < 120}] "ideal converter, half the hits at code 0" \
+        [lindex $counts 0]
+}
+
+# Phase 5 late by 0.8 LSB makes fine code 4 1.8 LSB wide and code 5 0.2 LSB.
+# The sliding scale turns that into a DNL of +0.8 x 0.8 x 2 / 16 = +8% at
+# every code that is a multiple of 16 and -0.8 x 0.8 / 16 = -4% on either
+# side of it, with nothing at the codes between.
+if {[catch {density [case model_phase_late.params] 5000} counts]} {
+    report 0 "late phase runs" $counts
+} else {
+    set dnl [linearity::dnl $counts]
+    foreach residue {0 1 15 2} {
+        set values($residue) {}
+    }
+    set code 0
+    foreach value $dnl {
+        incr code
+        set residue [expr {$code % 16}]
+        if {$residue > 1 && $residue < 15} {
+            set residue 2
+        }
+        lappend values($residue) [expr {100 * $value}]
+    }
+    foreach residue {0 1 15 2} want {8 -4 -4 0} {
+        set got [mean $values($residue)]
+        set which [expr {$residue == 2 ? "2 to 14" : $residue}]
+        report [expr {abs($got - $want) < 0.6}] "late phase, mean DNL at codes $which mod 16 is $want%" \
+            "[format %.2f $got]%"
+    }
+}
+
+# BAD PARAMETER FILES
+rejects "missing parameter file" [case no_such.params] "*cannot open*"
+rejects "garbled parameter" [case model_garbled.params] "*'0.2O' is not a number*"
+rejects "parameter file without a key" [case model_missing_key.params] "*no stop_offset*"
+rejects "short row of phase values" [case model_short_row.params] "*jitter takes 16 values*"
