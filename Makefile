@@ -9,14 +9,18 @@ rtl: build/rtl/conversion_cosim.vvp
 build/rtl/conversion_cosim.vvp: benches/conversion_cosim.sv $(wildcard rtl/*.sv)
 	tclsh scripts/build_rtl.tcl
 
-# The code-density run of the model. The old binary is removed first, so
-# that a failed build never leaves one behind.
-model: build/model/code_density
+# The model's code-density run, and its codes for a list of events. An old
+# binary is removed first, so that a failed build never leaves one behind.
+MODEL_PACKAGES := model/alkeda_model_pkg.sv model/params_file_pkg.sv
+VERILATOR_MODEL := verilator --binary --quiet --build-jobs 1 -O3 \
+    -MAKEFLAGS "OPT_FAST=-O3 OPT_SLOW=-O3 OPT_GLOBAL=-O3"
 
-build/model/code_density: model/alkeda_model_pkg.sv model/code_density.sv
-	rm -f $@
-	verilator --binary --quiet --build-jobs 1 -O3 -MAKEFLAGS "OPT_FAST=-O3 OPT_SLOW=-O3 OPT_GLOBAL=-O3" \
-	    --Mdir build/model -o code_density --top-module code_density $^
+model: build/model/code_density build/model/event_codes
+
+build/model/%: $(MODEL_PACKAGES) model/%.sv
+	rm -rf $@ build/model/$*.obj
+	mkdir -p build/model
+	$(VERILATOR_MODEL) --Mdir build/model/$*.obj -o ../$* --top-module $* $^
 
 layout: build/layout/dll_core.mag
 

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib linearity.tcl]
+source [file join $root benches lib model.tcl]
 
 set binary [file join $root build model code_density]
 set work [file join $root build model tests]
@@ -116,3 +117,31 @@ rejects "missing parameter file" [case no_such.params] "*cannot open*"
 rejects "garbled parameter" [case model_garbled.params] "*'0.2O' is not a number*"
 rejects "parameter file without a key" [case model_missing_key.params] "*no stop_offset*"
 rejects "short row of phase values" [case model_short_row.params] "*jitter takes 16 values*"
+
+# EVENT CODES
+# START and STOP paths of 0.7 ns and 0.5 ns: 12.6 ns from a START at
+# 80.7 ns reaches the latches as 12.4 ns, code 50. Then a STOP before its
+# START, an overflow (code 1040) and the top code.
+set params [dict merge [model::ideal 4e-9] {start_delay 0.7e-9 stop_delay 0.5e-9 clock_offset 0.2e-9}]
+set events {80.7e-9 93.3e-9 100e-9 90e-9 80e-9 340e-9 80e-9 335.9e-9}
+if {[catch {lindex [model::codes $work $params $events] 0} codes]} {
+    report 0 "model codes of four events" $codes
+} else {
+    report [expr {$codes eq {50 -1 1024 1023}}] "model codes of four events" $codes
+}
+set errors {}
+for {set k 1} {$k <= 16} {incr k} {
+    lappend errors [expr {$k == 5 ? 30e-12 : ($k == 9 ? -12e-12 : 0.0)}]
+}
+set edges [model::edge_times 4e-9 $errors]
+report [expr {[llength $edges] == 16 && [lindex $edges 0] == 0.0 && abs([lindex $edges 5] - 1.28e-9) < 1e-18
+              && abs([lindex $edges 9] - 2.238e-9) < 1e-18 && abs([lindex $edges 15] - 3.75e-9) < 1e-18}] \
+    "phase edges from the mean phase errors" $edges
+report [expr {[catch {model::write_params [file join $work bad.params] [dict remove $params jitter]} message]
+              && [string match "*no jitter*" $message]}] "parameters without a key are refused"
+report [expr {[catch {model::write_params [file join $work bad.params] [dict replace $params jitter {0 0}]} message]
+              && [string match "*2 values*" $message]}] "a short row of parameters is refused"
+set status [catch {model::run event_codes [list +params=[case model_ideal.params] \
+    +events=[case model_events_garbled.txt] +codes=[file join $work garbled_codes.txt]] \
+    [file join $work garbled_codes.txt]} message]
+report [expr {$status && [string match "*failed*" $message]}] "garbled event list stops the run" $message

@@ -1,0 +1,114 @@
+namespace eval model {
+    namespace export *
+}
+
+set model::build [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] build model]
+
+# PARAMETERS
+# A parameter dict holds times in seconds, as the benches measure them:
+# period, start_delay, stop_delay, clock_offset, metastable_window, and
+# lists of sixteen for edge_time, start_offset, stop_offset and jitter. The
+# file takes them in ns.
+proc model::ideal {period} {
+    set zeros [lrepeat 16 0.0]
+    set edges {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend edges [expr {$k * $period / 16.0}]
+    }
+    return [dict create period $period start_delay 0.0 stop_delay 0.0 clock_offset 0.0 \
+        metastable_window 0.0 edge_time $edges start_offset $zeros stop_offset $zeros jitter $zeros]
+}
+
+# Edge of phase k from tap 0, given the mean error of phases 1 to 16 from
+# their ideal places (measure::tap_means). Phase 16 is the next period's
+# phase 0, which the clock places, so its error is not used.
+proc model::edge_times {period errors} {
+    if {[llength $errors] < 15} {
+        error "phase edges need the errors of phases 1 to 15, not [llength $errors] values"
+    }
+    set edges [list 0.0]
+    for {set k 1} {$k < 16} {incr k} {
+        lappend edges [expr {$k * $period / 16.0 + [lindex $errors [expr {$k - 1}]]}]
+    }
+    return $edges
+}
+
+proc model::write_params {path params} {
+    set text {}
+    foreach key {period start_delay stop_delay clock_offset metastable_window} {
+        if {![dict exists $params $key]} {
+            error "model parameters have no $key"
+        }
+        append text [format "%s %.9g\n" $key [expr {[dict get $params $key] * 1e9}]]
+    }
+    foreach key {edge_time start_offset stop_offset jitter} {
+        if {![dict exists $params $key]} {
+            error "model parameters have no $key"
+        }
+        if {[llength [dict get $params $key]] != 16} {
+            error "model parameter $key has [llength [dict get $params $key]] values, not 16"
+        }
+        append text $key [join [lmap value [dict get $params $key] {format " %.9g" [expr {$value * 1e9}]}] {}] \n
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# RUNS
+# Runs one of the model's binaries and returns its processor time. A
+# missing binary, a non-zero exit or a missing output file stops the bench.
+proc model::run {name arguments output} {
+    set binary [file join $model::build $name]
+    if {![file executable $binary]} {
+        error "$binary is missing; run make first"
+    }
+    file delete -force $output
+    set command [join [lmap word [concat [list $binary] $arguments] {string cat ' $word '}]]
+    set pipe [open "|bash -c {$command > '$output.log' 2>&1; status=\$?; times; exit \$status}" r]
+    set times [read $pipe]
+    if {[catch {close $pipe}]} {
+        error "$name failed (see $output.log)"
+    }
+    if {![file exists $output]} {
+        error "$name wrote no $output (see $output.log)"
+    }
+    set lines [split $times \n]
+    if {[llength $lines] < 2 ||
+        ![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} [lindex $lines 1] -> um us sm ss]} {
+        error "no processor time for $name"
+    }
+    return [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
+# Code-density run on one parameter set. Returns the histogram's counts and
+# the processor time.
+proc model::density {folder params} {
+    set params_path [file join $folder model.params]
+    set histogram [file join $folder histogram.txt]
+    model::write_params $params_path $params
+    set cpu [model::run code_density [list +params=$params_path +histogram=$histogram] $histogram]
+    return [list [linearity::read_histogram $histogram] $cpu]
+}
+
+# The model's codes for START and STOP times in seconds from a phase-0
+# edge, with the processor time.
+proc model::codes {folder params events} {
+    set params_path [file join $folder model.params]
+    set events_path [file join $folder model_events.txt]
+    set codes_path [file join $folder model_codes.txt]
+    model::write_params $params_path $params
+    set handle [open $events_path w]
+    foreach {start stop} $events {
+        puts $handle [format "%.6f %.6f" [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+    }
+    close $handle
+    set cpu [model::run event_codes [list +params=$params_path +events=$events_path +codes=$codes_path] $codes_path]
+    set handle [open $codes_path]
+    set codes [regexp -all -inline {\S+} [read $handle]]
+    close $handle
+    if {[llength $codes] != [llength $events] / 2} {
+        error "the model gave [llength $codes] codes for [expr {[llength $events] / 2}] events"
+    }
+    return [list $codes $cpu]
+}
