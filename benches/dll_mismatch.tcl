@@ -2,6 +2,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib lock_search.tcl]
+source [file join $root benches lib linearity.tcl]
+source [file join $root benches lib model.tcl]
 
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
@@ -59,12 +61,32 @@ foreach row $rows {
     lappend worst [measure::worst [lrange $row 1 end]]
     lappend last [lindex $row end]
 }
+set means [measure::tap_means $rows]
+set spice_cpu [bench::cpu_seconds]
+
+# CODE DENSITY
+# This draw's phase edges, the means over the measured periods, go to the
+# model's code-density run. The deck has no front end, event paths or logic,
+# so their delays and the clock offset stay at zero: the run spreads its
+# intervals between the latch clocks, and the count's domains hold for any
+# clock offset within a quarter period. No latch fires here, and a
+# characterisation of the 32 latches with their own mismatch would cost more
+# processor time per draw than the bench has left, so latch offsets and the
+# metastable window stay at zero as well.
+set params [dict replace [model::ideal $period] edge_time [model::edge_times $period $means]]
+lassign [model::density $folder $params] counts density_cpu
+set linearity [linearity::figures $counts]
+
 bench::print control_v $control
 bench::print edge_error_ps [expr {abs([measure::worst $worst]) * 1e12}]
 bench::print tap16_error_ps [expr {abs([measure::worst $last]) * 1e12}]
 set k 0
-foreach mean [measure::tap_means $rows] {
+foreach mean $means {
     incr k
     bench::print phase_error_${k}_ps [expr {$mean * 1e12}]
 }
-bench::print cpu_s [bench::cpu_seconds]
+foreach name {dnl_rms_pct inl_rms_pct dnl_worst_pct inl_worst_pct} {
+    bench::print $name [dict get $linearity $name]
+}
+bench::print density_cpu_s $density_cpu
+bench::print cpu_s [expr {$spice_cpu + $density_cpu}]
