@@ -145,3 +145,16 @@ set status [catch {model::run event_codes [list +params=[case model_ideal.params
     +events=[case model_events_garbled.txt] +codes=[file join $work garbled_codes.txt]] \
     [file join $work garbled_codes.txt]} message]
 report [expr {$status && [string match "*failed*" $message]}] "garbled event list stops the run" $message
+
+# BENCH HELPERS
+report [expr {abs([model::spice_number 350p] - 350e-12) < 1e-24 && abs([model::spice_number 1.5n] - 1.5e-9) < 1e-21
+              && abs([model::spice_number 2meg] - 2e6) < 1e-6 && [model::spice_number 0.2] == 0.2}] \
+    "SPICE values with their suffixes"
+report [expr {[catch {model::spice_number 3x5p}]}] "a garbled SPICE value is refused"
+report [expr {abs([model::agreement {10 20 31 40} {10 21 30 45} {1 1 1 0}] - sqrt(2 / 3.)) < 1e-12}] \
+    "model agreement over the valid conversions only"
+report [expr {abs([model::agreement {12 20} {10 20} {1 1}] - sqrt(2)) < 1e-12}] "model agreement, one code 2 off"
+report [expr {[catch {model::agreement {-1 20} {10 20} {1 1}} message] && [string match "*no valid code*" $message]}] \
+    "a model without a code for a valid conversion is refused"
+report [expr {[catch {model::agreement {10 20} {10 20} {0 0}} message] && [string match "*no valid*" $message]}] \
+    "no valid conversion to compare"

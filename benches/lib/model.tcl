@@ -112,3 +112,47 @@ proc model::codes {folder params events} {
     }
     return [list $codes $cpu]
 }
+
+# HELPERS
+# A SPICE value with an optional scale suffix (f, p, n, u, m, k, meg, g),
+# as a bridge model states its delays.
+proc model::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$} $text -> number suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scale [dict create {} 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+}
+
+proc model::mean {values} {
+    if {![llength $values]} {
+        error "no values to average"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Rms of model code less transistor code over the conversions that the
+# transistors gave as valid. A model that gives no code for one of them
+# stops the bench.
+proc model::agreement {model_codes codes valid} {
+    set squares 0.0
+    set count 0
+    foreach model_code $model_codes code $codes flag $valid {
+        if {!$flag} {
+            continue
+        }
+        if {$model_code < 0 || $model_code > 1023} {
+            error "the model gives no valid code ($model_code) where the transistors give $code"
+        }
+        set squares [expr {$squares + ($model_code - $code) ** 2}]
+        incr count
+    }
+    if {!$count} {
+        error "no valid conversion to compare the model with"
+    }
+    return [expr {sqrt($squares / $count)}]
+}
