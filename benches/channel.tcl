@@ -82,7 +82,10 @@ for {set k 0} {$k < 16} {incr k} {
 }
 lappend taps v(xchan.xcore.tb16)
 set saved [concat $taps v(xchan.mon) [lmap name $outputs {string cat v( $name )}]]
-lappend saved v(xchan.start_clk) v(xchan.stop_clk) v(clk0) v(start_evt) v(stop_evt)
+set with_model [expr {[bench::setting corner] eq "ss"}]
+if {$with_model} {
+    lappend saved v(xchan.start_clk) v(xchan.stop_clk) v(clk0) v(start_evt) v(stop_evt)
+}
 
 set decks {}
 foreach part {a b} {
@@ -205,42 +208,45 @@ foreach part {a b} {
     }
 
     # MODEL PARAMETERS AND EVENTS
-    # The model's times count from the first phase-0 edge of these rows.
+    # At ss only, where the model's agreement is judged. The model's times
+    # count from the first phase-0 edge of these rows.
     # START and STOP reach the latches at the rising edges of their latch
     # clocks, and the logic at start_evt and stop_evt. clk0 is timed from
     # the nearest phase-0 edge.
-    lappend model_rows {*}$rows
-    set reference [lindex $rows 0 0]
-    foreach node {xchan.start_clk xchan.stop_clk start_evt stop_evt clk0} {
-        set rising($node) [measure::crossings $time [measure::column $table v($node)] $half rise]
-        if {![llength $rising($node)]} {
-            error "$node never rises in half $part"
-        }
-    }
-    foreach pair [measure::delays [lmap row $rows {lindex $row 0}] $rising(clk0)] {
-        set delay [lindex $pair 1]
-        lappend clock_delays [expr {$delay > $period / 2 ? $delay - $period : $delay}]
-    }
-    dict for {k entry} $schedule {
-        if {[dict get $entry part] ne $part} {
-            continue
-        }
-        set start [dict get $entry start]
-        set stop [expr {$start + [lindex $intervals $k]}]
-        foreach event [list $start $stop] side {start stop} {
-            set pair [lindex [measure::delays [list $event] $rising(xchan.${side}_clk)] 0]
-            if {![llength $pair] || [lindex $pair 1] > 3e-9} {
-                error "no $side latch clock within 3 ns of the event at [format %.3f [expr {$event * 1e9}]] ns in half $part"
+    if {$with_model} {
+        lappend model_rows {*}$rows
+        set reference [lindex $rows 0 0]
+        foreach node {xchan.start_clk xchan.stop_clk start_evt stop_evt clk0} {
+            set rising($node) [measure::crossings $time [measure::column $table v($node)] $half rise]
+            if {![llength $rising($node)]} {
+                error "$node never rises in half $part"
             }
-            lappend ${side}_delays [lindex $pair 1]
-            set pair [lindex [measure::delays [list [expr {$event + [lindex $pair 1]}]] $rising(${side}_evt)] 0]
-            if {![llength $pair] || [lindex $pair 1] > 3e-9} {
-                error "no ${side}_evt within 3 ns of its latch clock in half $part"
-            }
-            lappend event_delays [lindex $pair 1]
         }
-        dict set schedule $k model_start [expr {$start - $reference}]
-        dict set schedule $k model_stop [expr {$stop - $reference}]
+        foreach pair [measure::delays [lmap row $rows {lindex $row 0}] $rising(clk0)] {
+            set delay [lindex $pair 1]
+            lappend clock_delays [expr {$delay > $period / 2 ? $delay - $period : $delay}]
+        }
+        dict for {k entry} $schedule {
+            if {[dict get $entry part] ne $part} {
+                continue
+            }
+            set start [dict get $entry start]
+            set stop [expr {$start + [lindex $intervals $k]}]
+            foreach event [list $start $stop] side {start stop} {
+                set pair [lindex [measure::delays [list $event] $rising(xchan.${side}_clk)] 0]
+                if {![llength $pair] || [lindex $pair 1] > 3e-9} {
+                    error "no $side latch clock within 3 ns of the event at [format %.3f [expr {$event * 1e9}]] ns in half $part"
+                }
+                lappend ${side}_delays [lindex $pair 1]
+                set pair [lindex [measure::delays [list [expr {$event + [lindex $pair 1]}]] $rising(${side}_evt)] 0]
+                if {![llength $pair] || [lindex $pair 1] > 3e-9} {
+                    error "no ${side}_evt within 3 ns of its latch clock in half $part"
+                }
+                lappend event_delays [lindex $pair 1]
+            }
+            dict set schedule $k model_start [expr {$start - $reference}]
+            dict set schedule $k model_stop [expr {$stop - $reference}]
+        }
     }
 
     # LINE AT EVERY START
@@ -304,37 +310,40 @@ bench::print code_error_lsb [dict get $result worst]
 # The model takes this run's mean phase edges and path delays. The clock
 # offset at the logic adds the delays of the deck's own clock and data
 # bridges. The latches are taken as ideal (no offset, no metastable window).
-set handle [open [lindex $decks 0]]
-set deck_text [read $handle]
-close $handle
-foreach model_name {clock_in data_in} {
-    if {![regexp -line [format {^\.model %s adc_bridge .*rise_delay=(\S+)} $model_name] $deck_text -> delay]} {
-        error "the deck states no rise delay for its $model_name bridges"
+set model_cpu 0.0
+if {$with_model} {
+    set handle [open [lindex $decks 0]]
+    set deck_text [read $handle]
+    close $handle
+    foreach model_name {clock_in data_in} {
+        if {![regexp -line [format {^\.model %s adc_bridge .*rise_delay=(\S+)} $model_name] $deck_text -> delay]} {
+            error "the deck states no rise delay for its $model_name bridges"
+        }
+        set bridge($model_name) [model::spice_number $delay]
     }
-    set bridge($model_name) [model::spice_number $delay]
+    set params [model::ideal $period]
+    dict set params edge_time [model::edge_times $period [measure::tap_means $model_rows]]
+    dict set params start_delay [model::mean $start_delays]
+    dict set params stop_delay [model::mean $stop_delays]
+    dict set params clock_offset [expr {[model::mean $clock_delays] + $bridge(clock_in)
+        - [model::mean $event_delays] - $bridge(data_in)}]
+    set events {}
+    set valid_flags {}
+    for {set k 0} {$k < 12} {incr k} {
+        lappend events [dict get $schedule $k model_start] [dict get $schedule $k model_stop]
+        lappend valid_flags [dict get $schedule $k valid]
+    }
+    lassign [model::codes $folder $params $events] model_codes model_cpu
+    set number 0
+    foreach model_code $model_codes {
+        incr number
+        bench::print model_code_$number $model_code
+    }
+    bench::print model_start_delay_ns [expr {[dict get $params start_delay] * 1e9}]
+    bench::print model_stop_delay_ns [expr {[dict get $params stop_delay] * 1e9}]
+    bench::print model_clock_offset_ns [expr {[dict get $params clock_offset] * 1e9}]
+    bench::print model_rms_lsb [model::agreement $model_codes $codes $valid_flags]
 }
-set params [model::ideal $period]
-dict set params edge_time [model::edge_times $period [measure::tap_means $model_rows]]
-dict set params start_delay [model::mean $start_delays]
-dict set params stop_delay [model::mean $stop_delays]
-dict set params clock_offset [expr {[model::mean $clock_delays] + $bridge(clock_in)
-    - [model::mean $event_delays] - $bridge(data_in)}]
-set events {}
-set valid_flags {}
-for {set k 0} {$k < 12} {incr k} {
-    lappend events [dict get $schedule $k model_start] [dict get $schedule $k model_stop]
-    lappend valid_flags [dict get $schedule $k valid]
-}
-lassign [model::codes $folder $params $events] model_codes model_cpu
-set number 0
-foreach model_code $model_codes {
-    incr number
-    bench::print model_code_$number $model_code
-}
-bench::print model_start_delay_ns [expr {[dict get $params start_delay] * 1e9}]
-bench::print model_stop_delay_ns [expr {[dict get $params stop_delay] * 1e9}]
-bench::print model_clock_offset_ns [expr {[dict get $params clock_offset] * 1e9}]
-bench::print model_rms_lsb [model::agreement $model_codes $codes $valid_flags]
 bench::print cpu_s [expr {$search_cpu + $run_cpu + $model_cpu}]
 if {$misses} {
     error "the line was off lock at $misses of 12 STARTs (tap-16 error of 25 ps or more, or the monitor low)"
