@@ -222,6 +222,13 @@ foreach part {a b} {
                 error "$node never rises in half $part"
             }
         }
+        if {![info exists shapes]} {
+            set shapes [dict create \
+                start_clock [model::edge_shape $time [measure::column $table v(xchan.start_clk)] $half rise] \
+                stop_clock [model::edge_shape $time [measure::column $table v(xchan.stop_clk)] $half rise] \
+                rise [model::edge_shape $time [measure::column $table [lindex $taps 1]] $half rise] \
+                fall [model::edge_shape $time [measure::column $table [lindex $taps 0]] $half fall]]
+        }
         foreach pair [measure::delays [lmap row $rows {lindex $row 0}] $rising(clk0)] {
             set delay [lindex $pair 1]
             lappend clock_delays [expr {$delay > $period / 2 ? $delay - $period : $delay}]
@@ -309,7 +316,9 @@ bench::print code_error_lsb [dict get $result worst]
 # MODEL
 # The model takes this run's mean phase edges and path delays. The clock
 # offset at the logic adds the delays of the deck's own clock and data
-# bridges. The latches are taken as ideal (no offset, no metastable window).
+# bridges. Each latch's offset is minus its aperture, found for an odd
+# (rising tb) and an even (falling tb) phase on each latch clock with this
+# run's own edge shapes. The metastable window is left at zero.
 set model_cpu 0.0
 if {$with_model} {
     set handle [open [lindex $decks 0]]
@@ -327,13 +336,26 @@ if {$with_model} {
     dict set params stop_delay [model::mean $stop_delays]
     dict set params clock_offset [expr {[model::mean $clock_delays] + $bridge(clock_in)
         - [model::mean $event_delays] - $bridge(data_in)}]
+    foreach side {start stop} {
+        lassign [model::apertures $folder aperture_$side "Sampling latch apertures on the $side latch clock" $vdd \
+            [dict get $shapes ${side}_clock] [dict get $shapes rise] [dict get $shapes fall]] rise fall cpu
+        set model_cpu [expr {$model_cpu + $cpu}]
+        set offsets {}
+        for {set k 0} {$k < 16} {incr k} {
+            lappend offsets [expr {$k % 2 ? -$rise : -$fall}]
+        }
+        dict set params ${side}_offset $offsets
+        bench::print model_${side}_aperture_rise_ps [expr {$rise * 1e12}]
+        bench::print model_${side}_aperture_fall_ps [expr {$fall * 1e12}]
+    }
     set events {}
     set valid_flags {}
     for {set k 0} {$k < 12} {incr k} {
         lappend events [dict get $schedule $k model_start] [dict get $schedule $k model_stop]
         lappend valid_flags [dict get $schedule $k valid]
     }
-    lassign [model::codes $folder $params $events] model_codes model_cpu
+    lassign [model::codes $folder $params $events] model_codes cpu
+    set model_cpu [expr {$model_cpu + $cpu}]
     set number 0
     foreach model_code $model_codes {
         incr number

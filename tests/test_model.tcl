@@ -158,3 +158,28 @@ report [expr {[catch {model::agreement {-1 20} {10 20} {1 1}} message] && [strin
     "a model without a code for a valid conversion is refused"
 report [expr {[catch {model::agreement {10 20} {10 20} {0 0}} message] && [string match "*no valid*" $message]}] \
     "no valid conversion to compare"
+
+# EDGE SHAPES
+# A 0 to 1.8 V square wave with 100 ps ramps, rising through 0.9 V at 1.05
+# and 5.05 ns: the shape of the second rising edge, from 300 ps before to
+# 500 ps after its crossing, holds the samples at 4.9, 5.0, 5.1 and 5.3 ns.
+source [file join $root benches lib measure.tcl]
+set times {}
+set levels {}
+foreach {time level} {0 0 1e-9 0 1.1e-9 1.8 3e-9 1.8 3.1e-9 0 4.9e-9 0 5e-9 0 5.1e-9 1.8 5.3e-9 1.8 7e-9 1.8} {
+    lappend times $time
+    lappend levels $level
+}
+set shape [model::edge_shape $times $levels 0.9 rise]
+set want {-150e-12 0 -50e-12 0 50e-12 1.8 250e-12 1.8}
+set good [expr {[llength $shape] == [llength $want]}]
+foreach a $shape b $want {
+    if {$good && abs($a - $b) > 1e-16} {
+        set good 0
+    }
+}
+report $good "edge shape around the second rising edge" $shape
+report [expr {[catch {model::edge_shape {0 1e-9} {0 1.8} 0.9 rise} message] && [string match "*fewer than two*" $message]}] \
+    "edge shape needs a second edge"
+set pwl [model::shape_pwl {-50e-12 0 50e-12 1.8} 1.5n 0 1.8]
+report [expr {$pwl eq "pwl(0 0 {-5e-11+1.5n} 0 {5e-11+1.5n} 1.8 20n 1.8)"}] "edge shape as a shifted PWL source" $pwl

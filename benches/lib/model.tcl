@@ -156,3 +156,139 @@ proc model::agreement {model_codes codes valid} {
     }
     return [expr {sqrt($squares / $count)}]
 }
+
+# LATCH APERTURE
+# With its other input at vref (vdd/2), a sampling latch regenerates slowly,
+# so an input edge that crosses vref some time after the latch clock can
+# still win the decision. The aperture is that time, measured from the
+# clock's crossing of half to the input's: an edge that crosses earlier is
+# read as passed. The model takes minus the aperture as the latch's offset.
+#
+# An edge shape is a list {time value ...} around one crossing of half, with
+# time zero at the crossing. model::edge_shape cuts one out of a waveform.
+proc model::edge_shape {times values half direction {before 300e-12} {after 500e-12}} {
+    set crossings [measure::crossings $times $values $half $direction]
+    if {[llength $crossings] < 2} {
+        error "fewer than two $direction edges to take an edge shape from"
+    }
+    set at [lindex $crossings 1]
+    set shape {}
+    foreach time $times value $values {
+        if {$time >= $at - $before && $time <= $at + $after} {
+            lappend shape [expr {$time - $at}] $value
+        }
+    }
+    if {[llength $shape] < 6} {
+        error "too few samples around the $direction edge at $at"
+    }
+    return $shape
+}
+
+proc model::shape_pwl {shape shift first last} {
+    set points [list 0 $first]
+    foreach {time value} $shape {
+        lappend points "{[format %.6g $time]+$shift}" [format %.6g $value]
+    }
+    lappend points 20n $last
+    return "pwl([join $points])"
+}
+
+# One latch whose positive input rises (an odd phase) and one whose negative
+# input falls (an even phase), both against vref, on one clock. Each
+# aperture is found by bisection on the input's delay from -0.4 to 1 ns,
+# reading which of the regenerating nodes x and y fell further 0.95 ns
+# after the clock edge, just before a 1 ns evaluate pulse would end.
+proc model::aperture_deck {path title vdd clock rise fall} {
+    set handle [open $path w]
+    puts $handle "$title
+.include [bench::setting header]
+.include [bench::setting netlist]
+.param drise=0 dfall=0
+vdd vdd 0 {vdd}
+vref ref_source 0 {vdd / 2}
+rref ref_source ref 100
+cref ref 0 1p
+vclock clock_source 0 [model::shape_pwl $clock 1.5n 0 $vdd]
+rclock clock_source clock 10
+vrise rise_source 0 [model::shape_pwl $rise {1.5n+drise} 0 $vdd]
+rrise rise_source rise 10
+vfall fall_source 0 [model::shape_pwl $fall {1.5n+dfall} $vdd 0]
+rfall fall_source fall 10
+xrise clock rise ref qrise qbrise vdd 0 sa_latch
+xfall clock ref fall qfall qbfall vdd 0 sa_latch
+cqrise qrise 0 10f
+cqbrise qbrise 0 10f
+cqfall qfall 0 10f
+cqbfall qbfall 0 10f
+.options klu
+.control
+let low_rise = -0.4e-9
+let high_rise = 1e-9
+let low_fall = -0.4e-9
+let high_fall = 1e-9
+let step = 0
+while step < 13
+  if step = 0
+    let try_rise = low_rise
+    let try_fall = low_fall
+  else
+    if step = 1
+      let try_rise = high_rise
+      let try_fall = high_fall
+    else
+      let try_rise = (low_rise + high_rise) / 2
+      let try_fall = (low_fall + high_fall) / 2
+    end
+  end
+  alterparam drise = \$&try_rise
+  alterparam dfall = \$&try_fall
+  reset
+  tran 10p 2.5n
+  meas tran rise_x find v(xrise.x) at=2.45n
+  meas tran rise_y find v(xrise.y) at=2.45n
+  meas tran fall_x find v(xfall.x) at=2.45n
+  meas tran fall_y find v(xfall.y) at=2.45n
+  if step = 0
+    if rise_x > rise_y | fall_x > fall_y
+      echo aperture search error: an edge 0.4 ns before the clock is not read as passed
+    end
+  end
+  if step = 1
+    if rise_x < rise_y | fall_x < fall_y
+      echo aperture search error: an edge 1 ns after the clock is read as passed
+    end
+  end
+  if step > 1
+    if rise_x < rise_y
+      let low_rise = try_rise
+    else
+      let high_rise = try_rise
+    end
+    if fall_x < fall_y
+      let low_fall = try_fall
+    else
+      let high_fall = try_fall
+    end
+  end
+  let step = step + 1
+end
+let aperture_rise = (low_rise + high_rise) / 2
+let aperture_fall = (low_fall + high_fall) / 2
+echo aperture_rise = \$&aperture_rise
+echo aperture_fall = \$&aperture_fall
+.endc
+.end"
+    close $handle
+}
+
+# Runs the deck in folder as NAME.sp and returns {rise fall cpu_s}.
+proc model::apertures {folder name title vdd clock rise fall} {
+    set deck [file join $folder $name.sp]
+    model::aperture_deck $deck $title $vdd $clock $rise $fall
+    set log [bench::ngspice $deck]
+    if {![regexp -line {^aperture_rise = (\S+)} $log -> rise] ||
+        ![regexp -line {^aperture_fall = (\S+)} $log -> fall]} {
+        error "the aperture search printed no result (see [file rootname $deck].log)"
+    }
+    return [list $rise $fall [bench::cpu_seconds]]
+}
