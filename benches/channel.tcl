@@ -229,9 +229,8 @@ foreach part {a b} {
                 rise [model::edge_shape $time [measure::column $table [lindex $taps 1]] $half rise] \
                 fall [model::edge_shape $time [measure::column $table [lindex $taps 0]] $half fall]]
         }
-        foreach pair [measure::delays [lmap row $rows {lindex $row 0}] $rising(clk0)] {
-            set delay [lindex $pair 1]
-            lappend clock_delays [expr {$delay > $period / 2 ? $delay - $period : $delay}]
+        foreach pair [measure::offsets [lmap row $rows {lindex $row 0}] $rising(clk0) 0 [expr {$period / 2}]] {
+            lappend clock_delays [lindex $pair 1]
         }
         dict for {k entry} $schedule {
             if {[dict get $entry part] ne $part} {
@@ -245,8 +244,8 @@ foreach part {a b} {
                     error "no $side latch clock within 3 ns of the event at [format %.3f [expr {$event * 1e9}]] ns in half $part"
                 }
                 lappend ${side}_delays [lindex $pair 1]
-                set pair [lindex [measure::delays [list [expr {$event + [lindex $pair 1]}]] $rising(${side}_evt)] 0]
-                if {![llength $pair] || [lindex $pair 1] > 3e-9} {
+                set pair [lindex [measure::offsets [list [expr {$event + [lindex $pair 1]}]] $rising(${side}_evt) 0 3e-9] 0]
+                if {![llength $pair]} {
                     error "no ${side}_evt within 3 ns of its latch clock in half $part"
                 }
                 lappend event_delays [lindex $pair 1]
