@@ -64,16 +64,32 @@ foreach row $rows {
 set means [measure::tap_means $rows]
 set spice_cpu [bench::cpu_seconds]
 
+# LATCH APERTURES
+# No latch fires in the deck above, so the sampling latches are timed in two
+# short runs of their own at this draw: start_gate driving its 16 latch
+# clocks gives the START clock's edge, and one latch on each tb edge
+# direction (taken from this draw's phases) finds its aperture on that
+# clock. The STOP latches take the same apertures, since stop_buffer drives
+# its clocks with a stage of the same size.
+set rise [model::edge_shape $time [measure::column $table v(tb1)] $half rise]
+set fall [model::edge_shape $time [measure::column $table v(tb0)] $half fall]
+lassign [model::start_clock_shape $folder $vdd $half] clock clock_cpu
+lassign [model::apertures $folder aperture "Sampling latch apertures on the START clock" $vdd $clock $rise $fall] \
+    aperture_rise aperture_fall aperture_cpu
+set offsets {}
+for {set k 0} {$k < 16} {incr k} {
+    lappend offsets [expr {$k % 2 ? -$aperture_rise : -$aperture_fall}]
+}
+
 # CODE DENSITY
-# This draw's phase edges, the means over the measured periods, go to the
-# model's code-density run. The deck has no front end, event paths or logic,
-# so their delays and the clock offset stay at zero: the run spreads its
-# intervals between the latch clocks, and the count's domains hold for any
-# clock offset within a quarter period. No latch fires here, and a
-# characterisation of the 32 latches with their own mismatch would cost more
-# processor time per draw than the bench has left, so latch offsets and the
-# metastable window stay at zero as well.
-set params [dict replace [model::ideal $period] edge_time [model::edge_times $period $means]]
+# This draw's phase edges, the means over the measured periods, and the
+# latch apertures go to the model's code-density run. The deck has no front
+# end, event paths or logic, so their delays and the clock offset stay at
+# zero: the run spreads its intervals between the latch clocks, and the
+# count's domains hold for any clock offset within a quarter period. The
+# metastable window is left at zero.
+set params [dict replace [model::ideal $period] edge_time [model::edge_times $period $means] \
+    start_offset $offsets stop_offset $offsets]
 lassign [model::density $folder $params] counts density_cpu
 set linearity [linearity::figures $counts]
 
@@ -88,5 +104,7 @@ foreach mean $means {
 foreach name {dnl_rms_pct inl_rms_pct dnl_worst_pct inl_worst_pct} {
     bench::print $name [dict get $linearity $name]
 }
-bench::print density_cpu_s $density_cpu
-bench::print cpu_s [expr {$spice_cpu + $density_cpu}]
+bench::print aperture_rise_ps [expr {$aperture_rise * 1e12}]
+bench::print aperture_fall_ps [expr {$aperture_fall * 1e12}]
+bench::print model_cpu_s [expr {$clock_cpu + $aperture_cpu + $density_cpu}]
+bench::print cpu_s [expr {$spice_cpu + $clock_cpu + $aperture_cpu + $density_cpu}]

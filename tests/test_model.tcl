@@ -179,7 +179,7 @@ foreach a $shape b $want {
     }
 }
 report $good "edge shape around the second rising edge" $shape
-report [expr {[catch {model::edge_shape {0 1e-9} {0 1.8} 0.9 rise} message] && [string match "*fewer than two*" $message]}] \
+report [expr {[catch {model::edge_shape {0 1e-9} {0 1.8} 0.9 rise} message] && [string match "*fewer than 2*" $message]}] \
     "edge shape needs a second edge"
 set pwl [model::shape_pwl {-50e-12 0 50e-12 1.8} 1.5n 0 1.8]
 report [expr {$pwl eq "pwl(0 0 {-5e-11+1.5n} 0 {5e-11+1.5n} 1.8 20n 1.8)"}] "edge shape as a shifted PWL source" $pwl

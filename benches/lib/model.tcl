@@ -165,13 +165,14 @@ proc model::agreement {model_codes codes valid} {
 # read as passed. The model takes minus the aperture as the latch's offset.
 #
 # An edge shape is a list {time value ...} around one crossing of half, with
-# time zero at the crossing. model::edge_shape cuts one out of a waveform.
-proc model::edge_shape {times values half direction {before 300e-12} {after 500e-12}} {
+# time zero at the crossing. model::edge_shape cuts one out of a waveform,
+# from its second edge unless told otherwise.
+proc model::edge_shape {times values half direction {which 1} {before 300e-12} {after 500e-12}} {
     set crossings [measure::crossings $times $values $half $direction]
-    if {[llength $crossings] < 2} {
-        error "fewer than two $direction edges to take an edge shape from"
+    if {[llength $crossings] <= $which} {
+        error "fewer than [expr {$which + 1}] $direction edges to take an edge shape from"
     }
-    set at [lindex $crossings 1]
+    set at [lindex $crossings $which]
     set shape {}
     foreach time $times value $values {
         if {$time >= $at - $before && $time <= $at + $after} {
@@ -291,4 +292,41 @@ proc model::apertures {folder name title vdd clock rise fall} {
         error "the aperture search printed no result (see [file rootname $deck].log)"
     }
     return [list $rise $fall [bench::cpu_seconds]]
+}
+
+# START LATCH CLOCK
+# Where a bench has no latch clock of its own: start_gate passes one START
+# and drives its 16 latch clocks. The latches' inputs are tied to the rails,
+# so that each decides at once and none sits at its balance point. Returns
+# {shape cpu_s}, the rising edge's shape as model::edge_shape gives it.
+proc model::start_clock_shape {folder vdd half} {
+    set deck [file join $folder start_clock.sp]
+    set handle [open $deck w]
+    puts $handle "START latch clock driven by start_gate
+.include [bench::setting header]
+.include [bench::setting netlist]
+vdd vdd 0 {vdd}
+vframe frame_source 0 pwl(0 0 0.2n 0 0.4n {vdd})
+rframe frame_source frame 200
+vstart start_source 0 pwl(0 0 1n 0 1.05n {vdd})
+rstart start_source start 200
+xgate start frame clock event vdd 0 start_gate
+cevent event 0 5f"
+    for {set k 0} {$k < 16} {incr k} {
+        puts $handle "xlatch$k clock vdd 0 q$k qb$k vdd 0 sa_latch"
+    }
+    puts $handle ".options klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 2.5n
+wrdata start_clock.txt v(clock)
+.endc
+.end"
+    close $handle
+    bench::ngspice $deck
+    set table [measure::read_table [file join $folder start_clock.txt]]
+    set times [measure::column $table time]
+    set levels [measure::column $table v(clock)]
+    return [list [model::edge_shape $times $levels $half rise 0] [bench::cpu_seconds]]
 }
