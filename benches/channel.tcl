@@ -317,7 +317,8 @@ bench::print code_error_lsb [dict get $result worst]
 # offset at the logic adds the delays of the deck's own clock and data
 # bridges. Each latch's offset is minus its aperture, found for an odd
 # (rising tb) and an even (falling tb) phase on each latch clock with this
-# run's own edge shapes. The metastable window is left at zero.
+# run's own edge shapes, as the mean over the two decisions that a latch
+# can hold before. The metastable window is left at zero.
 set model_cpu 0.0
 if {$with_model} {
     set handle [open [lindex $decks 0]]

@@ -68,13 +68,15 @@ set spice_cpu [bench::cpu_seconds]
 # No latch fires in the deck above, so the sampling latches are timed in two
 # short runs of their own at this draw: start_gate driving its 16 latch
 # clocks gives the START clock's edge, and one latch on each tb edge
-# direction (taken from this draw's phases) finds its aperture on that
-# clock. The STOP latches take the same apertures, since stop_buffer drives
-# its clocks with a stage of the same size.
+# direction (taken from this draw's phases), holding a low decision, finds
+# its aperture on that clock. These two latches, with their own mismatch,
+# stand for all 32, which keeps the processor time per draw down. The STOP
+# latches take the same apertures, since stop_buffer drives its clocks with
+# a stage of the same size.
 set rise [model::edge_shape $time [measure::column $table v(tb1)] $half rise]
 set fall [model::edge_shape $time [measure::column $table v(tb0)] $half fall]
 lassign [model::start_clock_shape $folder $vdd $half] clock clock_cpu
-lassign [model::apertures $folder aperture "Sampling latch apertures on the START clock" $vdd $clock $rise $fall] \
+lassign [model::apertures $folder aperture "Sampling latch apertures on the START clock" $vdd $clock $rise $fall low] \
     aperture_rise aperture_fall aperture_cpu
 set offsets {}
 for {set k 0} {$k < 16} {incr k} {

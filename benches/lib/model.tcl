@@ -194,104 +194,119 @@ proc model::shape_pwl {shape shift first last} {
     return "pwl([join $points])"
 }
 
-# One latch whose positive input rises (an odd phase) and one whose negative
-# input falls (an even phase), both against vref, on one clock. Each
-# aperture is found by bisection on the input's delay from -0.4 to 1 ns,
-# reading which of the regenerating nodes x and y fell further 0.95 ns
-# after the clock edge, just before a 1 ns evaluate pulse would end.
-proc model::aperture_deck {path title vdd clock rise fall} {
+# Latches whose positive input rises (an odd phase) and latches whose
+# negative input falls (an even phase), all against vref on one clock. The
+# output stage loads x and y unequally, so the aperture depends on the last
+# decision that a latch holds (lasts, high or low, one latch of each
+# direction for each). Each aperture is found by bisection on its input's
+# delay from -0.4 to 1 ns, reading which of the regenerating nodes x and y
+# fell further 0.95 ns after the clock edge, just before a 1 ns evaluate
+# pulse would end.
+proc model::aperture_deck {path title vdd clock rise fall lasts} {
+    set cases {}
+    foreach direction {rise fall} {
+        foreach last $lasts {
+            lappend cases ${direction}_$last
+        }
+    }
     set handle [open $path w]
     puts $handle "$title
 .include [bench::setting header]
 .include [bench::setting netlist]
-.param drise=0 dfall=0
+.param [join [lmap case $cases {string cat d_$case =0}]]
 vdd vdd 0 {vdd}
 vref ref_source 0 {vdd / 2}
 rref ref_source ref 100
 cref ref 0 1p
-vclock clock_source 0 [model::shape_pwl $clock 1.5n 0 $vdd]
-rclock clock_source clock 10
-vrise rise_source 0 [model::shape_pwl $rise {1.5n+drise} 0 $vdd]
-rrise rise_source rise 10
-vfall fall_source 0 [model::shape_pwl $fall {1.5n+dfall} $vdd 0]
-rfall fall_source fall 10
-xrise clock rise ref qrise qbrise vdd 0 sa_latch
-xfall clock ref fall qfall qbfall vdd 0 sa_latch
-cqrise qrise 0 10f
-cqbrise qbrise 0 10f
-cqfall qfall 0 10f
-cqbfall qbfall 0 10f
+vclock clock_source 0 [model::shape_pwl $clock 0.8n 0 $vdd]
+rclock clock_source clock 10"
+    set initial {}
+    foreach case $cases {
+        lassign [split $case _] direction last
+        if {$direction eq "rise"} {
+            puts $handle "v$case ${case}_source 0 [model::shape_pwl $rise "0.8n+d_$case" 0 $vdd]"
+            set inputs "$case ref"
+        } else {
+            puts $handle "v$case ${case}_source 0 [model::shape_pwl $fall "0.8n+d_$case" $vdd 0]"
+            set inputs "ref $case"
+        }
+        puts $handle "r$case ${case}_source $case 10
+x$case clock $inputs q_$case qb_$case vdd 0 sa_latch
+cq_$case q_$case 0 10f
+cqb_$case qb_$case 0 10f"
+        set high [expr {$last eq "high" ? "{vdd}" : 0}]
+        set low [expr {$last eq "high" ? 0 : "{vdd}"}]
+        lappend initial "v(q_$case)=$high" "v(qb_$case)=$low"
+    }
+    puts $handle ".ic [join $initial]
 .options klu
-.control
-let low_rise = -0.4e-9
-let high_rise = 1e-9
-let low_fall = -0.4e-9
-let high_fall = 1e-9
-let step = 0
-while step < 13
+.control"
+    foreach case $cases {
+        puts $handle "let low_$case = -0.4e-9
+let high_$case = 1e-9"
+    }
+    puts $handle "let step = 0
+while step < 13"
+    foreach case $cases {
+        puts $handle "  let try_$case = (low_$case + high_$case) / 2
   if step = 0
-    let try_rise = low_rise
-    let try_fall = low_fall
-  else
-    if step = 1
-      let try_rise = high_rise
-      let try_fall = high_fall
-    else
-      let try_rise = (low_rise + high_rise) / 2
-      let try_fall = (low_fall + high_fall) / 2
-    end
-  end
-  alterparam drise = \$&try_rise
-  alterparam dfall = \$&try_fall
-  reset
-  tran 10p 2.5n
-  meas tran rise_x find v(xrise.x) at=2.45n
-  meas tran rise_y find v(xrise.y) at=2.45n
-  meas tran fall_x find v(xfall.x) at=2.45n
-  meas tran fall_y find v(xfall.y) at=2.45n
-  if step = 0
-    if rise_x > rise_y | fall_x > fall_y
-      echo aperture search error: an edge 0.4 ns before the clock is not read as passed
-    end
+    let try_$case = low_$case
   end
   if step = 1
-    if rise_x < rise_y | fall_x < fall_y
-      echo aperture search error: an edge 1 ns after the clock is read as passed
-    end
+    let try_$case = high_$case
+  end
+  alterparam d_$case = \$&try_$case"
+    }
+    puts $handle "  reset
+  tran 10p 1.8n"
+    foreach case $cases {
+        puts $handle "  meas tran x_$case find v(x$case.x) at=1.75n
+  meas tran y_$case find v(x$case.y) at=1.75n
+  if step = 0 & x_$case > y_$case
+    echo aperture search error: $case, an edge 0.4 ns before the clock is not read as passed
+  end
+  if step = 1 & x_$case < y_$case
+    echo aperture search error: $case, an edge 1 ns after the clock is read as passed
   end
   if step > 1
-    if rise_x < rise_y
-      let low_rise = try_rise
+    if x_$case < y_$case
+      let low_$case = try_$case
     else
-      let high_rise = try_rise
+      let high_$case = try_$case
     end
-    if fall_x < fall_y
-      let low_fall = try_fall
-    else
-      let high_fall = try_fall
-    end
-  end
-  let step = step + 1
-end
-let aperture_rise = (low_rise + high_rise) / 2
-let aperture_fall = (low_fall + high_fall) / 2
-echo aperture_rise = \$&aperture_rise
-echo aperture_fall = \$&aperture_fall
-.endc
+  end"
+    }
+    puts $handle "  let step = step + 1
+end"
+    foreach case $cases {
+        puts $handle "let aperture_$case = (low_$case + high_$case) / 2
+echo aperture_$case = \$&aperture_$case"
+    }
+    puts $handle ".endc
 .end"
     close $handle
 }
 
-# Runs the deck in folder as NAME.sp and returns {rise fall cpu_s}.
-proc model::apertures {folder name title vdd clock rise fall} {
-    set deck [file join $folder $name.sp]
-    model::aperture_deck $deck $title $vdd $clock $rise $fall
-    set log [bench::ngspice $deck]
-    if {![regexp -line {^aperture_rise = (\S+)} $log -> rise] ||
-        ![regexp -line {^aperture_fall = (\S+)} $log -> fall]} {
-        error "the aperture search printed no result (see [file rootname $deck].log)"
+# Runs the deck in folder as NAME.sp and returns {rise fall cpu_s}, each
+# aperture the mean over the decisions held before.
+proc model::apertures {folder name title vdd clock rise fall {lasts {high low}}} {
+    if {![llength $lasts] || [llength [lsearch -all -inline -not -regexp $lasts {^(high|low)$}]]} {
+        error "the decisions held before must be high or low, not '$lasts'"
     }
-    return [list $rise $fall [bench::cpu_seconds]]
+    set deck [file join $folder $name.sp]
+    model::aperture_deck $deck $title $vdd $clock $rise $fall $lasts
+    set log [bench::ngspice $deck]
+    foreach direction {rise fall} {
+        set sum 0.0
+        foreach last $lasts {
+            if {![regexp -line "^aperture_${direction}_$last = (\\S+)" $log -> value]} {
+                error "the aperture search printed no result for ${direction}_$last (see [file rootname $deck].log)"
+            }
+            set sum [expr {$sum + $value}]
+        }
+        set mean($direction) [expr {$sum / [llength $lasts]}]
+    }
+    return [list $mean(rise) $mean(fall) [bench::cpu_seconds]]
 }
 
 # START LATCH CLOCK
@@ -319,7 +334,7 @@ cevent event 0 5f"
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 2.5n
+tran 10p 2n
 wrdata start_clock.txt v(clock)
 .endc
 .end"
