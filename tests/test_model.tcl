@@ -183,3 +183,23 @@ report [expr {[catch {model::edge_shape {0 1e-9} {0 1.8} 0.9 rise} message] && [
     "edge shape needs a second edge"
 set pwl [model::shape_pwl {-50e-12 0 50e-12 1.8} 1.5n 0 1.8]
 report [expr {$pwl eq "pwl(0 0 {-5e-11+1.5n} 0 {5e-11+1.5n} 1.8 20n 1.8)"}] "edge shape as a shifted PWL source" $pwl
+report [expr {[catch {model::apertures $work aperture "test" 1.8 {} {} {} {high middle}} message]
+              && [string match "*high or low*" $message]}] "a held decision other than high or low is refused" $message
+
+# APERTURE DECK
+# An odd phase's tb drives the positive input and an even phase's the
+# negative one, each latch starting from the decision it is said to hold.
+source [file join $root benches lib bench.tcl]
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set deck [file join $work aperture_test.sp]
+model::aperture_deck $deck "Aperture deck test" 1.8 {-50e-12 0 50e-12 1.8} {-50e-12 0 50e-12 1.8} {-50e-12 1.8 50e-12 0} {high low}
+set handle [open $deck]
+set text [read $handle]
+close $handle
+report [expr {[regexp -line {^xrise_high clock rise_high ref q_rise_high qb_rise_high vdd 0 sa_latch$} $text]
+              && [regexp -line {^xfall_low clock ref fall_low q_fall_low qb_fall_low vdd 0 sa_latch$} $text]}] \
+    "aperture deck puts rising edges on the positive input and falling edges on the negative one"
+report [expr {[string match "*v(q_rise_high)={vdd} v(qb_rise_high)=0*" $text]
+              && [string match "*v(q_fall_low)=0 v(qb_fall_low)={vdd}*" $text]}] "aperture deck starts each latch from its held decision"
+report [expr {[regexp -all -line {^x\S+ clock } $text] == 4}] "aperture deck holds one latch per direction and decision"
