@@ -243,10 +243,10 @@ package alkeda_model_pkg;
     endfunction
   endclass
 
-  // CODE
+  // EXPECTED CODE
   // The code that the conversion block gives for a START trigger and a STOP
-  // input at these times: 0 to 1023 when valid, CODE_OVERFLOW, or CODE_NONE
-  // when neither valid nor overflow would rise.
+  // input at these times, with the line locked: 0 to 1023 when valid,
+  // CODE_OVERFLOW, or CODE_NONE when neither valid nor overflow would rise.
   function automatic int expected_code(input real start_time, input real stop_time,
                                        input alkeda_params p);
     return p.code(start_time, stop_time);
