@@ -1,13 +1,26 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout layout_png plots test signoff crossings flow clean
+.PHONY: all rtl synth layout layout_png model plots test signoff crossings flow clean
 
-all: rtl synth layout
+all: rtl synth layout model
 
 rtl: build/rtl/conversion_cosim.vvp
 
 build/rtl/conversion_cosim.vvp: benches/conversion_cosim.sv $(wildcard rtl/*.sv)
 	tclsh scripts/build_rtl.tcl
+
+# The model's code-density run, and its codes for a list of events. An old
+# binary is removed first, so that a failed build never leaves one behind.
+MODEL_PACKAGES := model/alkeda_model_pkg.sv model/params_file_pkg.sv
+VERILATOR_MODEL := verilator --binary --quiet --build-jobs 1 -O3 \
+    -MAKEFLAGS "OPT_FAST=-O3 OPT_SLOW=-O3 OPT_GLOBAL=-O3"
+
+model: build/model/code_density build/model/event_codes
+
+build/model/%: $(MODEL_PACKAGES) model/%.sv
+	rm -rf $@ build/model/$*.obj
+	mkdir -p build/model
+	$(VERILATOR_MODEL) --Mdir build/model/$*.obj -o ../$* --top-module $* $^
 
 layout: build/layout/dll_core.mag
 

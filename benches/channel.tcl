@@ -4,6 +4,9 @@ source [file join $root benches lib measure.tcl]
 source [file join $root benches lib lock_search.tcl]
 source [file join $root benches lib locked_start.tcl]
 source [file join $root benches lib routed_delays.tcl]
+source [file join $root benches lib linearity.tcl]
+source [file join $root benches lib model.tcl]
+source [file join $root benches lib jitter.tcl]
 
 set folder [bench::setting dir]
 set vdd [bench::setting vdd]
@@ -85,6 +88,10 @@ for {set k 0} {$k < 16} {incr k} {
 }
 lappend taps v(xchan.xcore.tb16)
 set saved [concat $taps v(xchan.mon) [lmap name $outputs {string cat v( $name )}]]
+set with_model [expr {[bench::setting corner] eq "ss"}]
+if {$with_model} {
+    lappend saved v(xchan.start_clk) v(xchan.stop_clk) v(clk0) v(start_evt) v(stop_evt)
+}
 
 set decks {}
 foreach part {a b} {
@@ -171,6 +178,11 @@ bench::ngspice_all $decks
 set run_cpu [bench::cpu_seconds]
 
 set worst {}
+set model_rows {}
+set start_delays {}
+set stop_delays {}
+set clock_delays {}
+set event_delays {}
 set at_starts {}
 set misses 0
 set tap16 {}
@@ -206,6 +218,54 @@ foreach part {a b} {
     }
     foreach row $rows {
         lappend worst [measure::worst [lrange $row 1 end]]
+    }
+
+    # MODEL PARAMETERS AND EVENTS
+    # At ss only, where the model's agreement is judged. The model's times
+    # count from the first phase-0 edge of these rows.
+    # START and STOP reach the latches at the rising edges of their latch
+    # clocks, and the logic at start_evt and stop_evt. clk0 is timed from
+    # the nearest phase-0 edge.
+    if {$with_model} {
+        lappend model_rows {*}$rows
+        set reference [lindex $rows 0 0]
+        foreach node {xchan.start_clk xchan.stop_clk start_evt stop_evt clk0} {
+            set rising($node) [measure::crossings $time [measure::column $table v($node)] $half rise]
+            if {![llength $rising($node)]} {
+                error "$node never rises in half $part"
+            }
+        }
+        if {![info exists shapes]} {
+            set shapes [dict create \
+                start_clock [model::edge_shape $time [measure::column $table v(xchan.start_clk)] $half rise] \
+                stop_clock [model::edge_shape $time [measure::column $table v(xchan.stop_clk)] $half rise] \
+                rise [model::edge_shape $time [measure::column $table [lindex $taps 1]] $half rise] \
+                fall [model::edge_shape $time [measure::column $table [lindex $taps 0]] $half fall]]
+        }
+        foreach pair [measure::offsets [lmap row $rows {lindex $row 0}] $rising(clk0) 0 [expr {$period / 2}]] {
+            lappend clock_delays [lindex $pair 1]
+        }
+        dict for {k entry} $schedule {
+            if {[dict get $entry part] ne $part} {
+                continue
+            }
+            set start [dict get $entry start]
+            set stop [expr {$start + [lindex $intervals $k]}]
+            foreach event [list $start $stop] side {start stop} {
+                set pair [lindex [measure::delays [list $event] $rising(xchan.${side}_clk)] 0]
+                if {![llength $pair] || [lindex $pair 1] > 3e-9} {
+                    error "no $side latch clock within 3 ns of the event at [format %.3f [expr {$event * 1e9}]] ns in half $part"
+                }
+                lappend ${side}_delays [lindex $pair 1]
+                set pair [lindex [measure::offsets [list [expr {$event + [lindex $pair 1]}]] $rising(${side}_evt) 0 3e-9] 0]
+                if {![llength $pair]} {
+                    error "no ${side}_evt within 3 ns of its latch clock in half $part"
+                }
+                lappend event_delays [lindex $pair 1]
+            }
+            dict set schedule $k model_start [expr {$start - $reference}]
+            dict set schedule $k model_stop [expr {$stop - $reference}]
+        }
     }
 
     # LINE AT EVERY START
@@ -264,7 +324,73 @@ bench::print control_v $control
 bench::print valid_conversions $valid
 bench::print code_offset_lsb [dict get $result offset]
 bench::print code_error_lsb [dict get $result worst]
-bench::print cpu_s [expr {$search_cpu + $run_cpu}]
+
+# MODEL
+# The model takes this run's mean phase edges and path delays. The clock
+# offset at the logic adds the rise delays of the deck's own clk0 bridge and,
+# as their mean, of its two event bridges. Each latch's offset is minus its aperture, found for an odd
+# (rising tb) and an even (falling tb) phase on each latch clock with this
+# run's own edge shapes, as the mean over the two decisions that a latch
+# can hold before. The metastable window is left at zero, and the tap
+# jitter is the estimate from .noise.
+set model_cpu 0.0
+if {$with_model} {
+    set handle [open [lindex $decks 0]]
+    set deck_text [read $handle]
+    close $handle
+    foreach model_name {clk0_in start_evt_in stop_evt_in} {
+        if {![regexp -line [format {^\.model %s adc_bridge .*rise_delay=(\S+)} $model_name] $deck_text -> delay]} {
+            error "the deck states no rise delay for its $model_name bridges"
+        }
+        set bridge($model_name) [model::spice_number $delay]
+    }
+    set params [model::ideal $period]
+    dict set params edge_time [model::edge_times $period [measure::tap_means $model_rows]]
+    dict set params start_delay [model::mean $start_delays]
+    dict set params stop_delay [model::mean $stop_delays]
+    dict set params clock_offset [expr {[model::mean $clock_delays] + $bridge(clk0_in)
+        - [model::mean $event_delays] - ($bridge(start_evt_in) + $bridge(stop_evt_in)) / 2.0}]
+    foreach side {start stop} {
+        lassign [model::apertures $folder aperture_$side "Sampling latch apertures on the $side latch clock" $vdd \
+            [dict get $shapes ${side}_clock] [dict get $shapes rise] [dict get $shapes fall]] rise fall cpu
+        set model_cpu [expr {$model_cpu + $cpu}]
+        set offsets {}
+        for {set k 0} {$k < 16} {incr k} {
+            lappend offsets [expr {$k % 2 ? -$rise : -$fall}]
+        }
+        dict set params ${side}_offset $offsets
+        bench::print model_${side}_aperture_rise_ps [expr {$rise * 1e12}]
+        bench::print model_${side}_aperture_fall_ps [expr {$fall * 1e12}]
+    }
+    # JITTER ESTIMATE
+    # From .noise at this run's control. Phase k's edge comes k stages after
+    # tap 0, so its random error grows with the square root of k.
+    set jitter [jitter::estimate $folder $control]
+    set model_cpu [expr {$model_cpu + [dict get $jitter cpu_s]}]
+    set stage [dict get $jitter stage_s]
+    dict set params jitter [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$stage * sqrt($k)}}]
+    bench::print jitter_stage_estimate_ps [expr {$stage * 1e12}]
+    bench::print jitter_tap16_estimate_ps [expr {[dict get $jitter tap16_s] * 1e12}]
+
+    set events {}
+    set valid_flags {}
+    for {set k 0} {$k < 12} {incr k} {
+        lappend events [dict get $schedule $k model_start] [dict get $schedule $k model_stop]
+        lappend valid_flags [dict get $schedule $k valid]
+    }
+    lassign [model::codes $folder $params $events] model_codes cpu
+    set model_cpu [expr {$model_cpu + $cpu}]
+    set number 0
+    foreach model_code $model_codes {
+        incr number
+        bench::print model_code_$number $model_code
+    }
+    bench::print model_start_delay_ns [expr {[dict get $params start_delay] * 1e9}]
+    bench::print model_stop_delay_ns [expr {[dict get $params stop_delay] * 1e9}]
+    bench::print model_clock_offset_ns [expr {[dict get $params clock_offset] * 1e9}]
+    bench::print model_rms_lsb [model::agreement $model_codes $codes $valid_flags]
+}
+bench::print cpu_s [expr {$search_cpu + $run_cpu + $model_cpu}]
 if {$misses} {
     error "the line was off lock at $misses of 12 STARTs (tap-16 error of 25 ps or more, or the monitor low)"
 }

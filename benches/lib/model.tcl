@@ -1,0 +1,347 @@
+namespace eval model {
+    namespace export *
+}
+
+set model::build [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] build model]
+
+# PARAMETERS
+# A parameter dict holds times in seconds, as the benches measure them:
+# period, start_delay, stop_delay, clock_offset, metastable_window, and
+# lists of sixteen for edge_time, start_offset, stop_offset and jitter. The
+# file takes them in ns.
+proc model::ideal {period} {
+    set zeros [lrepeat 16 0.0]
+    set edges {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend edges [expr {$k * $period / 16.0}]
+    }
+    return [dict create period $period start_delay 0.0 stop_delay 0.0 clock_offset 0.0 \
+        metastable_window 0.0 edge_time $edges start_offset $zeros stop_offset $zeros jitter $zeros]
+}
+
+# Edge of phase k from tap 0, given the mean error of phases 1 to 16 from
+# their ideal places (measure::tap_means). Phase 16 is the next period's
+# phase 0, which the clock places, so its error is not used.
+proc model::edge_times {period errors} {
+    if {[llength $errors] < 15} {
+        error "phase edges need the errors of phases 1 to 15, not [llength $errors] values"
+    }
+    set edges [list 0.0]
+    for {set k 1} {$k < 16} {incr k} {
+        lappend edges [expr {$k * $period / 16.0 + [lindex $errors [expr {$k - 1}]]}]
+    }
+    return $edges
+}
+
+proc model::write_params {path params} {
+    set text {}
+    foreach key {period start_delay stop_delay clock_offset metastable_window} {
+        if {![dict exists $params $key]} {
+            error "model parameters have no $key"
+        }
+        append text [format "%s %.9g\n" $key [expr {[dict get $params $key] * 1e9}]]
+    }
+    foreach key {edge_time start_offset stop_offset jitter} {
+        if {![dict exists $params $key]} {
+            error "model parameters have no $key"
+        }
+        if {[llength [dict get $params $key]] != 16} {
+            error "model parameter $key has [llength [dict get $params $key]] values, not 16"
+        }
+        append text $key [join [lmap value [dict get $params $key] {format " %.9g" [expr {$value * 1e9}]}] {}] \n
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# RUNS
+# Runs one of the model's binaries and returns its processor time. A
+# missing binary, a non-zero exit or a missing output file stops the bench.
+proc model::run {name arguments output} {
+    set binary [file join $model::build $name]
+    if {![file executable $binary]} {
+        error "$binary is missing; run make first"
+    }
+    file delete -force $output
+    set command [join [lmap word [concat [list $binary] $arguments] {string cat ' $word '}]]
+    set pipe [open "|bash -c {$command > '$output.log' 2>&1; status=\$?; times; exit \$status}" r]
+    set times [read $pipe]
+    if {[catch {close $pipe}]} {
+        error "$name failed (see $output.log)"
+    }
+    if {![file exists $output]} {
+        error "$name wrote no $output (see $output.log)"
+    }
+    set lines [split $times \n]
+    if {[llength $lines] < 2 ||
+        ![regexp {(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s} [lindex $lines 1] -> um us sm ss]} {
+        error "no processor time for $name"
+    }
+    return [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
+# Code-density run on one parameter set. Returns the histogram's counts and
+# the processor time.
+proc model::density {folder params} {
+    set params_path [file join $folder model.params]
+    set histogram [file join $folder histogram.txt]
+    model::write_params $params_path $params
+    set cpu [model::run code_density [list +params=$params_path +histogram=$histogram] $histogram]
+    return [list [linearity::read_histogram $histogram] $cpu]
+}
+
+# The model's codes for START and STOP times in seconds from a phase-0
+# edge, with the processor time.
+proc model::codes {folder params events} {
+    set params_path [file join $folder model.params]
+    set events_path [file join $folder model_events.txt]
+    set codes_path [file join $folder model_codes.txt]
+    model::write_params $params_path $params
+    set handle [open $events_path w]
+    foreach {start stop} $events {
+        puts $handle [format "%.6f %.6f" [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+    }
+    close $handle
+    set cpu [model::run event_codes [list +params=$params_path +events=$events_path +codes=$codes_path] $codes_path]
+    set handle [open $codes_path]
+    set codes [regexp -all -inline {\S+} [read $handle]]
+    close $handle
+    if {[llength $codes] != [llength $events] / 2} {
+        error "the model gave [llength $codes] codes for [expr {[llength $events] / 2}] events"
+    }
+    return [list $codes $cpu]
+}
+
+# HELPERS
+# A SPICE value with an optional scale suffix (f, p, n, u, m, k, meg, g),
+# as a bridge model states its delays.
+proc model::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$} $text -> number suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scale [dict create {} 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9]
+    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+}
+
+proc model::mean {values} {
+    if {![llength $values]} {
+        error "no values to average"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Rms of model code less transistor code over the conversions that the
+# transistors gave as valid. A model that gives no code for one of them
+# stops the bench.
+proc model::agreement {model_codes codes valid} {
+    set squares 0.0
+    set count 0
+    foreach model_code $model_codes code $codes flag $valid {
+        if {!$flag} {
+            continue
+        }
+        if {$model_code < 0 || $model_code > 1023} {
+            error "the model gives no valid code ($model_code) where the transistors give $code"
+        }
+        set squares [expr {$squares + ($model_code - $code) ** 2}]
+        incr count
+    }
+    if {!$count} {
+        error "no valid conversion to compare the model with"
+    }
+    return [expr {sqrt($squares / $count)}]
+}
+
+# LATCH APERTURE
+# With its other input at vref (vdd/2), a sampling latch regenerates slowly,
+# so an input edge that crosses vref some time after the latch clock can
+# still win the decision. The aperture is that time, measured from the
+# clock's crossing of half to the input's: an edge that crosses earlier is
+# read as passed. The model takes minus the aperture as the latch's offset.
+#
+# An edge shape is a list {time value ...} around one crossing of half, with
+# time zero at the crossing. model::edge_shape cuts one out of a waveform,
+# from its second edge unless told otherwise.
+proc model::edge_shape {times values half direction {which 1} {before 300e-12} {after 500e-12}} {
+    set crossings [measure::crossings $times $values $half $direction]
+    if {[llength $crossings] <= $which} {
+        error "fewer than [expr {$which + 1}] $direction edges to take an edge shape from"
+    }
+    set at [lindex $crossings $which]
+    set shape {}
+    foreach time $times value $values {
+        if {$time >= $at - $before && $time <= $at + $after} {
+            lappend shape [expr {$time - $at}] $value
+        }
+    }
+    if {[llength $shape] < 6} {
+        error "too few samples around the $direction edge at $at"
+    }
+    return $shape
+}
+
+proc model::shape_pwl {shape shift first last} {
+    set points [list 0 $first]
+    foreach {time value} $shape {
+        lappend points "{[format %.6g $time]+$shift}" [format %.6g $value]
+    }
+    lappend points 20n $last
+    return "pwl([join $points])"
+}
+
+# Latches whose positive input rises (an odd phase) and latches whose
+# negative input falls (an even phase), all against vref on one clock. The
+# output stage loads x and y unequally, so the aperture depends on the last
+# decision that a latch holds (lasts, high or low, one latch of each
+# direction for each). Each aperture is found by bisection on its input's
+# delay from -0.4 to 1 ns, reading which of the regenerating nodes x and y
+# fell further 0.95 ns after the clock edge, just before a 1 ns evaluate
+# pulse would end.
+proc model::aperture_deck {path title vdd clock rise fall lasts} {
+    set cases {}
+    foreach direction {rise fall} {
+        foreach last $lasts {
+            lappend cases ${direction}_$last
+        }
+    }
+    set handle [open $path w]
+    puts $handle "$title
+.include [bench::setting header]
+.include [bench::setting netlist]
+.param [join [lmap case $cases {string cat d_$case =0}]]
+vdd vdd 0 {vdd}
+vref ref_source 0 {vdd / 2}
+rref ref_source ref 100
+cref ref 0 1p
+vclock clock_source 0 [model::shape_pwl $clock 0.8n 0 $vdd]
+rclock clock_source clock 10"
+    set initial {}
+    foreach case $cases {
+        lassign [split $case _] direction last
+        if {$direction eq "rise"} {
+            puts $handle "v$case ${case}_source 0 [model::shape_pwl $rise "0.8n+d_$case" 0 $vdd]"
+            set inputs "$case ref"
+        } else {
+            puts $handle "v$case ${case}_source 0 [model::shape_pwl $fall "0.8n+d_$case" $vdd 0]"
+            set inputs "ref $case"
+        }
+        puts $handle "r$case ${case}_source $case 10
+x$case clock $inputs q_$case qb_$case vdd 0 sa_latch
+cq_$case q_$case 0 10f
+cqb_$case qb_$case 0 10f"
+        set high [expr {$last eq "high" ? "{vdd}" : 0}]
+        set low [expr {$last eq "high" ? 0 : "{vdd}"}]
+        lappend initial "v(q_$case)=$high" "v(qb_$case)=$low"
+    }
+    puts $handle ".ic [join $initial]
+.options klu
+.control"
+    foreach case $cases {
+        puts $handle "let low_$case = -0.4e-9
+let high_$case = 1e-9"
+    }
+    puts $handle "let step = 0
+while step < 13"
+    foreach case $cases {
+        puts $handle "  let try_$case = (low_$case + high_$case) / 2
+  if step = 0
+    let try_$case = low_$case
+  end
+  if step = 1
+    let try_$case = high_$case
+  end
+  alterparam d_$case = \$&try_$case"
+    }
+    puts $handle "  reset
+  tran 10p 1.8n"
+    foreach case $cases {
+        puts $handle "  meas tran x_$case find v(x$case.x) at=1.75n
+  meas tran y_$case find v(x$case.y) at=1.75n
+  if step = 0 & x_$case > y_$case
+    echo aperture search error: $case, an edge 0.4 ns before the clock is not read as passed
+  end
+  if step = 1 & x_$case < y_$case
+    echo aperture search error: $case, an edge 1 ns after the clock is read as passed
+  end
+  if step > 1
+    if x_$case < y_$case
+      let low_$case = try_$case
+    else
+      let high_$case = try_$case
+    end
+  end"
+    }
+    puts $handle "  let step = step + 1
+end"
+    foreach case $cases {
+        puts $handle "let aperture_$case = (low_$case + high_$case) / 2
+echo aperture_$case = \$&aperture_$case"
+    }
+    puts $handle ".endc
+.end"
+    close $handle
+}
+
+# Runs the deck in folder as NAME.sp and returns {rise fall cpu_s}, each
+# aperture the mean over the decisions held before.
+proc model::apertures {folder name title vdd clock rise fall {lasts {high low}}} {
+    if {![llength $lasts] || [llength [lsearch -all -inline -not -regexp $lasts {^(high|low)$}]]} {
+        error "the decisions held before must be high or low, not '$lasts'"
+    }
+    set deck [file join $folder $name.sp]
+    model::aperture_deck $deck $title $vdd $clock $rise $fall $lasts
+    set log [bench::ngspice $deck]
+    foreach direction {rise fall} {
+        set sum 0.0
+        foreach last $lasts {
+            if {![regexp -line "^aperture_${direction}_$last = (\\S+)" $log -> value]} {
+                error "the aperture search printed no result for ${direction}_$last (see [file rootname $deck].log)"
+            }
+            set sum [expr {$sum + $value}]
+        }
+        set mean($direction) [expr {$sum / [llength $lasts]}]
+    }
+    return [list $mean(rise) $mean(fall) [bench::cpu_seconds]]
+}
+
+# START LATCH CLOCK
+# Where a bench has no latch clock of its own: start_gate passes one START
+# and drives its 16 latch clocks. The latches' inputs are tied to the rails,
+# so that each decides at once and none sits at its balance point. Returns
+# {shape cpu_s}, the rising edge's shape as model::edge_shape gives it.
+proc model::start_clock_shape {folder vdd half} {
+    set deck [file join $folder start_clock.sp]
+    set handle [open $deck w]
+    puts $handle "START latch clock driven by start_gate
+.include [bench::setting header]
+.include [bench::setting netlist]
+vdd vdd 0 {vdd}
+vframe frame_source 0 pwl(0 0 0.2n 0 0.4n {vdd})
+rframe frame_source frame 200
+vstart start_source 0 pwl(0 0 1n 0 1.05n {vdd})
+rstart start_source start 200
+xgate start frame clock event vdd 0 start_gate
+cevent event 0 5f"
+    for {set k 0} {$k < 16} {incr k} {
+        puts $handle "xlatch$k clock vdd 0 q$k qb$k vdd 0 sa_latch"
+    }
+    puts $handle ".options klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 2n
+wrdata start_clock.txt v(clock)
+.endc
+.end"
+    close $handle
+    bench::ngspice $deck
+    set table [measure::read_table [file join $folder start_clock.txt]]
+    set times [measure::column $table time]
+    set levels [measure::column $table v(clock)]
+    return [list [model::edge_shape $times $levels $half rise 0] [bench::cpu_seconds]]
+}

@@ -1,0 +1,205 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib linearity.tcl]
+source [file join $root benches lib model.tcl]
+
+set binary [file join $root build model code_density]
+set work [file join $root build model tests]
+file mkdir $work
+
+proc report {good name {detail {}}} {
+    if {$good} {
+        puts "ok - $name"
+    } else {
+        puts "not ok - $name[expr {$detail eq {} ? {} : " ($detail)"}]"
+    }
+}
+
+proc case {name} {
+    return [file join $::root tests cases $name]
+}
+
+# MODEL TESTBENCH
+# The package must build in Icarus as well, since the logic bench uses it
+# there.
+set image [file join $work model_tb.vvp]
+file delete -force $image
+set sources [list [file join $root model alkeda_model_pkg.sv] [file join $root model model_tb.sv]]
+if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} output]} {
+    report 0 "model testbench compiles in Icarus" [string range $output 0 400]
+} else {
+    set status [catch {exec vvp -n $image 2>@1} output]
+    set cases 0
+    foreach line [split $output \n] {
+        if {[regexp {^(not )?ok - } $line]} {
+            puts $line
+            incr cases
+        } elseif {[string match "#*" $line]} {
+            puts $line
+        }
+    }
+    report [expr {!$status && $cases == 11 && [string match {*$finish called*} $output]}] \
+        "model testbench runs its 11 cases to the end" "$cases cases, status $status"
+}
+
+# CODE DENSITY
+proc density {params hits} {
+    set histogram [file join $::work [file rootname [file tail $params]].txt]
+    file delete -force $histogram
+    exec $::binary +params=$params +histogram=$histogram +hits=$hits 2>@1
+    return [linearity::read_histogram $histogram]
+}
+
+proc rejects {name params pattern} {
+    set histogram [file join $::work rejected.txt]
+    file delete -force $histogram
+    set status [catch {exec $::binary +params=$params +histogram=$histogram +hits=10 2>@1} output]
+    report [expr {$status && [string match $pattern $output] && ![file exists $histogram]}] $name \
+        [lindex [split $output \n] 0]
+}
+
+proc mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+if {![file executable $binary]} {
+    report 0 "code-density binary is built (make model)"
+    exit 1
+}
+
+# An ideal converter leaves only the counting floor, 1/sqrt(2000) = 2.24%,
+# and code 0 gets half the hits of a full code.
+if {[catch {density [case model_ideal.params] 2000} counts]} {
+    report 0 "ideal converter runs" $counts
+} else {
+    set figures [linearity::figures $counts]
+    set dnl [dict get $figures dnl_rms_pct]
+    report [expr {abs($dnl - 2.236) < 0.25}] "ideal converter, DNL at the counting floor" "[format %.3f $dnl]%"
+    set full [mean [lrange $counts 1 end-1]]
+    report [expr {abs($full - 2000) < 2}] "ideal converter, 2000 hits per code" "[format %.1f $full]"
+    report [expr {abs([lindex $counts 0] - 1000) < 120}] "ideal converter, half the hits at code 0" \
+        [lindex $counts 0]
+}
+
+# Phase 5 late by 0.8 LSB makes fine code 4 1.8 LSB wide and code 5 0.2 LSB.
+# The sliding scale turns that into a DNL of +0.8 x 0.8 x 2 / 16 = +8% at
+# every code that is a multiple of 16 and -0.8 x 0.8 / 16 = -4% on either
+# side of it, with nothing at the codes between.
+if {[catch {density [case model_phase_late.params] 5000} counts]} {
+    report 0 "late phase runs" $counts
+} else {
+    set dnl [linearity::dnl $counts]
+    foreach residue {0 1 15 2} {
+        set values($residue) {}
+    }
+    set code 0
+    foreach value $dnl {
+        incr code
+        set residue [expr {$code % 16}]
+        if {$residue > 1 && $residue < 15} {
+            set residue 2
+        }
+        lappend values($residue) [expr {100 * $value}]
+    }
+    foreach residue {0 1 15 2} want {8 -4 -4 0} {
+        set got [mean $values($residue)]
+        set which [expr {$residue == 2 ? "2 to 14" : $residue}]
+        report [expr {abs($got - $want) < 0.6}] "late phase, mean DNL at codes $which mod 16 is $want%" \
+            "[format %.2f $got]%"
+    }
+}
+
+# BAD PARAMETER FILES
+rejects "missing parameter file" [case no_such.params] "*cannot open*"
+rejects "garbled parameter" [case model_garbled.params] "*'0.2O' is not a number*"
+rejects "parameter file without a key" [case model_missing_key.params] "*no stop_offset*"
+rejects "short row of phase values" [case model_short_row.params] "*jitter takes 16 values*"
+
+# EVENT CODES
+# START and STOP paths of 0.7 ns and 0.5 ns: 12.6 ns from a START at
+# 80.7 ns reaches the latches as 12.4 ns, code 50. Then a STOP before its
+# START, an overflow (code 1040) and the top code.
+set params [dict merge [model::ideal 4e-9] {start_delay 0.7e-9 stop_delay 0.5e-9 clock_offset 0.2e-9}]
+set events {80.7e-9 93.3e-9 100e-9 90e-9 80e-9 340e-9 80e-9 335.9e-9}
+if {[catch {lindex [model::codes $work $params $events] 0} codes]} {
+    report 0 "model codes of four events" $codes
+} else {
+    report [expr {$codes eq {50 -1 1024 1023}}] "model codes of four events" $codes
+}
+set errors {}
+for {set k 1} {$k <= 16} {incr k} {
+    lappend errors [expr {$k == 5 ? 30e-12 : ($k == 9 ? -12e-12 : 0.0)}]
+}
+set edges [model::edge_times 4e-9 $errors]
+report [expr {[llength $edges] == 16 && [lindex $edges 0] == 0.0 && abs([lindex $edges 5] - 1.28e-9) < 1e-18
+              && abs([lindex $edges 9] - 2.238e-9) < 1e-18 && abs([lindex $edges 15] - 3.75e-9) < 1e-18}] \
+    "phase edges from the mean phase errors" $edges
+report [expr {[catch {model::write_params [file join $work bad.params] [dict remove $params jitter]} message]
+              && [string match "*no jitter*" $message]}] "parameters without a key are refused"
+report [expr {[catch {model::write_params [file join $work bad.params] [dict replace $params jitter {0 0}]} message]
+              && [string match "*2 values*" $message]}] "a short row of parameters is refused"
+set status [catch {model::run event_codes [list +params=[case model_ideal.params] \
+    +events=[case model_events_garbled.txt] +codes=[file join $work garbled_codes.txt]] \
+    [file join $work garbled_codes.txt]} message]
+report [expr {$status && [string match "*failed*" $message]}] "garbled event list stops the run" $message
+
+# BENCH HELPERS
+report [expr {abs([model::spice_number 350p] - 350e-12) < 1e-24 && abs([model::spice_number 1.5n] - 1.5e-9) < 1e-21
+              && abs([model::spice_number 2meg] - 2e6) < 1e-6 && [model::spice_number 0.2] == 0.2}] \
+    "SPICE values with their suffixes"
+report [expr {[catch {model::spice_number 3x5p}]}] "a garbled SPICE value is refused"
+report [expr {abs([model::agreement {10 20 31 40} {10 21 30 45} {1 1 1 0}] - sqrt(2 / 3.)) < 1e-12}] \
+    "model agreement over the valid conversions only"
+report [expr {abs([model::agreement {12 20} {10 20} {1 1}] - sqrt(2)) < 1e-12}] "model agreement, one code 2 off"
+report [expr {[catch {model::agreement {-1 20} {10 20} {1 1}} message] && [string match "*no valid code*" $message]}] \
+    "a model without a code for a valid conversion is refused"
+report [expr {[catch {model::agreement {10 20} {10 20} {0 0}} message] && [string match "*no valid*" $message]}] \
+    "no valid conversion to compare"
+
+# EDGE SHAPES
+# A 0 to 1.8 V square wave with 100 ps ramps, rising through 0.9 V at 1.05
+# and 5.05 ns: the shape of the second rising edge, from 300 ps before to
+# 500 ps after its crossing, holds the samples at 4.9, 5.0, 5.1 and 5.3 ns.
+source [file join $root benches lib measure.tcl]
+set times {}
+set levels {}
+foreach {time level} {0 0 1e-9 0 1.1e-9 1.8 3e-9 1.8 3.1e-9 0 4.9e-9 0 5e-9 0 5.1e-9 1.8 5.3e-9 1.8 7e-9 1.8} {
+    lappend times $time
+    lappend levels $level
+}
+set shape [model::edge_shape $times $levels 0.9 rise]
+set want {-150e-12 0 -50e-12 0 50e-12 1.8 250e-12 1.8}
+set good [expr {[llength $shape] == [llength $want]}]
+foreach a $shape b $want {
+    if {$good && abs($a - $b) > 1e-16} {
+        set good 0
+    }
+}
+report $good "edge shape around the second rising edge" $shape
+report [expr {[catch {model::edge_shape {0 1e-9} {0 1.8} 0.9 rise} message] && [string match "*fewer than 2*" $message]}] \
+    "edge shape needs a second edge"
+set pwl [model::shape_pwl {-50e-12 0 50e-12 1.8} 1.5n 0 1.8]
+report [expr {$pwl eq "pwl(0 0 {-5e-11+1.5n} 0 {5e-11+1.5n} 1.8 20n 1.8)"}] "edge shape as a shifted PWL source" $pwl
+report [expr {[catch {model::apertures $work aperture "test" 1.8 {} {} {} {high middle}} message]
+              && [string match "*high or low*" $message]}] "a held decision other than high or low is refused" $message
+
+# APERTURE DECK
+# An odd phase's tb drives the positive input and an even phase's the
+# negative one, each latch starting from the decision it is said to hold.
+source [file join $root benches lib bench.tcl]
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set deck [file join $work aperture_test.sp]
+model::aperture_deck $deck "Aperture deck test" 1.8 {-50e-12 0 50e-12 1.8} {-50e-12 0 50e-12 1.8} {-50e-12 1.8 50e-12 0} {high low}
+set handle [open $deck]
+set text [read $handle]
+close $handle
+report [expr {[regexp -line {^xrise_high clock rise_high ref q_rise_high qb_rise_high vdd 0 sa_latch$} $text]
+              && [regexp -line {^xfall_low clock ref fall_low q_fall_low qb_fall_low vdd 0 sa_latch$} $text]}] \
+    "aperture deck puts rising edges on the positive input and falling edges on the negative one"
+report [expr {[string match "*v(q_rise_high)={vdd} v(qb_rise_high)=0*" $text]
+              && [string match "*v(q_fall_low)=0 v(qb_fall_low)={vdd}*" $text]}] "aperture deck starts each latch from its held decision"
+report [expr {[regexp -all -line {^x\S+ clock } $text] == 4}] "aperture deck holds one latch per direction and decision"
