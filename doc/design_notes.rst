@@ -461,6 +461,82 @@ Code doubled in co-simulation
    now holds each input's last known level.
    Run: channel bench at tt, RTL in Icarus through d_cosim.
 
+Sampling latches
+----------------
+
+Sampling latches read a rising tb late at ss (open)
+   sa_latch compares tb with vref at vdd/2. With tb low only the vref side
+   conducts, at about 0.85 V of gate drive at ss, and the latch takes about
+   1 ns to decide, so a rising tb (odd phases) that crosses vref 520 to 600
+   ps after the latch clock is still read as passed, and latch mismatch moves
+   this between about 300 and 830 ps. A falling tb (even phases) is read up
+   to about 100 ps after the clock. The channel's own latch outputs show it:
+   odd edges 540 ps after the START clock were read as passed. The model
+   takes minus each run's measured apertures as latch offsets, and on one of
+   two mismatch draws at ss the code density gave 81.1% LSB rms of DNL and
+   62.5% of INL (1.6% and 10.1% on the other). Not mended yet: the DNL and
+   INL rows stay open in signoff/pending. It is the same effect as the first
+   detector's, in "Detector locked the line 180 ps long".
+   Run: channel at ss with the latch outputs saved (not kept); dll_mismatch
+   at ss, two samples, extracted core; a one-off deck of one latch at ss
+   with a 0.5 ns input ramp (rising read high up to 0.45 ns after the
+   clock, falling read low up to 0.1 ns; not kept).
+
+START latches leave even phases undecided (open)
+   The START evaluate pulse is about 1.56 ns at ss, against about 1 ns for a
+   latch to resolve on vref alone, and some even-phase START latches whose tb
+   is low had not decided when the pulse ended. The 3-input majority then
+   drops the odd bit stranded beside them. All three codes where the model
+   and the channel disagree at ss trace to this. Not mended yet.
+   Run: channel at ss with start_q saved (not kept).
+
+Aperture timing depended on the output stage
+   The bench deck that times a latch's aperture left the set-reset output at
+   its balance point, and the same latch gave 570 or 305 ps depending on
+   when the clock came. The output stage now starts from a held decision
+   (.ic). The channel averages both decisions, and the mismatch draws use a
+   low one.
+   Run: one-off aperture decks on ss sample 2 (not kept).
+
+Model
+-----
+
+Verilator spent the density run counting class handles
+   About 70% of the code-density run went on reference counting of class
+   handles, 4.7 us a hit. The latch sampling and the code became methods of
+   the parameter class, which brought it to 0.33 us a hit (7.4 s for the
+   20.48 million hits).
+   Run: build/model/code_density at 2,000 hits per code.
+
+Icarus could not build the first model package
+   Icarus 13 has no unpacked structs or array properties in classes, and it
+   crashed when a method called another without this. The parameters are a
+   class that holds the per-phase values as packed real bits under Icarus,
+   and every method call names this.
+   Run: tests/test_model.tcl.
+
+Flow
+----
+
+Event paths longer than the clock tree
+   Hold repair left each event path about 15% longer than its clock tree,
+   and the offset was first taken on the falling edge, which is about 40%
+   slower through the buffers at the slow corner. That gave -0.72 to -1.02 ns
+   of clock insertion less event delay at slow. The flow now repairs hold
+   with plain buffers (delay cells excluded), the events carry a 0.3 ns input
+   delay, and the offset is taken on the rising edge, which is the one the
+   logic resolves. It is now 0.00 to -0.29 ns.
+   Run: flow runs by hand (not kept), then the flow bench at tt.
+
+Flow settings that did not take
+   The sky130hd platform sets MATCH_CELL_FOOTPRINT after the design's
+   configuration, so only an override in flow/config.mk changes it, and
+   ABC_CLOCK_PERIOD_IN_PS is read in the Liberty's time unit (ns). Neither
+   the free resizing nor an ABC delay target of 1.5 ns moved the setup slack
+   at the slow corner (-2.64 and -2.65 ns against -2.65 ns), so neither is
+   kept.
+   Run: flow runs by hand (not kept).
+
 Front end
 ---------
 
