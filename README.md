@@ -43,6 +43,10 @@ Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNE
 
 The channel bench starts locked and prints the tap-16 error at each of its twelve STARTs (19.1, 16.1 and 15.9 ps at tt, ss and ff at worst, checked under 25 ps) with the monitor high. The acquisition bench prints the coarse pump step per period during acquisition (3.1 to 20.2 ps at tt, 2.9 to 9.5 ps at ss, 2.5 to 26.8 ps at ff) and the fine step once locked (4.1, 1.7 and 5.4 ps). The specification's stretch goal for the lock time, 640 ns, is not reached at any corner. The mismatch draws are not those of earlier runs: the extraction numbers its devices afresh whenever the drawing changes, so each device draws a different deviation.
 
+### Linearity
+
+The real-number model (model/alkeda_model_pkg.sv) forms the code as the conversion block does, from phase edges, START and STOP path delays, latch offsets and tap jitter that each bench measures in its own run at its own corner. dll_mismatch runs its code density on every draw (Verilator, build/model/code_density). Every hit comes from a fixed-seed generator: START uniformly over one clock period, and the interval between the START and STOP latch clocks uniformly from zero to 1024 LSB, 20,480,000 hits in all, or 20,000 per code on average. DNL and INL are taken over codes 1 to 1022. Code 0 gets about half the hits of a full code, because an interval under one LSB reaches it from one side only, and code 1023 can lose hits to overflow where a phase or latch error moves its upper edge past the end of the spread. DNL is each kept code's count over their mean, less one, and INL is its running sum from code 1, so it ends at zero. With 20,000 hits a code the counting floor is about 0.7% DNL rms and 9% INL rms.
+
 ### CPU time
 
 Processor time of that CI run on this machine (8 cores, at most four sign-off jobs at a time), as each command bench printed it (cpu_s), or for a deck the elapsed time that ngspice reported, which bounds its processor time. The channel bench runs its twelve conversions as two ngspice sessions in parallel, so its largest single ngspice run is about half of its figure.
@@ -78,7 +82,7 @@ The tests (the measurements, and the RTL and netlist of the conversion block), e
 
     make test
 
-`.ci/run` does both on a clean clone. The other tools are the machine's: ngspice 45, Icarus Verilog 13, Yosys, Magic, Tcl 8.6 and the sky130A kit in $PDK_ROOT.
+`.ci/run` does both on a clean clone. The other tools are the machine's: ngspice 45, Icarus Verilog 13, Verilator 5 (the model's code-density run), Yosys, OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME (the conversion block's flow), Magic, Tcl 8.6 and the sky130A kit in $PDK_ROOT.
 
 Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.rst), and `make layout_png` draws doc/dll_core_layout.png again (KLayout's Python module in $PYTHON_EXE).
 
