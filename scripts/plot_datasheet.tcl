@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib linearity.tcl]
 set runs [file join $root build signoff alkeda spec]
 if {[llength $argv]} {
     set runs [file normalize [lindex $argv 0]]
@@ -40,7 +41,7 @@ proc gnuplot {script} {
     global work
     set path [file join $work plot.gp]
     set handle [open $path w]
-    puts $handle "set terminal pngcairo size 640,400 font ',10'\nset grid\n$script"
+    puts $handle "set terminal pngcairo noenhanced size 640,400 font ',10'\nset grid\n$script"
     close $handle
     if {[catch {exec gnuplot $path 2>@1} message]} {
         fail "gnuplot: $message"
@@ -120,4 +121,37 @@ set xrange \[0.5:12.5\]
 set key below horizontal
 set style data linespoints
 plot '$data' using 1:2 title 'tt', '' using 1:3 title 'ss', '' using 1:4 title 'ff', 1 with lines dashtype 2 lc 'black' title 'limit', -1 with lines dashtype 2 lc 'black' notitle"
-puts "plot_datasheet: wrote doc/lock_transient.png and doc/conversion_errors.png from $runs"
+# LINEARITY
+# DNL and INL of codes 1 to 1022 for the mismatch draw with the largest DNL.
+set worst {}
+foreach folder [glob -nocomplain -directory [file join $runs dll_mismatch] -type d *] {
+    set values [figures [file join $folder command.log]]
+    if {![dict exists $values dnl_rms_pct]} {
+        fail "$folder printed no dnl_rms_pct"
+    }
+    if {$worst eq {} || [dict get $values dnl_rms_pct] > [lindex $worst 1]} {
+        set worst [list $folder [dict get $values dnl_rms_pct] [dict get $values inl_rms_pct]]
+    }
+}
+if {$worst eq {}} {
+    fail "no dll_mismatch draws in $runs"
+}
+lassign $worst folder dnl_rms inl_rms
+set dnl [linearity::dnl [linearity::read_histogram [need [file join $folder histogram.txt]]]]
+set inl [linearity::inl $dnl]
+set rows {}
+set code 1
+foreach d $dnl i $inl {
+    lappend rows [list $code $d $i]
+    incr code
+}
+set data [write_data linearity.dat $rows]
+set draw [file tail $folder]
+gnuplot "set output '[file join $root doc linearity.png]'
+set title 'Worst mismatch draw at ss ($draw): DNL [format %.1f $dnl_rms]% and INL [format %.1f $inl_rms]% LSB rms (model)'
+set xlabel 'code'
+set ylabel 'LSB'
+set xrange \[0:1023\]
+set key below horizontal
+plot '$data' using 1:2 with lines title 'DNL', '' using 1:3 with lines title 'INL'"
+puts "plot_datasheet: wrote doc/lock_transient.png, doc/conversion_errors.png and doc/linearity.png from $runs"
