@@ -461,6 +461,33 @@ Code doubled in co-simulation
    now holds each input's last known level.
    Run: channel bench at tt, RTL in Icarus through d_cosim.
 
+Setup at the slow corner
+   The routed block missed setup by 2.66 ns at the slow Liberty corner (ss,
+   1.60 V, -40 C). The borrow register took the phase samples through the
+   fine decoder and the 4-bit subtraction in one period. The start fine
+   code, the code register and the count paths missed by 0.5 to 1.3 ns,
+   through the start code's hold select, the subtractor and the count
+   incrementer. Only the start quadrant is now registered one edge after
+   the samples settle. The whole start code is held from the start marker,
+   and the last count step and a fine difference register take their
+   borrow and difference straight from the samples, all in two periods.
+   Each is formed against both the held and the live start code, and the
+   marker selects after the subtraction. A second count register, one
+   above the count, turns the result's incrementer into a select. The
+   result is still loaded at the fourth clk0 edge after the period of STOP.
+   Setup slack is now 0.14 ns and hold slack 0.11 ns, and the synthesised
+   netlist has 190 cells (157 before).
+   Run: flow bench at tt (the stock OpenROAD flow, routed, judged at the
+   slow and fast corners); scripts/synth_conversion.tcl for the cells.
+
+Adders mapped as ripple chains
+   After the change above, the step register missed by 0.21 ns at the slow
+   corner, and the count's one-above register met by 0.03 ns. The platform
+   maps every adder, subtractor and comparator to a ripple of its half and
+   full adder cells, and both paths ran through such a ripple. The flow now
+   leaves them to ABC, which builds them from gates.
+   Run: flow bench at tt.
+
 Front end
 ---------
 

@@ -26,3 +26,8 @@ export SETUP_SLACK_MARGIN = 0.05
 # steps of about 60 ps at the fast corner, so that the event paths end close
 # to the clock tree's delay.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__clkdlybuf* sky130_fd_sc_hd__dlymetal*
+
+# The platform maps every adder and comparator to a ripple of its half and
+# full adder cells, which is too slow for the count and borrow paths at the
+# slow corner. Without the map, ABC builds them from gates.
+export ADDER_MAP_FILE =

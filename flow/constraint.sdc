@@ -25,19 +25,18 @@ set_input_delay 0.3 -clock clk0 [get_ports {start_evt stop_evt}]
 set_input_delay 0.3 -clock clk8 -add_delay [get_ports {start_evt stop_evt}]
 
 # PHASE SAMPLES
-# The latch outputs settle within the 1 ns evaluate pulse. Their fine codes
-# are first taken at the second clk0 edge after the event, which for an event
-# just before an edge leaves a period minus that pulse.
+# The latch outputs settle within the 1 ns evaluate pulse. Only the start
+# quadrant is taken at the first clk0 edge after they settle, which for an
+# event just before an edge leaves a period minus that pulse.
 set phase_samples [get_ports {start_q[*] stop_q[*]}]
 set_input_delay 1.0 -clock clk0 $phase_samples
 
-# The stop marker and the last count step are taken an edge later than the
-# borrow and the start fine code, and the code register another edge after
-# that, so those paths from the samples have two and three periods.
-set_multicycle_path 2 -setup -from $phase_samples -to [get_cells {stop_mark* step*}]
-set_multicycle_path 1 -hold -from $phase_samples -to [get_cells {stop_mark* step*}]
-set_multicycle_path 3 -setup -from $phase_samples -to [get_cells {code*}]
-set_multicycle_path 2 -hold -from $phase_samples -to [get_cells {code*}]
+# The held start code takes its last value at the edge that raises the start
+# marker, and the stop marker, the last count step and the fine difference
+# are loaded at the edge that raises the stop marker. That is the second
+# edge after the samples settle, so those paths have two periods.
+set_multicycle_path 2 -setup -from $phase_samples -to [get_cells {start_fine* fine_difference* stop_mark* step*}]
+set_multicycle_path 1 -hold -from $phase_samples -to [get_cells {start_fine* fine_difference* stop_mark* step*}]
 
 # OUTPUTS
 set_output_delay 0 -clock clk0 [all_outputs]

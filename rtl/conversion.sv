@@ -82,8 +82,8 @@ module conversion (
   end
 
   // FINE CODES
-  logic [3:0] start_fine_now, start_fine, start_fine_held, stop_fine;
-  logic [4:0] fine_difference;  // F_stop - F_start, bit 4 is the borrow
+  logic [3:0] start_fine_now, start_fine, stop_fine;
+  logic [1:0] start_quadrant;  // quadrant of start_fine_now, one edge later
 
   fine_decoder start_decoder (
       .sample(start_q),
@@ -110,7 +110,7 @@ module conversion (
   logic start_mark, stop_mark;
   logic start_next, stop_next;  // the markers after the coming edge
 
-  assign start_next = start_mark | marker(start_fine[3:2], start_seen0, start_seen8);
+  assign start_next = start_mark | marker(start_quadrant, start_seen0, start_seen8);
   assign stop_next  = stop_mark | marker(stop_fine[3:2], stop_seen0, stop_seen8);
 
   always_ff @(posedge gclk0 or negedge frame_sync) begin
@@ -124,26 +124,45 @@ module conversion (
   end
 
   // START FINE CODE AND LOCK
-  // Both are held from the edge at which the start marker rises. The lock
-  // synchroniser is three deep and cleared with the frame, so a START that
-  // was already high when the clocks began (its period unknown) is taken as
-  // unlocked.
+  // The start quadrant is registered at every edge and is read only until
+  // the start marker rises. The whole fine code and the lock are held from
+  // that edge. The lock synchroniser is three deep and cleared with the
+  // frame, so a START that was already high when the clocks began (its
+  // period unknown) is taken as unlocked.
   logic start_locked;
   logic [2:0] locked_sync;
 
-  assign start_fine_held = start_mark ? start_fine : start_fine_now;
-  assign fine_difference = {1'b0, stop_fine} - {1'b0, start_fine_held};
-
   always_ff @(posedge gclk0 or negedge frame_sync) begin
     if (!frame_sync) begin
-      locked_sync  <= '0;
-      start_fine   <= '0;
-      start_locked <= 1'b0;
+      locked_sync    <= '0;
+      start_quadrant <= '0;
+      start_fine     <= '0;
+      start_locked   <= 1'b0;
     end else begin
-      locked_sync <= {locked_sync[1:0], locked};
-      start_fine  <= start_fine_held;
-      if (!start_mark) start_locked <= locked_sync[2];
+      locked_sync    <= {locked_sync[1:0], locked};
+      start_quadrant <= start_fine_now[3:2];
+      if (!start_mark) begin
+        start_fine   <= start_fine_now;
+        start_locked <= locked_sync[2];
+      end
     end
+  end
+
+  // FINE DIFFERENCE
+  // The borrow and the difference are taken at the edge that raises the
+  // stop marker. When START and STOP share a period, start_fine holds its
+  // code only from that same edge, so both are then formed from the live
+  // code. Each pair is selected after the subtractions, which keeps
+  // start_mark off them.
+  logic [3:0] fine_difference;  // F_stop - F_start, modulo 16
+  logic borrow;
+
+  assign borrow = start_mark ? stop_fine < start_fine : stop_fine < start_fine_now;
+
+  always_ff @(posedge gclk0 or negedge frame_sync) begin
+    if (!frame_sync) fine_difference <= '0;
+    else if (start_mark) fine_difference <= stop_fine - start_fine;
+    else fine_difference <= stop_fine - start_fine_now;
   end
 
   // COARSE COUNT
@@ -151,16 +170,14 @@ module conversion (
   // the start marker to the one that raises the stop marker, dropping that
   // last step on a fine borrow, so it ends at the code above its four fine
   // bits. Steps are registered and total adds the pending one, which keeps
-  // the marker logic and the incrementer on separate paths. The borrow is
-  // registered too. It comes from the value start_fine is about to hold,
-  // which has settled an edge before the last step even when START and STOP
-  // share a period.
-  logic [6:0] count, total;
-  logic step, borrow;
+  // the marker logic and the incrementer on separate paths. ahead is kept
+  // one above count, so total is a select rather than an increment.
+  logic [6:0] count, ahead, total;
+  logic step;
   logic in_range, beyond_range, timeout;
   logic finish;
 
-  assign total = count + {6'b0, step};
+  assign total = step ? ahead : count;
   assign in_range = ~total[6];
   assign beyond_range = total[6] & ~total[5];  // 64 to 66
   assign timeout = count[6] & ~count[5];  // 64 steps taken, 65 with the pending one
@@ -168,13 +185,13 @@ module conversion (
 
   always_ff @(posedge gclk0 or negedge frame_sync) begin
     if (!frame_sync) begin
-      count  <= '1;
-      step   <= 1'b0;
-      borrow <= 1'b0;
+      count <= '1;
+      ahead <= '0;
+      step  <= 1'b0;
     end else begin
-      count  <= total;
-      step   <= start_next & ~stop_mark & ~(stop_next & borrow);
-      borrow <= fine_difference[4];
+      count <= total;
+      if (step) ahead <= ahead + 7'd1;
+      step <= start_next & ~stop_mark & ~(stop_next & borrow);
     end
   end
 
@@ -199,7 +216,7 @@ module conversion (
     end else begin
       valid    <= result_valid;
       overflow <= finish & start_mark & beyond_range;
-      code     <= result_valid ? {total[5:0], fine_difference[3:0]} : '0;
+      code     <= result_valid ? {total[5:0], fine_difference} : '0;
     end
   end
 

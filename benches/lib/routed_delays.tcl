@@ -4,7 +4,7 @@
 # a rising and a falling input, and the shortest and longest paths from the phase samples
 # (start_q, stop_q) to any register.
 set routed_delays {
-    tt {liberty sky130_fd_sc_hd__tt_025C_1v80 clk0 0.823 start_evt_rise 0.930 start_evt_fall 1.085 clk8 0.767 stop_evt_rise 0.851 stop_evt_fall 1.025 samples_min 0.649 samples_max 3.142}
-    slow {liberty sky130_fd_sc_hd__ss_n40C_1v60 clk0 1.598 start_evt_rise 1.776 start_evt_fall 2.313 clk8 1.485 stop_evt_rise 1.598 stop_evt_fall 2.215 samples_min 1.312 samples_max 6.937}
-    fast {liberty sky130_fd_sc_hd__ff_n40C_1v95 clk0 0.559 start_evt_rise 0.615 start_evt_fall 0.694 clk8 0.517 stop_evt_rise 0.561 stop_evt_fall 0.653 samples_min 0.406 samples_max 1.917}
+    tt {liberty sky130_fd_sc_hd__tt_025C_1v80 clk0 0.816 start_evt_rise 0.867 start_evt_fall 1.038 clk8 0.734 stop_evt_rise 0.900 stop_evt_fall 1.063 samples_min 0.594 samples_max 2.757}
+    slow {liberty sky130_fd_sc_hd__ss_n40C_1v60 clk0 1.577 start_evt_rise 1.633 start_evt_fall 2.234 clk8 1.411 stop_evt_rise 1.708 stop_evt_fall 2.273 samples_min 1.247 samples_max 6.348}
+    fast {liberty sky130_fd_sc_hd__ff_n40C_1v95 clk0 0.555 start_evt_rise 0.572 start_evt_fall 0.661 clk8 0.495 stop_evt_rise 0.594 stop_evt_fall 0.678 samples_min 0.373 samples_max 1.621}
 }
