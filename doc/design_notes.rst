@@ -507,6 +507,26 @@ Sampling latches read a rising tb late at ss (open)
    at ss, two samples, extracted core; a one-off deck of one latch at ss
    with a 0.5 ns input ramp (rising read high up to 0.45 ns after the
    clock, falling read low up to 0.1 ns; not kept).
+   Attempt 1, a candidate that is not in the design yet: two equal NMOS
+   devices (0.42/0.3 um) gated by the latch clock pull p and n down from the
+   clock edge, so the latch no longer waits on the vref device, and the tail
+   is 2 um wide. Because their current is several times the vref current,
+   any unequal load on x and y becomes an offset: at 0.15 um they flipped
+   held decisions, so x and y drive the grounded device of each output
+   stack, whose gate load does not change with the decision held. On one
+   latch clocked by start_gate, with tb from a copy of the tap buffer at
+   about 3.4 V/ns, the rising and falling apertures came to 79 and 58 ps at
+   tt, 124 and 69 ps at ss and 50 and 44 ps at ff, against 158 and 106 ps at
+   tt today (at ss today's latch did not decide within the pulse), and the
+   latch decided within 0.55 ns at ss. Lengths of 0.22, 0.4 and 0.6 um and a
+   1 um tail were worse at ss. The tb load is unchanged and each latch
+   clock carries about 3.5 fF more (an estimate). Not run with it: mismatch,
+   the STOP clock, the channel, dll_mismatch and the model, load_check (its
+   input-stage copy would need the new devices), front_end, power and
+   power_down.
+   Run: a one-off aperture deck of the schematic sa_latch clocked by
+   start_gate, plain ngspice at tt, ss and ff, one run per variant (not
+   kept).
 
 START latches leave even phases undecided (open)
    The START evaluate pulse is about 1.56 ns at ss, against about 1 ns for a
