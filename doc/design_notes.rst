@@ -547,6 +547,15 @@ Aperture timing depended on the output stage
 Model
 -----
 
+Aperture search stopped on one mismatch draw
+   In a whole CI run the aperture deck of mismatch draw 5 at ss stopped
+   with "timestep too small" where a breakpoint of the moved falling input
+   fell in the clock's rise, which voided the draw and with it the
+   phase-error row. The search's transients now take at most 5 ps a step,
+   and the decks of all 20 draws of that run then completed.
+   Run: the aperture decks of that CI run's 20 draws, plain ngspice, with
+   and without the step limit.
+
 Verilator spent the density run counting class handles
    About 70% of the code-density run went on reference counting of class
    handles, 4.7 us a hit. The latch sampling and the code became methods of

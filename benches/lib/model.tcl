@@ -257,8 +257,11 @@ while step < 13"
   end
   alterparam d_$case = \$&try_$case"
     }
+    # The search moves each input's breakpoints across the clock edge, and on
+    # one mismatch draw at ss a breakpoint in the clock's rise stopped the
+    # transient (timestep too small). A 5 ps step limit carries it through.
     puts $handle "  reset
-  tran 10p 1.8n"
+  tran 10p 1.8n 0 5p"
     foreach case $cases {
         puts $handle "  meas tran x_$case find v(x$case.x) at=1.75n
   meas tran y_$case find v(x$case.y) at=1.75n
