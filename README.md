@@ -19,56 +19,68 @@ The analog blocks and the loop's control logic are hand-written SPICE on the kit
 
 ## Results
 
-Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads, and the logic is RTL behind bridges or its synthesised netlist on the kit's cell transistors. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The figures come from one whole CI run on a clean clone of commit c7cf182 (2007 s of wall time; SIGNOFF OPEN for alkeda, SIGNOFF PASS for dll_core; 192 tests passed, 0 failed). Rows not met, and parts not built yet, are in signoff/pending.
+Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads. The logic is RTL behind bridges that carry the routed block's delays, or its synthesised netlist on the kit's cell transistors in the power benches. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The logic's slow and fast Liberty corners are ss at 1.60 V and -40 C and ff at 1.95 V and -40 C. The figures come from one whole CI run on a clean clone of commit d164f6f (2669 s of wall time; SIGNOFF OPEN for alkeda, SIGNOFF PASS for dll_core; 282 tests passed, 0 failed). Rows not met, and parts not built yet, are in signoff/pending. doc/datasheet.rst gives the same figures with their margins.
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Twelve conversions, worst error after offset removal | 1 LSB | 0.82 LSB | 0.60 LSB | 0.76 LSB | channel |
-| Phase-edge error over the run, conversions included | 60 ps | 24.8 ps | 34.7 ps | 25.8 ps | channel |
-| Lock time from enable out of power-down (tap 16 within 25 ps) | 1.5 us | 796.5 ns | 692.5 ns | 768.4 ns | acquisition |
-| Tap-16 error over the 32 periods after locked rises | 25 ps | 13.2 ps | 14.5 ps | 17.6 ps | acquisition |
-| Lock from enable after a supply ramp | 1.5 us | 796.5 ns | | | acquisition_ramp |
-| Harmonic start: restarts / lock time | 1 or more / 1.5 us | 1 / 672.5 ns | | | harmonic |
-| Tap delays, latch input stage against whole latches | 1 ps | 0.004 ps | 0.016 ps | | load_check |
-| Avalanche to START at the latches | 1 ns | 0.585 ns | 0.735 ns | 0.496 ns | front_end |
-| SPAD re-armed to 90% | 50 ns | 24.2 ns | 28.7 ns | 21.2 ns | front_end |
-| Avalanche 20 ns before frame passed | 0 | 0 | 0 | 0 | front_end |
-| Bias start-up from enable / from a supply ramp | 250 ns | 37.5 / 28.5 ns | 45.1 / 41.0 ns | 31.2 / 18.6 ns | bias |
-| Active power over a full-scale conversion, both rails | 1.6 mW | 1.068 mW | | | power |
-| Power-down current, both rails | 2 uA | 0.031 uA | 0.027 uA | 0.284 uA | power_down |
-| Phase error with mismatch, 20 draws, each at its own locked control | 60 ps | | 20.5 to 44.2 ps | | dll_mismatch |
-| Line alone on the drawn core, phase-edge error | 60 ps | 7.9 ps | 16.0 ps | 12.8 ps | line (dll_core) |
-| Spread of the tap nets' extracted capacitance | 0.3 fF | 0.001 fF | 0.001 fF | 0.001 fF | line (dll_core) |
-| Spread of the tb nets' extracted capacitance | 1 fF | 0.69 fF | 0.69 fF | 0.69 fF | line (dll_core) |
+| Figure | Limit | tt | ss | ff | From | Run |
+|---|---|---|---|---|---|---|
+| Twelve conversions, worst error after offset removal | 1 LSB | 0.82 LSB | 0.60 LSB | 0.76 LSB | extracted core | channel |
+| Phase-edge error over the run, conversions included | 60 ps | 29.2 ps | 34.8 ps | 25.9 ps | extracted core | channel |
+| Model against transistors, the twelve codes | 0.5 LSB rms | | 0.50 LSB rms | | model, extracted core | channel |
+| Phase error with mismatch, 20 draws, each at its own locked control | 60 ps | | 20.5 to 44.2 ps | | extracted core | dll_mismatch |
+| DNL, worst of the 20 draws (**not met**) | 10% LSB rms | | 93.6% (best draw 1.6%) | | model on extracted phases | dll_mismatch |
+| INL, worst of the 20 draws (**not met**) | 40% LSB rms | | 71.3% (best draw 10.1%) | | model on extracted phases | dll_mismatch |
+| Lock time from enable out of power-down (tap 16 within 25 ps) | 1.5 us | 796.5 ns | 692.5 ns | 768.4 ns | extracted core | acquisition |
+| Tap-16 error over the 32 periods after locked rises | 25 ps | 13.2 ps | 14.5 ps | 17.6 ps | extracted core | acquisition |
+| Lock from enable after a supply ramp | 1.5 us | 796.5 ns | | | extracted core | acquisition_ramp |
+| Harmonic start: restarts / lock time | 1 or more / 1.5 us | 1 / 672.5 ns | | | extracted core | harmonic |
+| Tap delays, latch input stage against whole latches | 1 ps | 0.004 ps | 0.016 ps | | extracted core | load_check |
+| Avalanche to START at the latches | 1 ns | 0.585 ns | 0.735 ns | 0.496 ns | schematic | front_end |
+| SPAD re-armed to 90% | 50 ns | 24.2 ns | 28.7 ns | 21.2 ns | schematic | front_end |
+| Avalanche 20 ns before frame passed | 0 | 0 | 0 | 0 | schematic | front_end |
+| Bias start-up from enable / from a supply ramp | 250 ns | 37.5 / 28.5 ns | 45.1 / 41.0 ns | 31.2 / 18.6 ns | schematic | bias |
+| Active power over a full-scale conversion, both rails | 1.6 mW | 1.148 mW | | | extracted core, cell transistors | power |
+| Power-down current, both rails | 2 uA | 0.033 uA | 0.028 uA | 0.288 uA | extracted core, cell transistors | power_down |
+| Line alone on the drawn core, phase-edge error | 60 ps | 7.9 ps | 16.0 ps | 12.8 ps | extracted core | line (dll_core) |
+| Spread of the tap / tb nets' extracted capacitance | 0.3 / 1 fF | 0.001 / 0.69 fF | 0.001 / 0.69 fF | 0.001 / 0.69 fF | extracted core | line (dll_core) |
+| Tap jitter, one stage / tap 16 (estimate from .noise) | none | 1.14 / 4.6 ps | 0.97 / 3.9 ps | 0.96 / 3.8 ps | estimate, extracted core | line (dll_core) |
+| Conversion block against the model, failed frames (11,112 frames) | 0 | 0 | | | RTL | logic |
+| Unknown outputs after reset (250 periods) | 0 | 0 | | | RTL | logic |
+| Setup / hold slack, worst of the slow and fast Liberty corners, 5% derate | 0 ns | 0.137 / 0.110 ns | | | routed block | flow |
+| Violations after detailed routing | 0 | 0 | | | routed block | flow |
+| Clock insertion less event path delay, worst at any timing corner | 0.5 ns either way | -0.30 ns | | | routed block | flow |
 
-The channel bench starts locked and prints the tap-16 error at each of its twelve STARTs (19.1, 16.1 and 15.9 ps at tt, ss and ff at worst, checked under 25 ps) with the monitor high. The acquisition bench prints the coarse pump step per period during acquisition (3.1 to 20.2 ps at tt, 2.9 to 9.5 ps at ss, 2.5 to 26.8 ps at ff) and the fine step once locked (4.1, 1.7 and 5.4 ps). The specification's stretch goal for the lock time, 640 ns, is not reached at any corner. The mismatch draws are not those of earlier runs: the extraction numbers its devices afresh whenever the drawing changes, so each device draws a different deviation.
+The channel bench starts locked and prints the tap-16 error at each of its twelve STARTs (15.4, 16.1, 15.5 ps at tt, ss and ff at worst, checked under 25 ps) with the monitor high. The acquisition bench prints the coarse pump step per period during acquisition (3.1 to 20.2 ps at tt, 2.9 to 9.5 ps at ss, 2.5 to 26.8 ps at ff) and the fine step once locked (4.1, 1.7 and 5.4 ps). The specification's stretch goals, lock within 640 ns and DNL within 6% LSB rms, are not reached and have not been tried. The mismatch draws are not those of earlier runs: the extraction numbers its devices afresh whenever the drawing changes, so each device draws a different deviation. The four planted faults were all caught: in the channel configuration the bias start-up clamp on the wrong enable polarity (bias_startup) and a late marker for fine codes 12 to 15 in the logic (logic_bench), and in dll_core a missing via (LVS) and the tap-16 dummy loads ten times too wide (line_phase_error).
 
 ### Linearity
 
-The real-number model (model/alkeda_model_pkg.sv) forms the code as the conversion block does, from phase edges, START and STOP path delays, latch offsets and tap jitter that each bench measures in its own run at its own corner. dll_mismatch runs its code density on every draw (Verilator, build/model/code_density). Every hit comes from a fixed-seed generator: START uniformly over one clock period, and the interval between the START and STOP latch clocks uniformly from zero to 1024 LSB, 20,480,000 hits in all, or 20,000 per code on average. DNL and INL are taken over codes 1 to 1022. Code 0 gets about half the hits of a full code, because an interval under one LSB reaches it from one side only, and code 1023 can lose hits to overflow where a phase or latch error moves its upper edge past the end of the spread. DNL is each kept code's count over their mean, less one, and INL is its running sum from code 1, so it ends at zero. With 20,000 hits a code the counting floor is about 0.7% DNL rms and 9% INL rms.
+The real-number model (model/alkeda_model_pkg.sv) forms the code as the conversion block does, from phase edges, START and STOP path delays, latch offsets and tap jitter that each bench measures in its own run at its own corner (the jitter estimate enters the channel's model only; the mismatch draws run without it). dll_mismatch runs its code density on every draw (Verilator, build/model/code_density). Every hit comes from a fixed-seed generator: START uniformly over one clock period, and the interval between the START and STOP latch clocks uniformly from zero to 1024 LSB, 20,480,000 hits in all, or 20,000 per code on average. DNL and INL are taken over codes 1 to 1022. Code 0 gets about half the hits of a full code, because an interval under one LSB reaches it from one side only, and code 1023 can lose hits to overflow where a phase or latch error moves its upper edge past the end of the spread. DNL is each kept code's count over their mean, less one, and INL is its running sum from code 1, so it ends at zero. With 20,000 hits a code the counting floor is about 0.7% DNL rms and 9% INL rms.
 
 ### CPU time
 
 Processor time of that CI run on this machine (8 cores, at most four sign-off jobs at a time), as each command bench printed it (cpu_s), or for a deck the elapsed time that ngspice reported, which bounds its processor time. The channel bench runs its twelve conversions as two ngspice sessions in parallel, so its largest single ngspice run is about half of its figure.
 
-| Bench | Runs | Processor time | Largest run |
+| Bench | Runs (processor-minutes) | Processor time | Largest run |
 |---|---|---|---|
-| channel | tt 20.8, ss 20.5, ff 21.5 | 62.8 min | 21.5 min (two sessions of about 11) |
-| dll_mismatch | 20 draws at ss, 0.9 to 1.4 each | 22.1 min | 1.4 min |
-| acquisition | tt 5.6, ss 5.4, ff 5.3 | 16.3 min | 5.6 min |
-| power | tt 10.8 | 10.8 min | 10.8 min |
-| acquisition_ramp | tt 5.8 | 5.8 min | 5.8 min |
-| harmonic | tt 5.7 | 5.7 min | 5.7 min |
-| power_down | tt 1.5, ss 1.6, ff 1.4 | 4.6 min | 1.6 min |
-| front_end | tt 1.1, ss 1.0, ff 0.9 | 3.0 min | 1.1 min |
-| line (dll_core) | tt 1.0, ss 1.0, ff 1.0 | 3.0 min | 1.0 min |
-| load_check | tt 1.2, ss 1.3 | 2.5 min | 1.3 min |
-| fault startup_clamp_polarity (bias) | tt, ss, ff | 1.5 min | 0.5 min |
-| bias | tt 0.4, ss 0.4, ff 0.4 | 1.2 min | 0.4 min |
-| fault tb4_via_missing (LVS), DRC, LVS, extraction, build and tests | | under 4 min | |
-| Sum | | about 143 min | |
+| channel | tt 28.5, ss 29.7, ff 30.1 | 88.3 min | 30.1 min (two sessions of about 15) |
+| dll_mismatch | 20 draws at ss, 1.3 to 2.0 each | 32.5 min | 2.0 min |
+| acquisition | tt 6.5, ss 6.3, ff 6.6 | 19.4 min | 6.6 min |
+| power | tt 12.8 | 12.8 min | 12.8 min |
+| power_down | tt 2.0, ss 2.0, ff 1.9 | 6.0 min | 2.0 min |
+| harmonic | tt 5.5 | 5.5 min | 5.5 min |
+| acquisition_ramp | tt 5.2 | 5.2 min | 5.2 min |
+| fault tap16_dummy_width (line) | tt 1.4, ss 1.5, ff 1.5 | 4.4 min | 1.5 min |
+| line (dll_core), with the jitter estimate | tt 1.4, ss 1.4, ff 1.2 | 4.0 min | 1.4 min |
+| flow | tt 3.7 | 3.7 min | 3.7 min |
+| front_end | tt 1.1, ss 1.2, ff 1.3 | 3.6 min | 1.3 min |
+| load_check | tt 1.2, ss 1.2 | 2.4 min | 1.2 min |
+| bias | tt 0.6, ss 0.5, ff 0.6 | 1.7 min | 0.6 min |
+| fault startup_clamp_polarity (bias) | tt 0.5, ss 0.4, ff 0.5 | 1.3 min | 0.5 min |
+| logic | tt 0.3 | 0.3 min | 0.3 min |
+| fault marker_late_quadrant (logic) | tt 0.3 | 0.3 min | 0.3 min |
+| fault tb4_via_missing (LVS), DRC, LVS, extraction, build (logic, model, layout) and tests | | under 5 min | |
+| Sum | | about 196 min | |
 
-`.ci/run` took 2007 s (33 minutes) of wall time on this machine, while up to four other simulations and builds shared its cores.
+`.ci/run` took 2669 s (44 minutes) of wall time on this machine. The sum is within the 200 processor-minutes of the plan's CPU budget, but with little to spare. The channel bench cost 20.5 to 21.5 processor-minutes a corner in the CI run of c7cf182 and 28.5 to 30.1 in this one; between the two its bridges took the routed block's delays, the logic gained registers and the ss run gained the model. Which of these costs the time has not been found. Its largest single ngspice run is about 15 minutes, and a mismatch draw now costs up to 2.0 processor-minutes against the 1.5 aimed at.
 
 ## Commands
 
