@@ -96,7 +96,7 @@ The tests (the measurements, and the RTL and netlist of the conversion block), e
 
 `.ci/run` does both on a clean clone. The other tools are the machine's: ngspice 45, Icarus Verilog 13, Verilator 5 (the model's code-density run), Yosys, OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME (the conversion block's flow), Magic, Tcl 8.6 and the sky130A kit in $PDK_ROOT.
 
-Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.rst), and `make layout_png` draws doc/dll_core_layout.png again (KLayout's Python module in $PYTHON_EXE).
+Outside CI, `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.rst), `make layout_png` draws doc/dll_core_layout.png again (KLayout's Python module in $PYTHON_EXE), `make plots` draws the datasheet's other curves with gnuplot from the run folders that a whole sign-off run leaves in build/signoff/alkeda/spec, and `make flow` runs the conversion block's flow and rewrites benches/lib/routed_delays.tcl.
 
 ## Blocks
 
