@@ -80,7 +80,7 @@ Processor time of that CI run on this machine (8 cores, at most four sign-off jo
 | fault tb4_via_missing (LVS), DRC, LVS, extraction, build (logic, model, layout) and tests | | not timed, taken as 5 min | |
 | Sum | | about 196 min, 191.4 of it timed | |
 
-`.ci/run` took 2669 s (44 minutes) of wall time on this machine. The sum is within the 200 processor-minutes of the plan's CPU budget, but with little to spare. The channel bench cost 20.5 to 21.5 processor-minutes a corner in the CI run of c7cf182 and 28.5 to 30.1 in this one; between the two its bridges took the routed block's delays, the logic gained registers and the ss run gained the model. Which of these costs the time has not been found. Its largest single ngspice run is about 15 minutes, but the channel bench at ff adds up to 30.1 processor-minutes over its two sessions and the model, just over the 30 that the plan allows a run if the bench counts as one run, and a mismatch draw now costs up to 2.0 processor-minutes against the 1.5 aimed at.
+`.ci/run` took 2669 s (44 minutes) of wall time on this machine. The sum is within the 200 processor-minutes of the plan's CPU budget, but with little to spare. The channel bench cost 20.5 to 21.5 processor-minutes a corner in the CI run of c7cf182 and 28.5 to 30.1 in this one; between the two its bridges took the routed block's delays, the logic gained registers and the ss run gained the model. Which of these costs the time has not been found. Its largest single ngspice run is about 15 minutes, but the channel bench at ff adds up to 30.1 processor-minutes over its control search and its two sessions, just over the 30 that the plan allows a run if the bench counts as one run, and a mismatch draw now costs up to 2.0 processor-minutes against the 1.5 aimed at.
 
 ## Commands
 
