@@ -47,7 +47,7 @@ set limit [expr {$from + 1600e-9}]
 
 # DECK
 # The loop alone: clock buffer, core, filter and control, with the bias
-# generator for vref. No latch fires here, so the taps carry the latches'
+# generator, whose current the enable edge checks. No latch fires here, so the taps carry the latches'
 # input stage, and the logic pins are capacitors.
 set deck [file join $folder acquisition.sp]
 set handle [open $deck w]
@@ -62,7 +62,7 @@ rclock clock_source clk_ref 50
 venable enable_source 0 [bench::pwl $enable_points]
 renable enable_source enable 200
 
-xbias enable ib_fe vref vdd 0 bias_gen
+xbias enable ib_fe vdd 0 bias_gen
 vbias ib_fe fe 0
 xfe fe fe 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb clk_ref enable clk_line vdd 0 clock_buffer
@@ -83,7 +83,7 @@ cclk0 clk0 0 7.7f
 cclk8 clk8 0 5.9f
 clocked locked 0 12f"
 for {set k 0} {$k < 16} {incr k} {
-    set inputs [expr {$k % 2 ? "tb$k vref" : "vref tb$k"}]
+    set inputs [expr {$k % 2 ? "tb$k tb[expr {($k + 8) % 16}]" : "tb[expr {($k + 8) % 16}] tb$k"}]
     puts $handle "xstart$k 0 $inputs vdd 0 latch_load"
     puts $handle "xstop$k 0 $inputs vdd 0 latch_load"
 }

@@ -93,6 +93,23 @@ if {$with_model} {
     lappend saved v(xchan.start_clk) v(xchan.stop_clk) v(clk0) v(start_evt) v(stop_evt)
 }
 
+# CHANNEL, LOCKED CONTROL
+# The channel as drawn up in spice/alkeda_channel.spice, with dll_control
+# replaced by its locked state (benches/dll_control_locked.spice): the run
+# starts locked, the state's clock is stopped once locked, and only the
+# pump gates keep switching.
+set handle [open [file join $root spice alkeda_channel.spice]]
+set channel_text [read $handle]
+close $handle
+set pattern {(?n)^(xcontrol [^\n]*) dll_control$}
+if {[regexp -all $pattern $channel_text] != 1} {
+    error "spice/alkeda_channel.spice has no single xcontrol line ending in dll_control"
+}
+regsub $pattern $channel_text {\1 dll_control_locked} channel_text
+set handle [open [file join $folder channel_locked.spice] w]
+puts -nonewline $handle $channel_text
+close $handle
+
 set decks {}
 foreach part {a b} {
     set deck [file join $folder channel_$part.sp]
@@ -101,7 +118,8 @@ foreach part {a b} {
     puts $handle "Alkeda channel started locked: conversions of half $part
 .include [bench::setting header]
 .include [bench::setting netlist]
-.include [file join $root spice alkeda_channel.spice]
+.include [file join $root benches dll_control_locked.spice]
+.include [file join $folder channel_locked.spice]
 .include [file join $root benches spad.spice]
 
 * SUPPLIES
@@ -155,7 +173,7 @@ xchan anode clk_ref stop enable frame locked clk0 clk8 start_evt stop_evt
         puts $handle "cout_$name $name 0 2f"
     }
     puts $handle "
-.ic [join [locked_start::initial xchan. $vdd $control]]
+.ic [join [locked_start::initial xchan. $vdd $control 0]]
 .options klu bypass=1
 .save [join $saved]
 .tran 50p [format %.12g [dict get $sources $part end]]
@@ -178,6 +196,7 @@ bench::ngspice_all $decks
 set run_cpu [bench::cpu_seconds]
 
 set worst {}
+set tap_worst {}
 set model_rows {}
 set start_delays {}
 set stop_delays {}
@@ -212,23 +231,36 @@ foreach part {a b} {
     # Every phase edge from two periods before the first START to the end of
     # the run, conversions included. The periods before that let the taps
     # settle from their initial conditions.
+    # The edge of phase k is its edge as the latches see it, the crossing
+    # of the latch's input pair (tb k against tb k+8); the taps' own
+    # crossings of half give the tap-based figure printed beside it.
     set rows [measure::phase_errors $edges $lsb [expr {[lindex $starts 0] - 8e-9}] [lindex $time end]]
     if {![llength $rows]} {
         error "no complete period of phase edges after the first START in half $part"
     }
     foreach row $rows {
+        lappend tap_worst [measure::worst [lrange $row 1 end]]
+    }
+    set waveforms [lmap tap [lrange $taps 0 15] {measure::column $table $tap}]
+    set boundary_rows [measure::phase_errors [model::boundaries $time $waveforms] $lsb \
+        [expr {[lindex $starts 0] - 8e-9}] [lindex $time end]]
+    if {![llength $boundary_rows]} {
+        error "no complete period of latch input crossings after the first START in half $part"
+    }
+    foreach row $boundary_rows {
         lappend worst [measure::worst [lrange $row 1 end]]
     }
 
     # MODEL PARAMETERS AND EVENTS
-    # At ss only, where the model's agreement is judged. The model's times
-    # count from the first phase-0 edge of these rows.
-    # START and STOP reach the latches at the rising edges of their latch
-    # clocks, and the logic at start_evt and stop_evt. clk0 is timed from
-    # the nearest phase-0 edge.
+    # At ss only, where the model's agreement is judged. The model's phase
+    # edges are the boundaries that the latches see, as in the phase error,
+    # and its times count from the first boundary 0 of these rows. START
+    # and STOP reach the latches at the rising edges of their latch clocks,
+    # and the logic at start_evt and stop_evt. clk0 is timed from the
+    # nearest boundary 0.
     if {$with_model} {
-        lappend model_rows {*}$rows
-        set reference [lindex $rows 0 0]
+        lappend model_rows {*}$boundary_rows
+        set reference [lindex $boundary_rows 0 0]
         foreach node {xchan.start_clk xchan.stop_clk start_evt stop_evt clk0} {
             set rising($node) [measure::crossings $time [measure::column $table v($node)] $half rise]
             if {![llength $rising($node)]} {
@@ -239,10 +271,9 @@ foreach part {a b} {
             set shapes [dict create \
                 start_clock [model::edge_shape $time [measure::column $table v(xchan.start_clk)] $half rise] \
                 stop_clock [model::edge_shape $time [measure::column $table v(xchan.stop_clk)] $half rise] \
-                rise [model::edge_shape $time [measure::column $table [lindex $taps 1]] $half rise] \
-                fall [model::edge_shape $time [measure::column $table [lindex $taps 0]] $half fall]]
+                pair [model::pair_shapes $time {*}[lmap k [model::pair_inputs 1] {lindex $waveforms $k}]]]
         }
-        foreach pair [measure::offsets [lmap row $rows {lindex $row 0}] $rising(clk0) 0 [expr {$period / 2}]] {
+        foreach pair [measure::offsets [lmap row $boundary_rows {lindex $row 0}] $rising(clk0) 0 [expr {$period / 2}]] {
             lappend clock_delays [lindex $pair 1]
         }
         dict for {k entry} $schedule {
@@ -303,6 +334,7 @@ foreach part {a b} {
 }
 
 bench::print edge_error_ps [expr {abs([measure::worst $worst]) * 1e12}]
+bench::print tap_edge_error_ps [expr {abs([measure::worst $tap_worst]) * 1e12}]
 bench::print tap16_at_start_ps [expr {abs([measure::worst $at_starts]) * 1e12}]
 bench::print tap16_error_ps [expr {abs([measure::worst $tap16]) * 1e12}]
 bench::print fine_step_ps [expr {[measure::median $steps] * 1e12}]
@@ -326,13 +358,15 @@ bench::print code_offset_lsb [dict get $result offset]
 bench::print code_error_lsb [dict get $result worst]
 
 # MODEL
-# The model takes this run's mean phase edges and path delays. The clock
+# The model takes this run's mean boundaries and path delays. The clock
 # offset at the logic adds the rise delays of the deck's own clk0 bridge and,
-# as their mean, of its two event bridges. Each latch's offset is minus its aperture, found for an odd
-# (rising tb) and an even (falling tb) phase on each latch clock with this
-# run's own edge shapes, as the mean over the two decisions that a latch
-# can hold before. The metastable window is left at zero, and the tap
-# jitter is the estimate from .noise.
+# as their mean, of its two event bridges. On each latch clock one latch,
+# with this run's clock edge and the input pair's shapes at phase 1 (tb1
+# rising against tb9), gives the aperture whose negative is every latch's
+# offset on that clock: the run has no mismatch, and at every boundary the
+# positive input rises as the negative one falls. The wider of the two
+# latches' metastable windows (no decision 0.95 ns after the clock) is the
+# model's, and the tap jitter is the estimate from .noise.
 set model_cpu 0.0
 if {$with_model} {
     set handle [open [lindex $decks 0]]
@@ -350,18 +384,19 @@ if {$with_model} {
     dict set params stop_delay [model::mean $stop_delays]
     dict set params clock_offset [expr {[model::mean $clock_delays] + $bridge(clk0_in)
         - [model::mean $event_delays] - ($bridge(start_evt_in) + $bridge(stop_evt_in)) / 2.0}]
+    set window 0.0
     foreach side {start stop} {
-        lassign [model::apertures $folder aperture_$side "Sampling latch apertures on the $side latch clock" $vdd \
-            [dict get $shapes ${side}_clock] [dict get $shapes rise] [dict get $shapes fall]] rise fall cpu
+        lassign [model::apertures $folder aperture_$side "Sampling latch aperture on the $side latch clock" $vdd \
+            [dict get $shapes ${side}_clock] {*}[dict get $shapes pair]] apertures windows cpu
         set model_cpu [expr {$model_cpu + $cpu}]
-        set offsets {}
-        for {set k 0} {$k < 16} {incr k} {
-            lappend offsets [expr {$k % 2 ? -$rise : -$fall}]
-        }
-        dict set params ${side}_offset $offsets
-        bench::print model_${side}_aperture_rise_ps [expr {$rise * 1e12}]
-        bench::print model_${side}_aperture_fall_ps [expr {$fall * 1e12}]
+        set aperture [lindex $apertures 0]
+        dict set params ${side}_offset [lrepeat 16 [expr {-$aperture}]]
+        set window [expr {max($window, [lindex $windows 0])}]
+        bench::print model_${side}_aperture_ps [expr {$aperture * 1e12}]
+        bench::print model_${side}_window_ps [expr {[lindex $windows 0] * 1e12}]
     }
+    dict set params metastable_window $window
+    bench::print model_metastable_window_ps [expr {$window * 1e12}]
     # JITTER ESTIMATE
     # From .noise at this run's control. Phase k's edge comes k stages after
     # tap 0, so its random error grows with the square root of k.

@@ -48,27 +48,27 @@ xgate start frame start_clk start_evt vdd_gate 0 start_gate
 cevent start_evt 0 2f
 
 * START LATCHES
-* Even latches see a high input and odd ones a low input.
-vreference reference_source 0 {vdd / 2}
-rreference reference_source reference 1k
+* Each latch sees a tap pair away from its crossing, one input high and the
+* other low: even latches high on the positive input, odd ones on the
+* negative.
 rhigh vdd high 1k
 rlow low 0 1k
-xlatch0 start_clk high reference q0 qb0 vdd 0 sa_latch
-xlatch1 start_clk low reference q1 qb1 vdd 0 sa_latch
-xlatch2 start_clk high reference q2 qb2 vdd 0 sa_latch
-xlatch3 start_clk low reference q3 qb3 vdd 0 sa_latch
-xlatch4 start_clk high reference q4 qb4 vdd 0 sa_latch
-xlatch5 start_clk low reference q5 qb5 vdd 0 sa_latch
-xlatch6 start_clk high reference q6 qb6 vdd 0 sa_latch
-xlatch7 start_clk low reference q7 qb7 vdd 0 sa_latch
-xlatch8 start_clk high reference q8 qb8 vdd 0 sa_latch
-xlatch9 start_clk low reference q9 qb9 vdd 0 sa_latch
-xlatch10 start_clk high reference q10 qb10 vdd 0 sa_latch
-xlatch11 start_clk low reference q11 qb11 vdd 0 sa_latch
-xlatch12 start_clk high reference q12 qb12 vdd 0 sa_latch
-xlatch13 start_clk low reference q13 qb13 vdd 0 sa_latch
-xlatch14 start_clk high reference q14 qb14 vdd 0 sa_latch
-xlatch15 start_clk low reference q15 qb15 vdd 0 sa_latch
+xlatch0 start_clk high low q0 qb0 vdd 0 sa_latch
+xlatch1 start_clk low high q1 qb1 vdd 0 sa_latch
+xlatch2 start_clk high low q2 qb2 vdd 0 sa_latch
+xlatch3 start_clk low high q3 qb3 vdd 0 sa_latch
+xlatch4 start_clk high low q4 qb4 vdd 0 sa_latch
+xlatch5 start_clk low high q5 qb5 vdd 0 sa_latch
+xlatch6 start_clk high low q6 qb6 vdd 0 sa_latch
+xlatch7 start_clk low high q7 qb7 vdd 0 sa_latch
+xlatch8 start_clk high low q8 qb8 vdd 0 sa_latch
+xlatch9 start_clk low high q9 qb9 vdd 0 sa_latch
+xlatch10 start_clk high low q10 qb10 vdd 0 sa_latch
+xlatch11 start_clk low high q11 qb11 vdd 0 sa_latch
+xlatch12 start_clk high low q12 qb12 vdd 0 sa_latch
+xlatch13 start_clk low high q13 qb13 vdd 0 sa_latch
+xlatch14 start_clk high low q14 qb14 vdd 0 sa_latch
+xlatch15 start_clk low high q15 qb15 vdd 0 sa_latch
 cq0 q0 0 2f
 cq1 q1 0 2f
 cq2 q2 0 2f

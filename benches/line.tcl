@@ -42,7 +42,7 @@ for {set k 0} {$k < 16} {incr k} {
 lappend taps v(xcore.tb16)
 set loads {}
 for {set k 0} {$k < 16} {incr k} {
-    set inputs [expr {$k % 2 ? "tb$k vref" : "vref tb$k"}]
+    set inputs [expr {$k % 2 ? "tb$k tb[expr {($k + 8) % 16}]" : "tb[expr {($k + 8) % 16}] tb$k"}]
     append loads "xstart$k 0 $inputs vdd 0 latch_load\nxstop$k 0 $inputs vdd 0 latch_load\n"
 }
 set deck [file join $folder line.sp]
@@ -59,8 +59,6 @@ rclock clock_source clk_ref 50
 venable enable 0 {vdd}
 
 * LINE
-xbias enable ib_fe vref vdd 0 bias_gen
-xfe ib_fe ib_fe 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb clk_ref enable clk_line vdd 0 clock_buffer
 xcore clk_line enable vctrl vdd 0 early mon
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd 0 dll_core

@@ -33,7 +33,7 @@ xspad cathode anode trigger spad
 canode anode 0 50f
 
 * BIAS AND FRONT END
-xbias enable ib_fe vref vdd_bias 0 bias_gen
+xbias enable ib_fe vdd_bias 0 bias_gen
 xfe anode enable ib_fe start vddio vdd_front 0 front_end
 xsg start frame start_clk start_evt vdd_gate 0 start_gate
 xsb stop frame stop_clk stop_evt vdd_stop 0 stop_buffer
@@ -46,38 +46,38 @@ xfilter vctrl clamp_b vdd_core 0 loop_filter
 xcontrol clk8 ck13 ck14 early mon enable up_b dn clamp_b locked vdd_control 0 dll_control
 
 * SAMPLERS
-xstart0 start_clk vref tb0 start_q0 start_qb0 vdd_latch 0 sa_latch
-xstart1 start_clk tb1 vref start_q1 start_qb1 vdd_latch 0 sa_latch
-xstart2 start_clk vref tb2 start_q2 start_qb2 vdd_latch 0 sa_latch
-xstart3 start_clk tb3 vref start_q3 start_qb3 vdd_latch 0 sa_latch
-xstart4 start_clk vref tb4 start_q4 start_qb4 vdd_latch 0 sa_latch
-xstart5 start_clk tb5 vref start_q5 start_qb5 vdd_latch 0 sa_latch
-xstart6 start_clk vref tb6 start_q6 start_qb6 vdd_latch 0 sa_latch
-xstart7 start_clk tb7 vref start_q7 start_qb7 vdd_latch 0 sa_latch
-xstart8 start_clk vref tb8 start_q8 start_qb8 vdd_latch 0 sa_latch
-xstart9 start_clk tb9 vref start_q9 start_qb9 vdd_latch 0 sa_latch
-xstart10 start_clk vref tb10 start_q10 start_qb10 vdd_latch 0 sa_latch
-xstart11 start_clk tb11 vref start_q11 start_qb11 vdd_latch 0 sa_latch
-xstart12 start_clk vref tb12 start_q12 start_qb12 vdd_latch 0 sa_latch
-xstart13 start_clk tb13 vref start_q13 start_qb13 vdd_latch 0 sa_latch
-xstart14 start_clk vref tb14 start_q14 start_qb14 vdd_latch 0 sa_latch
-xstart15 start_clk tb15 vref start_q15 start_qb15 vdd_latch 0 sa_latch
-xstop0 stop_clk vref tb0 stop_q0 stop_qb0 vdd_latch 0 sa_latch
-xstop1 stop_clk tb1 vref stop_q1 stop_qb1 vdd_latch 0 sa_latch
-xstop2 stop_clk vref tb2 stop_q2 stop_qb2 vdd_latch 0 sa_latch
-xstop3 stop_clk tb3 vref stop_q3 stop_qb3 vdd_latch 0 sa_latch
-xstop4 stop_clk vref tb4 stop_q4 stop_qb4 vdd_latch 0 sa_latch
-xstop5 stop_clk tb5 vref stop_q5 stop_qb5 vdd_latch 0 sa_latch
-xstop6 stop_clk vref tb6 stop_q6 stop_qb6 vdd_latch 0 sa_latch
-xstop7 stop_clk tb7 vref stop_q7 stop_qb7 vdd_latch 0 sa_latch
-xstop8 stop_clk vref tb8 stop_q8 stop_qb8 vdd_latch 0 sa_latch
-xstop9 stop_clk tb9 vref stop_q9 stop_qb9 vdd_latch 0 sa_latch
-xstop10 stop_clk vref tb10 stop_q10 stop_qb10 vdd_latch 0 sa_latch
-xstop11 stop_clk tb11 vref stop_q11 stop_qb11 vdd_latch 0 sa_latch
-xstop12 stop_clk vref tb12 stop_q12 stop_qb12 vdd_latch 0 sa_latch
-xstop13 stop_clk tb13 vref stop_q13 stop_qb13 vdd_latch 0 sa_latch
-xstop14 stop_clk vref tb14 stop_q14 stop_qb14 vdd_latch 0 sa_latch
-xstop15 stop_clk tb15 vref stop_q15 stop_qb15 vdd_latch 0 sa_latch
+xstart0 start_clk tb8 tb0 start_q0 start_qb0 vdd_latch 0 sa_latch
+xstart1 start_clk tb1 tb9 start_q1 start_qb1 vdd_latch 0 sa_latch
+xstart2 start_clk tb10 tb2 start_q2 start_qb2 vdd_latch 0 sa_latch
+xstart3 start_clk tb3 tb11 start_q3 start_qb3 vdd_latch 0 sa_latch
+xstart4 start_clk tb12 tb4 start_q4 start_qb4 vdd_latch 0 sa_latch
+xstart5 start_clk tb5 tb13 start_q5 start_qb5 vdd_latch 0 sa_latch
+xstart6 start_clk tb14 tb6 start_q6 start_qb6 vdd_latch 0 sa_latch
+xstart7 start_clk tb7 tb15 start_q7 start_qb7 vdd_latch 0 sa_latch
+xstart8 start_clk tb0 tb8 start_q8 start_qb8 vdd_latch 0 sa_latch
+xstart9 start_clk tb9 tb1 start_q9 start_qb9 vdd_latch 0 sa_latch
+xstart10 start_clk tb2 tb10 start_q10 start_qb10 vdd_latch 0 sa_latch
+xstart11 start_clk tb11 tb3 start_q11 start_qb11 vdd_latch 0 sa_latch
+xstart12 start_clk tb4 tb12 start_q12 start_qb12 vdd_latch 0 sa_latch
+xstart13 start_clk tb13 tb5 start_q13 start_qb13 vdd_latch 0 sa_latch
+xstart14 start_clk tb6 tb14 start_q14 start_qb14 vdd_latch 0 sa_latch
+xstart15 start_clk tb15 tb7 start_q15 start_qb15 vdd_latch 0 sa_latch
+xstop0 stop_clk tb8 tb0 stop_q0 stop_qb0 vdd_latch 0 sa_latch
+xstop1 stop_clk tb1 tb9 stop_q1 stop_qb1 vdd_latch 0 sa_latch
+xstop2 stop_clk tb10 tb2 stop_q2 stop_qb2 vdd_latch 0 sa_latch
+xstop3 stop_clk tb3 tb11 stop_q3 stop_qb3 vdd_latch 0 sa_latch
+xstop4 stop_clk tb12 tb4 stop_q4 stop_qb4 vdd_latch 0 sa_latch
+xstop5 stop_clk tb5 tb13 stop_q5 stop_qb5 vdd_latch 0 sa_latch
+xstop6 stop_clk tb14 tb6 stop_q6 stop_qb6 vdd_latch 0 sa_latch
+xstop7 stop_clk tb7 tb15 stop_q7 stop_qb7 vdd_latch 0 sa_latch
+xstop8 stop_clk tb0 tb8 stop_q8 stop_qb8 vdd_latch 0 sa_latch
+xstop9 stop_clk tb9 tb1 stop_q9 stop_qb9 vdd_latch 0 sa_latch
+xstop10 stop_clk tb2 tb10 stop_q10 stop_qb10 vdd_latch 0 sa_latch
+xstop11 stop_clk tb11 tb3 stop_q11 stop_qb11 vdd_latch 0 sa_latch
+xstop12 stop_clk tb4 tb12 stop_q12 stop_qb12 vdd_latch 0 sa_latch
+xstop13 stop_clk tb13 tb5 stop_q13 stop_qb13 vdd_latch 0 sa_latch
+xstop14 stop_clk tb6 tb14 stop_q14 stop_qb14 vdd_latch 0 sa_latch
+xstop15 stop_clk tb15 tb7 stop_q15 stop_qb15 vdd_latch 0 sa_latch
 
 * WIRING TO THE LOGIC
 cwsq0 start_q0 0 4f
@@ -113,7 +113,6 @@ cwpq13 stop_q13 0 4f
 cwpq14 stop_q14 0 4f
 cwpq15 stop_q15 0 4f
 cwlock locked 0 10f
-cwref vref 0 40f
 
 * CONVERSION LOGIC
 xlogic clk0 clk8 enable frame locked start_evt stop_evt

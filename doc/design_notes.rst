@@ -490,58 +490,117 @@ Adders mapped as ripple chains
 Sampling latches
 ----------------
 
-Sampling latches read a rising tb late at ss (open)
-   sa_latch compares tb with vref at vdd/2. With tb low only the vref side
+Sampling latches read a rising tb late at ss
+   sa_latch compared tb with vref at vdd/2. With tb low only the vref side
    conducts, at about 0.85 V of gate drive at ss, and the latch takes about
    1 ns to decide, so a rising tb (odd phases) that crosses vref 520 to 600
    ps after the latch clock is still read as passed, and latch mismatch moves
    this between about 300 and 830 ps. A falling tb (even phases) is read up
    to about 100 ps after the clock. The channel's own latch outputs show it:
-   odd edges 540 ps after the START clock were read as passed. The model
-   takes minus each run's measured apertures as latch offsets, and on one of
-   two mismatch draws at ss the code density gave 81.1% LSB rms of DNL and
-   62.5% of INL (1.6% and 10.1% on the other). Not mended yet: the DNL and
-   INL rows stay open in signoff/pending. It is the same effect as the first
-   detector's, in "Detector locked the line 180 ps long".
+   odd edges 540 ps after the START clock were read as passed. In a whole CI
+   run (commit d164f6f) the code density of the 20 mismatch draws at ss gave
+   up to 93.6% LSB rms of DNL and 71.3% of INL. It is the same effect as the
+   first detector's, in "Detector locked the line 180 ps long".
    Run: channel at ss with the latch outputs saved (not kept); dll_mismatch
-   at ss, two samples, extracted core; a one-off deck of one latch at ss
-   with a 0.5 ns input ramp (rising read high up to 0.45 ns after the
-   clock, falling read low up to 0.1 ns; not kept).
-   Attempt 1, a candidate that is not in the design yet: two equal NMOS
-   devices (0.42/0.3 um) gated by the latch clock pull p and n down from the
-   clock edge, so the latch no longer waits on the vref device, and the tail
-   is 2 um wide. Because their current is several times the vref current,
-   any unequal load on x and y becomes an offset: at 0.15 um they flipped
-   held decisions, so x and y drive the grounded device of each output
-   stack, whose gate load does not change with the decision held. On one
-   latch clocked by start_gate, with tb from a copy of the tap buffer at
-   about 3.4 V/ns, the rising and falling apertures came to 79 and 58 ps at
-   tt, 124 and 69 ps at ss and 50 and 44 ps at ff, against 158 and 106 ps at
-   tt today (at ss today's latch did not decide within the pulse), and the
-   latch decided within 0.55 ns at ss. Lengths of 0.22, 0.4 and 0.6 um and a
-   1 um tail were worse at ss. The tb load is unchanged and each latch
-   clock carries about 3.5 fF more (an estimate). Not run with it: mismatch,
-   the STOP clock, the channel, dll_mismatch and the model, load_check (its
-   input-stage copy would need the new devices), front_end, power and
-   power_down.
-   Run: a one-off aperture deck of the schematic sa_latch clocked by
-   start_gate, plain ngspice at tt, ss and ff, one run per variant (not
-   kept).
+   at ss, 20 samples, extracted core, in the CI run of d164f6f; a one-off
+   deck of one latch at ss with a 0.5 ns input ramp (not kept).
 
-START latches leave even phases undecided (open)
+   Attempt 1, not taken: two equal NMOS devices (0.42/0.3 um) gated by the
+   latch clock pulled p and n down from the clock edge, so the latch no
+   longer waited on the vref device, with a 2 um tail and the output stacks
+   reordered (see below). On one schematic latch the rising and falling
+   apertures came to 79 and 58 ps at tt, 124 and 69 ps at ss and 50 and
+   44 ps at ff. With mismatch it failed: in dll_mismatch at ss, 10 of the
+   20 draws stopped because a latch read a rising tb 1 ns after its clock as
+   passed, and the other 10 gave 3.2% to 83.2% DNL and 10.4% to 64.4% INL,
+   with falling apertures from -82 to +88 ps. Against vref the falling side
+   carries a large surplus before the crossing and at most the vref current
+   after it, so a small offset moves the balance far.
+   Run: a one-off aperture deck of the schematic latch at tt, ss and ff,
+   plain ngspice (not kept); signoff sim signoff/alkeda.toml dll_mismatch
+   --corner ss, 20 samples, extracted core, with that latch.
+
+   Attempt 2, the fix: each latch compares tb of its phase with tb of the
+   phase eight away, eight inverting stages and half a period later, which
+   is its complement and switches the other way at the same instant. Every
+   tb net now drives four latch inputs (its own START and STOP latches and
+   those of the phase eight away), tb16 carries two 1.68 um dummies in place
+   of two 0.84 um ones, tb17 two in place of one, and vref, its divider and
+   its 1 pF capacitor are gone from bias_gen. The latch keeps its first
+   sizes; only its output stacks are reordered so that x and y drive the
+   grounded device of each, whose gate load does not change with the
+   decision held. At every boundary the positive input rises as the
+   negative one falls, so odd and even phases see the same latch. In
+   dll_mismatch at ss the 20 draws gave DNL of 0.69% to 0.72% LSB rms and
+   INL of 8.96% to 9.29%, at the counting floor of 20,000 hits a code, with
+   START and STOP apertures of 91 to 144 ps (within a draw the two differ by
+   at most 11 ps) and metastable windows of 4.1 to 7.2 ps.
+   Run: signoff sim signoff/alkeda.toml dll_mismatch --corner ss, 20
+   samples, extracted core.
+
+START latches leave even phases undecided
    The START evaluate pulse is about 1.56 ns at ss, against about 1 ns for a
    latch to resolve on vref alone, and some even-phase START latches whose tb
-   is low had not decided when the pulse ended. The 3-input majority then
-   drops the odd bit stranded beside them. All three codes where the model
-   and the channel disagree at ss trace to this. Not mended yet.
-   Run: channel at ss with start_q saved (not kept).
+   was low had not decided when the pulse ended. The 3-input majority then
+   dropped the odd bit stranded beside them. All three codes where the model
+   and the channel disagreed at ss traced to this. Mended with the latch
+   inputs above: a latch on a tap pair decides within about 0.2 ns of the
+   clock once the pair is 10 ps past its aperture.
+   Run: channel at ss with start_q saved (not kept); a one-off deck of one
+   latch of dll_mismatch sample 1 at ss, pair delays 85 to 103 ps (not
+   kept).
+
+Four dummies on tb16 put 1.3 fF more wire on it
+   The first drawing of the larger tb16 load used four 0.84 um devices in a
+   row off the tb16 column, and the m1 strap to the last of them gave tb16
+   5.67 fF of extracted capacitance against 4.36 fF on every other tb net:
+   the tb spread rose to 1.31 fF against the 1 fF that the plan allows. Two
+   1.68 um devices, as on tb17, brought it to 0.74 fF.
+   Run: signoff sim signoff/dll_core.toml line --corner tt, extracted core,
+   before and after.
+
+Aperture search lost its vectors between runs
+   The metastable-window searches after the aperture search found none of
+   their bounds once the first of their transients had run: a vector made
+   after an analysis lives in that analysis's plot and drops out of view
+   when the next one runs, while the aperture search's bounds had been made
+   before any analysis, in the const plot, which every plot sees. Every
+   vector that the searches carry is now made before the first analysis. A
+   first try that timed the decision with a measure on a differential node,
+   v(x,y) of a latch inside a subcircuit, failed as well: ngspice's measure
+   does not take that form.
+   Run: signoff sim signoff/alkeda.toml dll_mismatch --corner ss, two
+   samples.
+
+All 32 latches in every mismatch draw cost too much
+   Timing each of the 32 latches of a draw in the aperture deck ran for over
+   10 minutes a draw and hit the bench's time-out; a latch's transient costs
+   about 0.3 s and each search takes 26. Each draw now times two latches,
+   one standing for the START latches and one for the STOP latches. From
+   the one draw that finished with 32, their apertures spread over 121 to
+   138 ps. By the sliding scale a code's count is the sum over phases of
+   a START code width times a STOP code width, so the latches' errors reach
+   DNL only as products of their relative width errors; with this spread
+   (about 2.5% of an LSB each) that is well under 0.1% LSB rms, an estimate
+   that was not run.
+   Run: signoff sim signoff/alkeda.toml dll_mismatch --corner ss, two
+   samples, with 32 latches (the one draw whose aperture search finished
+   before the time-out).
+
+Slew measure needed the vdd node
+   The tap jitter's slew lines measure at {vdd / 2}, which ngspice reads as
+   the node vdd over two; the mismatch deck saves only the taps, so the
+   measure failed. The mismatch deck now gives the level as a number.
+   Run: signoff sim signoff/alkeda.toml dll_mismatch --corner ss, two
+   samples.
 
 Aperture timing depended on the output stage
    The bench deck that times a latch's aperture left the set-reset output at
    its balance point, and the same latch gave 570 or 305 ps depending on
    when the clock came. The output stage now starts from a held decision
-   (.ic). The channel averages both decisions, and the mismatch draws use a
-   low one.
+   (.ic), a low one in every deck; since the output stacks were reordered
+   (see "Sampling latches read a rising tb late at ss") the decision held
+   no longer loads x and y unequally.
    Run: one-off aperture decks on ss sample 2 (not kept).
 
 Model

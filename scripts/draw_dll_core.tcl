@@ -28,8 +28,8 @@ array set size {
     pump_up_sw   {pfet 0.42 0.15}
     pump_dn_sw   {nfet 0.42 0.15}
     pump_dn      {nfet 0.42 2.1}
-    latch_in     {nfet 0.84 0.15}
     latch_in2    {nfet 1.68 0.15}
+    tb16_load    {nfet 1.68 0.15}
     ck16_tail    {nfet 1    0.15}
     ck16_reset   {pfet 1.68 0.15}
     ck16_pin_n   {nfet 3.3  0.15}
@@ -746,7 +746,7 @@ column $right_column(vdd) $block_sd(vdd) $sd(vdd)
 # taps, as devices hung off their columns under a vss rail that crosses every
 # tb column alike.
 set load_row [expr {$sd(vdd) + 1.2}]
-set tb_loads {16 {xd16a latch_in xd16b latch_in} 17 {xd17a latch_in2}}
+set tb_loads {16 {xd16a tb16_load xd16b tb16_load} 17 {xd17a latch_in2 xd17b latch_in2}}
 set load_top $load_row
 set load_pads {}
 set load_pairs {}

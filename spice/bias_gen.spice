@@ -1,4 +1,4 @@
-.subckt bias_gen enable ib_fe vref vdd vss
+.subckt bias_gen enable ib_fe vdd vss
 
 * ENABLE INVERTER
 xinvp enb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives three small gates
@@ -38,12 +38,5 @@ xkick vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 xpdp vbp enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pmos gates at vdd, long for leakage
 xpdn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the nmos gates at vss
 xpdsu su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the kick off
-
-* LATCH REFERENCE
-xrtop vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, 9 uA through the divider
-xrbot vref vsw vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrtop
-xsw vsw enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 0.5 kOhm, 0.2% error on vref
-xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against the latch kick
-cwref vref vss 60f $ wire along the 34 latches
 
 .ends bias_gen

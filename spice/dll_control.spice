@@ -144,6 +144,20 @@ xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack of three
 .ends ctl_fast_nand3
 
+.subckt ctl_pump s2 s2_b s1 s1_b s0 early late ck13 ck14 up_b dn vdd vss
+* Force and coarse pump down for the whole period. The fine states pump
+* only while ck13 and ck14 are both low, one phase step from 3.25 ns after
+* ck0, well after the detector has settled, so the fine step is a sixteenth
+* of the coarse one. The pump gates stay live once locked, so the loop keeps
+* tracking while the state's clock is stopped.
+xp0 ck13 ck14 window vdd vss ctl_fast_nor2
+xp1 s2 window early fine_dn_b vdd vss ctl_fast_nand3
+xp2 s2_b s1 early coarse_dn_b vdd vss ctl_nand3
+xp3 s2_b s1_b s0 force_dn_b vdd vss ctl_nand3
+xp4 fine_dn_b coarse_dn_b force_dn_b dn vdd vss ctl_fast_nand3
+xp5 window late s2 up_b vdd vss ctl_fast_nand3
+.ends ctl_pump
+
 .subckt dll_control ck8 ck13 ck14 early mon enable up_b dn clamp_b locked vdd vss
 
 * CLOCK GATE
@@ -218,16 +232,7 @@ xk8 c2 four_b c2_b four same2 vdd vss ctl_aoi22
 xm2 step_b same2 m2 vdd vss ctl_nor2
 
 * PUMP
-* Force and coarse pump down for the whole period. The fine states pump
-* only while ck13 and ck14 are both low, one phase step from 3.25 ns after
-* ck0, well after the detector has settled, so the fine step is a sixteenth
-* of the coarse one.
-xp0 ck13 ck14 window vdd vss ctl_fast_nor2
-xp1 s2 window early fine_dn_b vdd vss ctl_fast_nand3
-xp2 s2_b s1 early coarse_dn_b vdd vss ctl_nand3
-xp3 s2_b s1_b s0 force_dn_b vdd vss ctl_nand3
-xp4 fine_dn_b coarse_dn_b force_dn_b dn vdd vss ctl_fast_nand3
-xp5 window late s2 up_b vdd vss ctl_fast_nand3
+xpump s2 s2_b s1 s1_b s0 early late ck13 ck14 up_b dn vdd vss ctl_pump
 
 * FLAGS
 xf1 s2_b s1_b s0_b clamp_b vdd vss ctl_nand3

@@ -101,10 +101,13 @@ xt16 tap16 tb16 ck16 vdd vss dll_tap
 xdl vdd vss dll_dummy
 xdr vdd vss dll_dummy
 
-* Tap 16 carries no samplers, so two dummy latch inputs stand in for them.
-xd16a vss tb16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ start latch input
-xd16b vss tb16 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stop latch input
+* Tap 16 carries no samplers, so dummy latch inputs stand in for the four
+* that every other tb net drives: the START and STOP latches of its own
+* phase and, as their second input, those of the phase eight away.
+xd16a vss tb16 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ two latch inputs, START
+xd16b vss tb16 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ two latch inputs, STOP
 xd17a vss tb17 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ two latch inputs
+xd17b vss tb17 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ two latch inputs
 
 * REPLICA BIAS
 * One quarter of a stage's starving pair, so vp gives the pmos the current

@@ -183,23 +183,97 @@ report [expr {[catch {model::edge_shape {0 1e-9} {0 1.8} 0.9 rise} message] && [
     "edge shape needs a second edge"
 set pwl [model::shape_pwl {-50e-12 0 50e-12 1.8} 1.5n 0 1.8]
 report [expr {$pwl eq "pwl(0 0 {-5e-11+1.5n} 0 {5e-11+1.5n} 1.8 20n 1.8)"}] "edge shape as a shifted PWL source" $pwl
-report [expr {[catch {model::apertures $work aperture "test" 1.8 {} {} {} {high middle}} message]
-              && [string match "*high or low*" $message]}] "a held decision other than high or low is refused" $message
+
+# LATCH INPUT PAIRS
+# tb k is on the positive input for odd k and the negative one for even k,
+# against tb k+8 (mod 16).
+report [expr {[model::pair_inputs 1] eq {1 9} && [model::pair_inputs 0] eq {8 0}
+              && [model::pair_inputs 15] eq {15 7} && [model::pair_inputs 8] eq {0 8}}] \
+    "latch input pairs: tb k against tb k+8, tb k positive for odd k" \
+    "[model::pair_inputs 1] [model::pair_inputs 0] [model::pair_inputs 15] [model::pair_inputs 8]"
+report [expr {[catch {model::pair_inputs 16} message] && [string match "*0 to 15*" $message]}] "phase 16 has no latch pair"
+
+# A pair whose positive input rises from 0 to 1.8 V over 1.0 to 1.2 ns while
+# the negative one falls over 1.1 to 1.3 ns crosses at 1.15 ns, where both
+# are at 1.35 V. Swapped, the pair never rises through zero.
+set times {0 1.0e-9 1.1e-9 1.15e-9 1.2e-9 1.3e-9 2e-9}
+set up {0 0 0.9 1.35 1.8 1.8 1.8}
+set down {1.8 1.8 1.8 1.35 0.9 0 0}
+set at [model::pair_crossings $times $up $down]
+report [expr {[llength $at] == 1 && abs([lindex $at 0] - 1.15e-9) < 1e-15}] "pair crossing where the inputs meet" $at
+report [expr {[llength [model::pair_crossings $times $down $up]] == 0}] "no passing crossing with the inputs swapped"
+report [expr {[catch {model::pair_crossings $times $up {0 1}} message] && [string match "*as long as*" $message]}] \
+    "a pair waveform of the wrong length is refused"
+
+# Sixteen tb nets over 20 ns with steps between 0.1 and 1.7 V. Phase k's
+# edge is at k + 0.25 ns, rising for odd k and falling for even k, as the
+# tap buffers give; tb k for k below 8 switches back 8 ns later, and tb k+8
+# is its complement. Each latch pair then crosses in its passing direction
+# once, at its phase's edge.
+set times {}
+for {set t 0} {$t <= 40} {incr t} {
+    lappend times [expr {$t * 0.5e-9}]
+}
+set waves {}
+for {set k 0} {$k < 8} {incr k} {
+    set edge [expr {$k * 1e-9 + 0.25e-9}]
+    set before [expr {$k % 2 ? 0.1 : 1.7}]
+    set after [expr {1.8 - $before}]
+    lappend waves [lmap t $times {expr {$t < $edge || $t > $edge + 8e-9 ? $before : $after}}]
+}
+for {set k 8} {$k < 16} {incr k} {
+    lappend waves [lmap v [lindex $waves [expr {$k - 8}]] {expr {1.8 - $v}}]
+}
+set found [model::boundaries $times $waves]
+set good [expr {[llength $found] == 16}]
+for {set k 0} {$good && $k < 16} {incr k} {
+    set want [expr {$k * 1e-9 + 0.25e-9}]
+    set list [lindex $found $k]
+    if {[llength $list] != 1 || abs([lindex $list 0] - $want) > 1e-15} {
+        set good 0
+    }
+}
+report $good "sixteen boundaries from tb k against tb k+8" [lrange $found 0 3]
+report [expr {[catch {model::boundaries $times [lrange $waves 0 14]} message] && [string match "*tb0 to tb15*" $message]}] \
+    "boundaries need all sixteen tb waveforms"
+
+# Pair shapes: both inputs cut around the crossing, time zero there.
+lassign [model::pair_shapes {0 1.0e-9 1.1e-9 1.15e-9 1.2e-9 1.3e-9 2e-9} $up $down 0] positive negative
+report [expr {[lrange $positive 4 5] eq {0.0 1.35} && [lindex $negative 1] == 1.8 && [lindex $negative end] == 0}] \
+    "pair shapes start at the crossing's time zero" "$positive / $negative"
+report [expr {[catch {model::pair_shapes $times [lindex $waves 1] [lindex $waves 9]} message] && [string match "*fewer than 2*" $message]}] \
+    "pair shapes need a second crossing"
+
+# METASTABLE WINDOW
+# Edges 2 ps before and 3 ps after an aperture of 95 ps give a 5 ps window;
+# edges that do not enclose the aperture, in either order, are refused.
+set window [model::window 93e-12 95e-12 98e-12]
+report [expr {abs($window - 5e-12) < 1e-18}] "metastable window between its edges" $window
+report [expr {[catch {model::window 98e-12 95e-12 93e-12} message] && [string match "*do not enclose*" $message]}] \
+    "metastable window edges swapped are refused" $message
+report [expr {[catch {model::window 96e-12 95e-12 98e-12} message] && [string match "*do not enclose*" $message]}] \
+    "an early edge after the aperture is refused" $message
+report [expr {[catch {model::window 93e-12 95e-12 garbled} message] && [string match "*'garbled' is not a time*" $message]}] \
+    "a garbled window edge is refused" $message
 
 # APERTURE DECK
-# An odd phase's tb drives the positive input and an even phase's the
-# negative one, each latch starting from the decision it is said to hold.
+# Every latch takes the rising shape on its positive input and the falling
+# one on its negative input, starts from a low decision and is a latch of
+# its own.
 source [file join $root benches lib bench.tcl]
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 set deck [file join $work aperture_test.sp]
-model::aperture_deck $deck "Aperture deck test" 1.8 {-50e-12 0 50e-12 1.8} {-50e-12 0 50e-12 1.8} {-50e-12 1.8 50e-12 0} {high low}
+model::aperture_deck $deck "Aperture deck test" 1.8 {-50e-12 0 50e-12 1.8} {-50e-12 0 50e-12 1.8} {-50e-12 1.8 50e-12 0} 3
 set handle [open $deck]
 set text [read $handle]
 close $handle
-report [expr {[regexp -line {^xrise_high clock rise_high ref q_rise_high qb_rise_high vdd 0 sa_latch$} $text]
-              && [regexp -line {^xfall_low clock ref fall_low q_fall_low qb_fall_low vdd 0 sa_latch$} $text]}] \
-    "aperture deck puts rising edges on the positive input and falling edges on the negative one"
-report [expr {[string match "*v(q_rise_high)={vdd} v(qb_rise_high)=0*" $text]
-              && [string match "*v(q_fall_low)=0 v(qb_fall_low)={vdd}*" $text]}] "aperture deck starts each latch from its held decision"
-report [expr {[regexp -all -line {^x\S+ clock } $text] == 4}] "aperture deck holds one latch per direction and decision"
+report [expr {[regexp -line {^xl2 clock p_l2 n_l2 q_l2 qb_l2 vdd 0 sa_latch$} $text]
+              && [regexp -line {^vp_l2 p_l2_source 0 pwl\(0 0 \{-5e-11\+0.5n\+d_l2\} 0 } $text]
+              && [regexp -line {^vn_l2 n_l2_source 0 pwl\(0 1.8 \{-5e-11\+0.5n\+d_l2\} 1.8 } $text]}] \
+    "aperture deck puts the rising shape on the positive input and the falling one on the negative"
+report [expr {[string match "*v(q_l3)=0 v(qb_l3)={vdd}*" $text]}] "aperture deck starts each latch from a low decision"
+report [expr {[regexp -all -line {^xl\d+ clock } $text] == 3}] "aperture deck holds the latches asked for"
+report [expr {[regexp -all -line {^  if step = 0 & apart_l1 < 0.9$} $text] == 2}] "both window edges read x and y half the supply apart"
+report [expr {[catch {model::aperture_deck $deck "none" 1.8 {} {} {} 0} message] && [string match "*at least one latch*" $message]}] \
+    "an aperture deck without latches is refused"

@@ -16,8 +16,6 @@ proc jitter::circuit {control} {
 .include [file join $::bench::root benches latch_load.spice]
 vdd vdd 0 {vdd}
 venable enable 0 {vdd}
-xbias enable ib_fe vref vdd 0 bias_gen
-xfe ib_fe ib_fe 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcore clk_line enable vctrl vdd 0 early mon
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd 0 dll_core
 vcontrol vctrl 0 $control
@@ -28,7 +26,7 @@ cck14 ck14 0 3.4f
 cearly early 0 5.1f
 cmon mon 0 5.1f
 [join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        set inputs [expr {$k % 2 ? "tb$k vref" : "vref tb$k"}]
+        set inputs [expr {$k % 2 ? "tb$k tb[expr {($k + 8) % 16}]" : "tb[expr {($k + 8) % 16}] tb$k"}]
         string cat "xstart$k 0 $inputs vdd 0 latch_load\nxstop$k 0 $inputs vdd 0 latch_load"
     }] \n]
 "
@@ -38,9 +36,38 @@ cmon mon 0 5.1f
 # output noise (V rms), the slew (V/s), the stage's edge error and that of
 # tap 16 (s).
 proc jitter::estimate {folder control} {
+    set noise_deck [jitter::noise_deck $folder $control]
+    set slew_deck [file join $folder jitter_slew.sp]
+    set handle [open $slew_deck w]
+    puts $handle "Tap jitter estimate, slew of the running line
+.include [bench::setting header]
+.include [bench::setting netlist]
+[jitter::circuit $control]
+vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
+rclock clock_source clk_ref 50
+xcb clk_ref enable clk_line vdd 0 clock_buffer
+.options klu
+.tran 20p 14n
+.control
+set num_threads=1
+run
+[jitter::slew_lines]
+.endc
+.end"
+    close $handle
+
+    lassign [bench::ngspice_all [list $noise_deck $slew_deck]] noise_log slew_log
+    set cpu [bench::cpu_seconds]
+    set result [jitter::from_logs $noise_log $slew_log]
+    dict set result cpu_s $cpu
+    return $result
+}
+
+# The stage's noise at its switching point, as a deck in folder.
+proc jitter::noise_deck {folder control} {
     set half "{vdd / 2}"
-    set noise_deck [file join $folder jitter_noise.sp]
-    set handle [open $noise_deck w]
+    set deck [file join $folder jitter_noise.sp]
+    set handle [open $deck w]
     puts $handle "Tap jitter estimate, stage noise at its switching point
 .include [bench::setting header]
 .include [bench::setting netlist]
@@ -58,38 +85,32 @@ echo output_noise_v = \$&onoise_total
 .endc
 .end"
     close $handle
+    return $deck
+}
 
-    set slew_deck [file join $folder jitter_slew.sp]
-    set handle [open $slew_deck w]
-    puts $handle "Tap jitter estimate, slew of the running line
-.include [bench::setting header]
-.include [bench::setting netlist]
-[jitter::circuit $control]
-vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
-rclock clock_source clk_ref 50
-xcb clk_ref enable clk_line vdd 0 clock_buffer
-.options klu
-.tran 20p 14n
-.control
-set num_threads=1
-run
-[join [lmap k {4 5 6 7 8 9 10 11 12} {
-        string cat "let slope$k = deriv(v(xcore.tap$k))\n" \
-            "meas tran rise$k find slope$k when v(xcore.tap$k)=$half rise=2\n" \
+# Control lines that, after a transient of the running line, echo the
+# slews of taps 4 to 12 at half on their second rising and falling edges.
+# The transient must keep xcore.tap4 to xcore.tap12, and the node vdd as
+# well where half is left as {vdd / 2}.
+proc jitter::slew_lines {{half "{vdd / 2}"}} {
+    set names {}
+    set lines {}
+    foreach k {4 5 6 7 8 9 10 11 12} {
+        lappend lines "let slope$k = deriv(v(xcore.tap$k))" \
+            "meas tran rise$k find slope$k when v(xcore.tap$k)=$half rise=2" \
             "meas tran fall$k find slope$k when v(xcore.tap$k)=$half fall=2"
-    }] \n]
-echo slew_v_per_s = \$&rise4 \$&fall4 \$&rise5 \$&fall5 \$&rise6 \$&fall6 \$&rise7 \$&fall7 \$&rise8 \$&fall8 \$&rise9 \$&fall9 \$&rise10 \$&fall10 \$&rise11 \$&fall11 \$&rise12 \$&fall12
-.endc
-.end"
-    close $handle
+        lappend names "\$&rise$k" "\$&fall$k"
+    }
+    lappend lines "echo slew_v_per_s = [join $names]"
+    return [join $lines \n]
+}
 
-    lassign [bench::ngspice_all [list $noise_deck $slew_deck]] noise_log slew_log
-    set cpu [bench::cpu_seconds]
+# The estimate from the logs of a noise deck and of a run with the slew
+# lines.
+proc jitter::from_logs {noise_log slew_log} {
     set noise [jitter::read_values $noise_log output_noise_v]
     set slews [jitter::read_values $slew_log slew_v_per_s]
-    set result [jitter::combine [lindex $noise 0] $slews 16]
-    dict set result cpu_s $cpu
-    return $result
+    return [jitter::combine [lindex $noise 0] $slews 16]
 }
 
 # Values echoed under a name, as numbers; anything else is an error.

@@ -4,7 +4,7 @@ namespace eval lock_search {
 
 # The delay line with its real loads and its control node driven from a
 # source: clock buffer, core with the loop filter (clamp off, pump idle), 32
-# tap loads with their clocks low, the bias generator for vref, and the logic
+# tap loads with their clocks low, and the logic
 # pins as capacitors (synthesised block, typical Liberty). The tap load is
 # either the whole sampling latch (sa_latch) or its input stage alone
 # (latch_load), which gives the same tap delays where no latch fires.
@@ -31,8 +31,6 @@ rclock clock_source clk_ref 50
 venable enable 0 {vdd}
 
 * LINE
-xbias enable ib_fe vref vdd 0 bias_gen
-xfe ib_fe ib_fe 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb clk_ref enable clk_line vdd 0 clock_buffer
 xcore clk_line enable vctrl vdd 0 early mon
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd 0 dll_core
@@ -51,10 +49,12 @@ cmon mon 0 5.1f
 * TAP LOADS
 "
     for {set k 0} {$k < 16} {incr k} {
+        # Each latch compares tb k with its complement, tb k+8.
+        set other tb[expr {($k + 8) % 16}]
         if {$k % 2} {
-            set inputs "tb$k vref"
+            set inputs "tb$k $other"
         } else {
-            set inputs "vref tb$k"
+            set inputs "$other tb$k"
         }
         foreach side {start stop} {
             set pins [string map [list start $side] [subst $outputs]]

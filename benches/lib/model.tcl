@@ -158,21 +158,73 @@ proc model::agreement {model_codes codes valid} {
 }
 
 # LATCH APERTURE
-# With its other input at vref (vdd/2), a sampling latch regenerates slowly,
-# so an input edge that crosses vref some time after the latch clock can
-# still win the decision. The aperture is that time, measured from the
-# clock's crossing of half to the input's: an edge that crosses earlier is
-# read as passed. The model takes minus the aperture as the latch's offset.
-#
-# An edge shape is a list {time value ...} around one crossing of half, with
-# time zero at the crossing. model::edge_shape cuts one out of a waveform,
-# from its second edge unless told otherwise.
+# Each sampling latch compares tb of its phase with tb of the phase eight
+# away, its complement (model::pair_inputs), so its boundary is the
+# crossing of the two and, at every boundary, the positive input rises as
+# the negative one falls. The latch reads the boundary as passed if the
+# crossing comes before the latch clock plus its aperture; the aperture is
+# measured from the clock's crossing of half to the pair's crossing. The
+# model takes minus the aperture as the latch's offset.
+
+# Tap numbers on the positive and negative inputs of the latch of phase k:
+# tb k and tb k+8 (mod 16), tb k on the positive input for odd k, since the
+# tap buffers invert and the latch reads phase k high once passed.
+proc model::pair_inputs {k} {
+    if {![string is integer -strict $k] || $k < 0 || $k > 15} {
+        error "a phase is 0 to 15, not '$k'"
+    }
+    set other [expr {($k + 8) % 16}]
+    return [expr {$k % 2 ? [list $k $other] : [list $other $k]}]
+}
+
+# Crossings of one input over the other, where inp - inn rises through 0.
+proc model::pair_crossings {times inp inn} {
+    if {[llength $inp] != [llength $times] || [llength $inn] != [llength $times]} {
+        error "a latch input pair needs two waveforms as long as the time list"
+    }
+    set difference [lmap a $inp b $inn {expr {$a - $b}}]
+    return [measure::crossings $times $difference 0.0 rise]
+}
+
+# The sixteen phase boundaries as the latches see them: for each phase k,
+# the times at which its latch's inputs cross in the passing direction.
+# waveforms holds the values of tb0 to tb15, in that order.
+proc model::boundaries {times waveforms} {
+    if {[llength $waveforms] != 16} {
+        error "boundaries need the waveforms of tb0 to tb15, not [llength $waveforms]"
+    }
+    set result {}
+    for {set k 0} {$k < 16} {incr k} {
+        lassign [model::pair_inputs $k] p n
+        lappend result [model::pair_crossings $times [lindex $waveforms $p] [lindex $waveforms $n]]
+    }
+    return $result
+}
+
+# An edge shape is a list {time value ...} with time zero at a crossing.
+# model::edge_shape cuts one out of a waveform around its own crossing of
+# half, from its second edge unless told otherwise.
 proc model::edge_shape {times values half direction {which 1} {before 300e-12} {after 500e-12}} {
     set crossings [measure::crossings $times $values $half $direction]
     if {[llength $crossings] <= $which} {
         error "fewer than [expr {$which + 1}] $direction edges to take an edge shape from"
     }
+    return [model::cut $times $values [lindex $crossings $which] $before $after]
+}
+
+# The shapes of both inputs of a latch pair around one crossing of the
+# pair, the second unless told otherwise: {positive negative}, with time
+# zero at the crossing.
+proc model::pair_shapes {times inp inn {which 1} {before 300e-12} {after 500e-12}} {
+    set crossings [model::pair_crossings $times $inp $inn]
+    if {[llength $crossings] <= $which} {
+        error "fewer than [expr {$which + 1}] crossings of the latch inputs to take their shapes from"
+    }
     set at [lindex $crossings $which]
+    return [list [model::cut $times $inp $at $before $after] [model::cut $times $inn $at $before $after]]
+}
+
+proc model::cut {times values at before after} {
     set shape {}
     foreach time $times value $values {
         if {$time >= $at - $before && $time <= $at + $after} {
@@ -180,7 +232,7 @@ proc model::edge_shape {times values half direction {which 1} {before 300e-12} {
         }
     }
     if {[llength $shape] < 6} {
-        error "too few samples around the $direction edge at $at"
+        error "too few samples around the edge at $at"
     }
     return $shape
 }
@@ -194,20 +246,19 @@ proc model::shape_pwl {shape shift first last} {
     return "pwl([join $points])"
 }
 
-# Latches whose positive input rises (an odd phase) and latches whose
-# negative input falls (an even phase), all against vref on one clock. The
-# output stage loads x and y unequally, so the aperture depends on the last
-# decision that a latch holds (lasts, high or low, one latch of each
-# direction for each). Each aperture is found by bisection on its input's
-# delay from -0.4 to 1 ns, reading which of the regenerating nodes x and y
-# fell further 0.95 ns after the clock edge, just before a 1 ns evaluate
-# pulse would end.
-proc model::aperture_deck {path title vdd clock rise fall lasts} {
+# count latches on one clock, each with its own instance and so its own
+# mismatch draw, all holding a low decision, with the positive input rising
+# and the negative one falling on the pair's shapes. Each aperture is found
+# by bisection on the pair's delay from -0.2 to 0.6 ns, reading which of
+# the regenerating nodes x and y fell further 0.95 ns after the clock edge,
+# just before a 1 ns evaluate pulse would end.
+proc model::aperture_deck {path title vdd clock inp inn count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the aperture deck needs at least one latch, not '$count'"
+    }
     set cases {}
-    foreach direction {rise fall} {
-        foreach last $lasts {
-            lappend cases ${direction}_$last
-        }
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend cases l$k
     }
     set handle [open $path w]
     puts $handle "$title
@@ -215,38 +266,37 @@ proc model::aperture_deck {path title vdd clock rise fall lasts} {
 .include [bench::setting netlist]
 .param [join [lmap case $cases {string cat d_$case =0}]]
 vdd vdd 0 {vdd}
-vref ref_source 0 {vdd / 2}
-rref ref_source ref 100
-cref ref 0 1p
-vclock clock_source 0 [model::shape_pwl $clock 0.8n 0 $vdd]
+vclock clock_source 0 [model::shape_pwl $clock 0.5n 0 $vdd]
 rclock clock_source clock 10"
     set initial {}
     foreach case $cases {
-        lassign [split $case _] direction last
-        if {$direction eq "rise"} {
-            puts $handle "v$case ${case}_source 0 [model::shape_pwl $rise "0.8n+d_$case" 0 $vdd]"
-            set inputs "$case ref"
-        } else {
-            puts $handle "v$case ${case}_source 0 [model::shape_pwl $fall "0.8n+d_$case" $vdd 0]"
-            set inputs "ref $case"
-        }
-        puts $handle "r$case ${case}_source $case 10
-x$case clock $inputs q_$case qb_$case vdd 0 sa_latch
+        puts $handle "vp_$case p_${case}_source 0 [model::shape_pwl $inp "0.5n+d_$case" 0 $vdd]
+rp_$case p_${case}_source p_$case 10
+vn_$case n_${case}_source 0 [model::shape_pwl $inn "0.5n+d_$case" $vdd 0]
+rn_$case n_${case}_source n_$case 10
+x$case clock p_$case n_$case q_$case qb_$case vdd 0 sa_latch
 cq_$case q_$case 0 10f
 cqb_$case qb_$case 0 10f"
-        set high [expr {$last eq "high" ? "{vdd}" : 0}]
-        set low [expr {$last eq "high" ? 0 : "{vdd}"}]
-        lappend initial "v(q_$case)=$high" "v(qb_$case)=$low"
+        lappend initial "v(q_$case)=0" "v(qb_$case)={vdd}"
     }
     puts $handle ".ic [join $initial]
 .options klu
 .control"
+    # Vectors made before the first analysis live in the const plot, which
+    # every later plot sees; a vector first made after an analysis lives in
+    # that analysis's plot and is gone from view once the next one runs. So
+    # every vector that the searches carry from run to run is made here.
     foreach case $cases {
-        puts $handle "let low_$case = -0.4e-9
-let high_$case = 1e-9"
+        puts $handle "let low_$case = -0.2e-9
+let high_$case = 0.6e-9
+let try_$case = 0
+let aperture_$case = 0
+let out_$case = 0
+let in_$case = 0
+let edge_$case = 0"
     }
     puts $handle "let step = 0
-while step < 13"
+while step < 12"
     foreach case $cases {
         puts $handle "  let try_$case = (low_$case + high_$case) / 2
   if step = 0
@@ -261,15 +311,15 @@ while step < 13"
     # one mismatch draw at ss a breakpoint in the clock's rise stopped the
     # transient (timestep too small). A 5 ps step limit carries it through.
     puts $handle "  reset
-  tran 10p 1.8n 0 5p"
+  tran 10p 1.5n 0 5p"
     foreach case $cases {
-        puts $handle "  meas tran x_$case find v(x$case.x) at=1.75n
-  meas tran y_$case find v(x$case.y) at=1.75n
+        puts $handle "  meas tran x_$case find v(x$case.x) at=1.45n
+  meas tran y_$case find v(x$case.y) at=1.45n
   if step = 0 & x_$case > y_$case
-    echo aperture search error: $case, an edge 0.4 ns before the clock is not read as passed
+    echo aperture search error: $case, a crossing 0.2 ns before the clock is not read as passed
   end
   if step = 1 & x_$case < y_$case
-    echo aperture search error: $case, an edge 1 ns after the clock is read as passed
+    echo aperture search error: $case, a crossing 0.6 ns after the clock is read as passed
   end
   if step > 1
     if x_$case < y_$case
@@ -285,31 +335,98 @@ end"
         puts $handle "let aperture_$case = (low_$case + high_$case) / 2
 echo aperture_$case = \$&aperture_$case"
     }
+    # METASTABLE WINDOW
+    # Around its aperture a latch has not split x and y by half a supply at
+    # the readout. Two more bisections find the delays on either side at
+    # which it just has, from 20 ps before and after the aperture.
+    set split [expr {$vdd / 2.0}]
+    foreach side {early late} {
+        foreach case $cases {
+            if {$side eq "early"} {
+                puts $handle "let out_$case = aperture_$case - 20e-12
+let in_$case = aperture_$case"
+            } else {
+                puts $handle "let in_$case = aperture_$case
+let out_$case = aperture_$case + 20e-12"
+            }
+        }
+        puts $handle "let step = 0
+while step < 7"
+        foreach case $cases {
+            puts $handle "  let try_$case = (out_$case + in_$case) / 2
+  if step = 0
+    let try_$case = out_$case
+  end
+  alterparam d_$case = \$&try_$case"
+        }
+        puts $handle "  reset
+  tran 10p 1.5n 0 5p"
+        foreach case $cases {
+            puts $handle "  meas tran x_$case find v(x$case.x) at=1.45n
+  meas tran y_$case find v(x$case.y) at=1.45n
+  let apart_$case = abs(x_$case - y_$case)
+  if step = 0 & apart_$case < $split
+    echo aperture search error: $case, not decided 20 ps $side of its aperture
+  end
+  if step > 0
+    if apart_$case < $split
+      let in_$case = try_$case
+    else
+      let out_$case = try_$case
+    end
+  end"
+        }
+        puts $handle "  let step = step + 1
+end"
+        foreach case $cases {
+            puts $handle "let edge_$case = (out_$case + in_$case) / 2
+echo ${side}_$case = \$&edge_$case"
+        }
+    }
     puts $handle ".endc
 .end"
     close $handle
 }
 
-# Runs the deck in folder as NAME.sp and returns {rise fall cpu_s}, each
-# aperture the mean over the decisions held before.
-proc model::apertures {folder name title vdd clock rise fall {lasts {high low}}} {
-    if {![llength $lasts] || [llength [lsearch -all -inline -not -regexp $lasts {^(high|low)$}]]} {
-        error "the decisions held before must be high or low, not '$lasts'"
-    }
+# Runs the deck in folder as NAME.sp and returns {apertures windows cpu_s}:
+# for each latch its aperture and the width of its metastable window.
+proc model::apertures {folder name title vdd clock inp inn {count 1}} {
     set deck [file join $folder $name.sp]
-    model::aperture_deck $deck $title $vdd $clock $rise $fall $lasts
+    model::aperture_deck $deck $title $vdd $clock $inp $inn $count
     set log [bench::ngspice $deck]
-    foreach direction {rise fall} {
-        set sum 0.0
-        foreach last $lasts {
-            if {![regexp -line "^aperture_${direction}_$last = (\\S+)" $log -> value]} {
-                error "the aperture search printed no result for ${direction}_$last (see [file rootname $deck].log)"
-            }
-            set sum [expr {$sum + $value}]
-        }
-        set mean($direction) [expr {$sum / [llength $lasts]}]
+    if {[regexp -line {^aperture search error: .*$} $log message]} {
+        error "$message (see [file rootname $deck].log)"
     }
-    return [list $mean(rise) $mean(fall) [bench::cpu_seconds]]
+    set apertures {}
+    set windows {}
+    for {set k 1} {$k <= $count} {incr k} {
+        foreach key {aperture early late} {
+            if {![regexp -line "^${key}_l$k = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+                error "the aperture search printed no $key for latch $k (see [file rootname $deck].log)"
+            }
+            set found($key) $value
+        }
+        lappend apertures $found(aperture)
+        lappend windows [model::window $found(early) $found(aperture) $found(late)]
+    }
+    return [list $apertures $windows [bench::cpu_seconds]]
+}
+
+# METASTABLE WINDOW
+# A latch whose input pair crosses between its early and late edges has not
+# decided by the readout, and its result is taken as random. The window is
+# the width between them; both edges must lie on their sides of the
+# aperture.
+proc model::window {early aperture late} {
+    foreach value [list $early $aperture $late] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a time"
+        }
+    }
+    if {!($early <= $aperture && $aperture <= $late)} {
+        error "the metastable window's edges ($early, $late) do not enclose the aperture $aperture"
+    }
+    return [expr {$late - $early}]
 }
 
 # START LATCH CLOCK
