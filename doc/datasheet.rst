@@ -33,7 +33,7 @@ Block diagram
                                   line, tap buffers, replica,        ▲
                                   detector, monitor, pump ◄─ dll_control ─ locked
                                   loop_filter (MIM)
-    enable ─────► bias_gen (beta multiplier, start-up) ─► front-end current, vref
+    enable ─────► bias_gen (beta multiplier, start-up) ─► front-end current
 
 Ports
 -----
@@ -116,10 +116,13 @@ Lock
 
 Placement
    dll_core is the only drawn block. Its extraction covers the wiring inside
-   the core, and the benches add the latches' input devices and their
-   schematic wire estimates on every tb net, so the wiring from the tb pins
-   to the 32 latches should be short and equal for every tap. vref is shared
-   by the latches and is decoupled by 1 pF inside bias_gen.
+   the core, and the benches add the latches' input devices on every tb
+   net. Each tb net drives four latch inputs: the START and STOP latches of
+   its own phase and, as their second input, those of the phase eight away,
+   since the latch of phase k compares tb k with its complement tb k+8.
+   The wiring from the tb pins to the 32 latches should be short and equal
+   for every tap; no estimate of it is simulated. tb16 carries dummy inputs
+   for the same four latch inputs inside the core.
 
 Status of the blocks
 --------------------
