@@ -63,6 +63,23 @@ Fine step set by switch charge, not by the window
    Run: channel bench at tt (tap16_error_ps); the charges are hand
    estimates from the device sizes, not simulated.
 
+Lock from power-down over the 640 ns stretch goal
+   With the 8 pF filter the loop locked from enable in 796.5, 692.5 and
+   768.4 ns at tt, ss and ff. Most of that is the coarse slew of the
+   control from vdd, and the pump's current is mirrored from the replica
+   branch, so it falls as the control falls: at tt the control came down at
+   1.4 mV/ns just after enable and at 0.46 mV/ns near lock. The time goes
+   with the filter capacitance. A 6.3 pF filter (56 um square) gave 652.5 ns
+   at tt, still over 640. A 5.8 pF filter (54 um square) gave 612.5, 532.5
+   and 596.4 ns at tt, ss and ff, with the tap-16 error after locked at
+   14.7, 13.8 and 19.5 ps (25 ps allowed, 13.2 to 17.6 ps before), and the
+   harmonic start and the supply ramp at tt still met their rows (one
+   restart and lock in 568.5 ns; lock in 612.5 ns). The filter is now 5.8
+   pF; the fine step rose with it, to 5.0, 2.1 and 6.9 ps a period.
+   Run: signoff sim signoff/alkeda.toml acquisition at tt (6.3 pF), and
+   acquisition at tt, ss and ff, harmonic and acquisition_ramp at tt (5.8
+   pF), extracted core, in a copy of the project (not kept).
+
 Pump currents unequal
    With equal lengths the NMOS sink gave 2.2 times the PMOS source at a 1 V
    control. The sink is now twice as long as the source. A DC sweep at tt

@@ -53,7 +53,7 @@ The channel bench starts locked and prints the tap-16 error at each of its twelv
 
 ### Linearity
 
-The real-number model (model/alkeda_model_pkg.sv) forms the code as the conversion block does, from phase edges, START and STOP path delays, latch offsets and tap jitter that each bench measures in its own run at its own corner (the jitter estimate enters the channel's model only; the mismatch draws run without it). dll_mismatch runs its code density on every draw (Verilator, build/model/code_density). Every hit comes from a fixed-seed generator: START uniformly over one clock period, and the interval between the START and STOP latch clocks uniformly from zero to 1024 LSB, 20,480,000 hits in all, or 20,000 per code on average. DNL and INL are taken over codes 1 to 1022. Code 0 gets about half the hits of a full code, because an interval under one LSB reaches it from one side only, and code 1023 can lose hits to overflow where a phase or latch error moves its upper edge past the end of the spread. DNL is each kept code's count over their mean, less one, and INL is its running sum from code 1, so it ends at zero. With 20,000 hits a code the counting floor is about 0.7% DNL rms and 9% INL rms.
+The real-number model (model/alkeda_model_pkg.sv) forms the code as the conversion block does, from phase edges, START and STOP path delays, latch offsets, a metastable window and tap jitter that each bench measures in its own run at its own corner. The phase edges are the boundaries that the latches see: the latch of phase k compares tb k with tb k+8, so its boundary is where that pair crosses. A latch's offset is minus its aperture, the time from its clock's crossing of half to the latest pair crossing that it still reads as passed, found by bisection on a copy of the latch driven with the run's own clock edge and pair shapes; its metastable window is the span of pair delays around the aperture for which x and y are not yet half a supply apart 0.95 ns after the clock. The channel bench at ss times one latch on each latch clock (the run has no mismatch, so all 16 on a clock are alike). dll_mismatch times two latches on each draw, each its own mismatch draw, one for the 16 START latches and one for the 16 STOP latches; the spread between the 16 latches of one group is left out (see the design notes for why and for its estimated effect). The model takes phase k as passed for half a period from its boundary. The tap jitter is the estimate from .noise, k stages' worth for phase k, in both benches. dll_mismatch runs its code density on every draw (Verilator, build/model/code_density). Every hit comes from a fixed-seed generator: START uniformly over one clock period, and the interval between the START and STOP latch clocks uniformly from zero to 1024 LSB, 20,480,000 hits in all, or 20,000 per code on average. DNL and INL are taken over codes 1 to 1022. Code 0 gets about half the hits of a full code, because an interval under one LSB reaches it from one side only, and code 1023 can lose hits to overflow where a phase or latch error moves its upper edge past the end of the spread. DNL is each kept code's count over their mean, less one, and INL is its running sum from code 1, so it ends at zero. With 20,000 hits a code the counting floor is about 0.7% DNL rms and 9% INL rms.
 
 ### CPU time
 
@@ -108,7 +108,7 @@ Outside CI, `make crossings` runs the shortest bench of each block at the crossi
 | stop_buffer | spice/stop_buffer.spice | First STOP of a frame; drives the 16 stop latch clocks with a 1 ns evaluate pulse |
 | clock_buffer | spice/clock_buffer.spice | Reference input, gated at its first stage in power-down |
 | dll_core | spice/dll_core.spice, scripts/draw_dll_core.tcl | 18 current-starved stages with a dummy stage at each end of the row, two buffers on every tap, 1:4 replica bias, bang-bang detector cleared while disabled, tap-11 monitor raced against tap 12, and a pump whose currents are copies of the replica current. The pump runs for the whole period during acquisition and for one phase step (a sixteenth) once fine. Drawn by the script (doc/dll_core_layout.png), 135 x 58 um |
-| loop_filter | spice/loop_filter.spice | 8 pF cap_mim_m3_1 and its clamp to vdd |
+| loop_filter | spice/loop_filter.spice | 5.8 pF cap_mim_m3_1 and its clamp to vdd |
 | dll_control | spice/dll_control.spice | Force, coarse and fine acquisition with four agreeing decisions, locked after eight fine periods that follow a sign change each way, restart when the monitor disagrees; 346 hand-written transistors (static flip-flops cleared by enable, a latch clock gate), clock stopped once locked |
 | sa_latch | spice/sa_latch.spice | StrongARM latch with a set-reset output, clocked by the 1 ns evaluate pulse that start_gate or stop_buffer forms once for its 16 latches; the latch of phase k compares tb k with its complement, tb k+8 |
 | alkeda_channel | spice/alkeda_channel.spice | Top level, wiring only |
