@@ -57,12 +57,14 @@ in signoff/, so it never runs these.
 Results
 -------
 
-Every figure comes from one run of ``make crossings`` on the design as it
-stands, with dll_core simulated as its extraction (capacitance only) and
-every other block as its schematic. Slow and cold is the ss corner, which
-CI runs, and its figures are in the README. The vddio_high corners change
-only the front end's supply, so only the front_end bench ran there. Every
-row held at every crossing.
+Every figure comes from one run of ``make crossings`` on commit a1f94d7,
+with the sampling latches on tap pairs and the 5.8 pF filter, dll_core
+simulated as its extraction (capacitance only) and every other block as
+its schematic. Slow and cold is the ss corner, which CI runs, and its
+figures are in the README. The vddio_high corners change only the front
+end's supply, so only the front_end bench ran there. Every row held at
+every crossing. The stretch goal of lock within 640 ns, which sign-off
+judges at tt, ss and ff, is missed at fast_high_rc (720.4 ns).
 
 .. list-table::
    :header-rows: 1
@@ -80,11 +82,11 @@ row held at every crossing.
      - 0.577 ns
      - 20.2 ns
      - 0
-     - 34.3 / 21.8 ns
-     - 0.218 uA
-     - 696.5 ns
-     - 14.4 ps
-     - 1.036 mW
+     - 34.5 / 21.8 ns
+     - 0.224 uA
+     - 540.5 ns
+     - 16.8 ps
+     - 1.141 mW
    * - fast_hot_low_supply_vddio_high
      - 0.562 ns
      - 20.4 ns
@@ -108,32 +110,30 @@ row held at every crossing.
      - 23.2 ns
      - 0
      - 40.6 / 36.2 ns
-     - 0.027 uA
-     - 572.5 ns
-     - 16.2 ps
-     - 0.919 mW
+     - 0.028 uA
+     - 456.5 ns
+     - 14.7 ps
+     - 0.985 mW
    * - fast_high_rc
      - 0.496 ns
      - 26.6 ns
      - 0
-     - 35.6 / 23.0 ns
-     - 0.284 uA
-     - 944.4 ns
-     - 13.8 ps
-     - 1.385 mW
+     - 35.6 / 23.1 ns
+     - 0.292 uA
+     - 720.4 ns
+     - 17.1 ps
+     - 1.555 mW
 
-The lock time and the tap-16 error come from a second run of the acquisition
-bench alone at the three crossings, after the monitor was changed to race
-tap 11 against tap 12 (``signoff sim benches/crossings.toml acquisition``).
-The lock times were those of the first run to 0.1 ns. The other columns are
-from the first run, on the monitor that sampled tap 12 against vref, and
-were not run again. The lock time comes from the acquisition bench (loop from power-down), the
-active power from the power bench over one full-scale conversion; both codes
-of that run were 1018 and 1019 for a 255 ns interval. The first run of
-crossings, on the first cut with only the front end, bias and power-down
-benches, gave 1.04 and 1.50 uA of power-down current at fast_hot_low_supply
-and fast_high_rc, most of it in dll_core's 0.15 um PMOS devices, which are
-now 0.18 um long.
+The lock time comes from the acquisition bench (loop from power-down), the
+active power from the power bench over one full-scale conversion, whose
+code was 1019 for a 255 ns interval at each crossing. Active power is a
+typical-corner row in the specification; at fast_high_rc it comes to
+1.555 mW. An earlier run of the crossings, before the latch and filter
+changes of the design notes, gave lock times of 572.5 to 944.4 ns with
+the 8 pF filter. The first run of crossings, on the first cut with only
+the front end, bias and power-down benches, gave 1.04 and 1.50 uA of
+power-down current at fast_hot_low_supply and fast_high_rc, most of it in
+dll_core's 0.15 um PMOS devices, which are now 0.18 um long.
 
 Notes
 -----
@@ -142,7 +142,7 @@ Notes
   avalanche 20 ns before frame rises has already fallen at the frame edge.
   The early_avalanche_blocked row still reads 0, but at that crossing it
   does not exercise a START that is high at the frame edge.
-- The slowest lock is at fast_high_rc (944.4 ns): the coarse step there falls
-  to 2.0 ps a period at its smallest.
+- The slowest lock is at fast_high_rc (720.4 ns): the coarse step there falls
+  to 3.1 ps a period at its smallest.
 - The channel, dll_mismatch, harmonic and line benches were not run at the
   crossings: each block they hold has a shorter bench above.

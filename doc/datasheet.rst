@@ -163,7 +163,7 @@ Status of the blocks
 Results
 -------
 
-Every figure comes from one whole CI run on a clean clone of commit d164f6f (.ci/run, 2669 s of wall time on 8 cores). dll_core is simulated as its Magic
+Every figure comes from one whole CI run on a clean clone of commit a1f94d7 (.ci/run, 2372 s of wall time on 8 cores), which ended in SIGNOFF PASS for both configurations. dll_core is simulated as its Magic
 extraction (capacitance only) wherever a bench lists it, every other block
 as its hand-written schematic with junction areas and estimated wire
 loads, and the conversion block as RTL behind bridges that carry the
@@ -172,7 +172,12 @@ transistors in the power benches. tt is typical devices at 1.8 V, 3.3 V
 and 27 C, ss slow devices at 1.7 V, 3.0 V and -20 C with high R and C, and
 ff fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The logic's
 slow and fast Liberty corners are ss at 1.60 V and -40 C and ff at 1.95 V
-and -40 C.
+and -40 C. The channel bench holds dll_control in its locked state (its
+pump gates and early inverter, and the rest of its pins as capacitors).
+The phase-edge errors of the channel and dll_mismatch benches are taken
+where each latch's input pair crosses, which is the edge of the phase as
+the latches see it; the taps' own crossings of vdd/2 are given in
+brackets.
 
 .. list-table::
    :header-rows: 1
@@ -186,85 +191,85 @@ and -40 C.
      - Run
    * - Twelve conversions, worst error after offset removal
      - 1 LSB
-     - 0.82 LSB
-     - 0.60 LSB
-     - 0.76 LSB
+     - 0.66 LSB
+     - 0.70 LSB
+     - 0.74 LSB
      - extracted core, schematic blocks, RTL
      - channel
    * - Phase-edge error over the channel run
      - 60 ps
-     - 29.2 ps
-     - 34.8 ps
-     - 25.9 ps
+     - 21.7 ps (35.6)
+     - 17.0 ps (43.6)
+     - 21.7 ps (35.2)
      - extracted core
      - channel
    * - Tap-16 error at the twelve STARTs
      - 25 ps (bench check)
-     - 15.4 ps
-     - 16.1 ps
+     - 14.6 ps
      - 15.5 ps
+     - 12.8 ps
      - extracted core
      - channel
    * - Model against transistors, twelve codes
      - 0.5 LSB rms
      -
-     - 0.50 LSB rms
+     - 0 LSB rms
      -
      - model and extracted core
      - channel
    * - Phase error with mismatch, 20 draws, each at its own locked control
      - 60 ps
      -
-     - 20.5 to 44.2 ps
+     - 9.8 to 45.0 ps (23.3 to 53.8)
      -
      - extracted core
      - dll_mismatch
    * - DNL, worst of the 20 draws, 20,000 hits a code
-     - 10% LSB rms
+     - 10% LSB rms (stretch 6%)
      -
-     - 93.6% (best draw 1.6%)
+     - 0.72% (best draw 0.69%)
      -
      - model on the draws' extracted phases
      - dll_mismatch
    * - INL, worst of the 20 draws
      - 40% LSB rms
      -
-     - 71.3% (best draw 10.1%)
+     - 9.33% (best draw 8.95%)
      -
      - model on the draws' extracted phases
      - dll_mismatch
    * - Lock time from enable out of power-down
-     - 1.5 us
-     - 796.5 ns
-     - 692.5 ns
-     - 768.4 ns
+     - 1.5 us (stretch 640 ns)
+     - 612.5 ns
+     - 532.5 ns
+     - 596.4 ns
      - extracted core
      - acquisition
    * - Tap-16 error over the 32 periods after locked
      - 25 ps
-     - 13.2 ps
-     - 14.5 ps
-     - 17.6 ps
+     - 14.7 ps
+     - 13.8 ps
+     - 19.5 ps
      - extracted core
      - acquisition
    * - Lock from enable after a supply ramp
      - 1.5 us
-     - 796.5 ns
+     - 612.5 ns
      -
      -
      - extracted core
      - acquisition_ramp
    * - Harmonic start: restarts and lock time
      - 1 or more, 1.5 us
-     - 1 / 672.5 ns
+     - 1 / 568.5 ns
      -
      -
      - extracted core
      - harmonic
    * - Tap delays, latch input stage against whole latches
      - 1 ps
-     - 0.004 ps
-     - 0.016 ps
+     - 0.015 ps
+     - 0.011 ps
      -
      - extracted core
      - load_check
@@ -291,37 +296,37 @@ and -40 C.
      - front_end
    * - Bias start-up from enable and from a supply ramp
      - 250 ns
-     - 37.5 / 28.5 ns
-     - 45.1 / 41.0 ns
+     - 37.3 / 28.5 ns
+     - 45.3 / 41.0 ns
      - 31.2 / 18.6 ns
      - schematic
      - bias
    * - Active power over a full-scale conversion, both rails
      - 1.6 mW
-     - 1.148 mW
+     - 1.152 mW
      -
      -
      - extracted core, schematic blocks, netlist on cell transistors
      - power
    * - Power-down current, both rails
      - 2 uA
-     - 0.033 uA
+     - 0.031 uA
      - 0.028 uA
-     - 0.288 uA
+     - 0.291 uA
      - extracted core, schematic blocks, netlist on cell transistors
      - power_down
    * - Line alone on the drawn core, phase-edge error
      - 60 ps
-     - 7.9 ps
-     - 16.0 ps
-     - 12.8 ps
+     - 11.6 ps
+     - 20.6 ps
+     - 13.1 ps
      - extracted core
      - line (dll_core)
    * - Spread of the tap nets' and tb nets' extracted capacitance
      - 0.3 fF and 1 fF
-     - 0.001 / 0.69 fF
-     - 0.001 / 0.69 fF
-     - 0.001 / 0.69 fF
+     - 0.001 / 0.74 fF
+     - 0.001 / 0.74 fF
+     - 0.001 / 0.74 fF
      - extracted core
      - line (dll_core)
    * - Tap jitter, one stage and tap 16 (estimate from .noise)
@@ -372,49 +377,53 @@ Margins
 
 The tightest rows, as the worst corner over the limit:
 
-- Model against transistors: 0.50 of 0.5 LSB rms at ss.
-- Phase error with mismatch: 44.2 of 60 ps at ss, over 20 draws.
-- Tap-16 error at the STARTs: 16.1 ps of the bench's 25 ps.
-- Conversion error: 0.82 LSB of 1 LSB, which is the quantisation of a
+- Phase error with mismatch: 45.0 of 60 ps at ss, over 20 draws (53.8 ps
+  at the taps' own crossings).
+- Conversion error: 0.74 LSB of 1 LSB, which is the quantisation of a
   single code plus the line's error.
+- Tap-16 error after locked: 19.5 of 25 ps at ff.
+- Lock within the 640 ns stretch goal: 612.5 ns at tt.
 - Setup slack of the routed block: 0.14 ns at the slow Liberty corner.
 - Clock insertion less event path delay: 0.30 ns of 0.5 ns.
-- Spread of the tb nets' capacitance: 0.69 of 1 fF.
+- Spread of the tb nets' capacitance: 0.74 of 1 fF.
 
-Lock (under 0.8 us of 1.5 us), start delay (0.73 of 1 ns at ss), re-arm,
-bias start-up, active power and power-down current (0.28 of 2 uA at ff)
-have wide margins.
+DNL (0.72% of 10%) and INL (9.3% of 40%) sit at the counting floor of
+20,000 hits a code. The model gives the same twelve codes as the
+transistors at ss. Lock (under 0.62 us of 1.5 us), start delay (0.74 of
+1 ns at ss), re-arm, bias start-up, active power (1.15 of 1.6 mW) and
+power-down current (0.29 of 2 uA at ff) have wide margins.
 
 Sign-off cost
 -------------
 
-One CI run (`.ci/run` on a clean clone) costs about 196 processor-minutes
-on the machine it was measured on, 2669 s (44 minutes) of wall time with at most four
-sign-off jobs at a time, within the 200 processor-minutes that CI allows
-but with little to spare. The channel bench is the largest, 28.5 to 30.1
-processor-minutes a corner in two parallel ngspice sessions of about 15,
-then the 20 mismatch draws at 1.3 to 2.0 minutes each. The README's table
-lists every bench.
+One CI run (`.ci/run` on a clean clone) costs about 160 processor-minutes
+on the machine it was measured on, 2372 s (40 minutes) of wall time with at
+most four sign-off jobs at a time, within the 200 processor-minutes that CI
+allows. The channel bench is the largest, 19.3 to 20.0 processor-minutes a
+corner in two parallel ngspice sessions of about 10, then the 20 mismatch
+draws at 1.3 to 2.3 minutes each. The README's table lists every bench.
 
 What is not met
 ---------------
 
-- DNL and INL (rows dnl and inl). The sampling latch compares tb with
-  vref at vdd/2, and with tb low only the vref side conducts, so at ss a
-  rising tb is still read as passed when it crosses vref 300 to 830 ps
-  after the latch clock (set by the latch's own mismatch), against about
-  100 ps for a falling tb. Odd phases then sit early against even ones, and
-  on the worst draw the code density gives 93.6% DNL and 71.3% INL. The
-  twelve transistor conversions stay within 1 LSB, most likely because
-  START and STOP latches share the effect (not checked). The fix belongs
-  to sa_latch and is not in the design; a first candidate, tried on one
-  schematic latch only, is in the design notes. Both rows are on the
-  pending list.
-- The model times one latch for each tb edge direction in each run and lets
-  it stand for all 32, leaves out the metastable window, and the mismatch
-  draws' code density runs without the tap jitter.
-- Stretch rows: the lock time is over 640 ns at every corner (about 0.69 to
-  0.8 us), and DNL is far over 6%. Neither has been tried yet.
+Every row of the specification is met in the CI run of a1f94d7, the two
+stretch goals included, and signoff/pending holds no row. What the
+figures leave out:
+
+- The model times two latches in each mismatch draw, one standing for the
+  16 START latches and one for the 16 STOP latches, so the spread between
+  the latches of one group is left out. Timing all 32 would cost about 16
+  times as much; by the sliding scale their spread reaches DNL only as a
+  product of small width errors, estimated well under 0.1% LSB rms (an
+  estimate, not run). The model takes each phase as passed for half a
+  period from its boundary, and centres each latch's metastable window on
+  its aperture.
+- The jitter figures are estimates from .noise on one stage at its
+  switching point; ngspice has no periodic noise analysis.
+- The stretch lock goal is met at tt, ss and ff but not at the fast_high_rc
+  crossing outside sign-off (720.4 ns, doc/crossings.rst).
+- No wire estimate is simulated between the tb pins of dll_core and the 32
+  latches; the placement notes above ask for short, equal routes.
 
 Curves
 ------
@@ -422,17 +431,17 @@ Curves
 .. figure:: lock_transient.png
 
    Lock from enable at tt: the control voltage and the tap-16 error
-   (acquisition bench, extracted core, CI run of d164f6f).
+   (acquisition bench, extracted core, CI run of a1f94d7).
 
 .. figure:: conversion_errors.png
 
    The twelve conversions of the channel bench at tt, ss and ff, error
-   after offset removal (extracted core, CI run of d164f6f).
+   after offset removal (extracted core, CI run of a1f94d7).
 
 .. figure:: linearity.png
 
    DNL and INL of the worst mismatch draw at ss (model on the draw's
-   extracted phases, CI run of d164f6f).
+   extracted phases, CI run of a1f94d7).
 
 .. figure:: dll_core_layout.png
 

@@ -19,37 +19,39 @@ The analog blocks and the loop's control logic are hand-written SPICE on the kit
 
 ## Results
 
-Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads. The logic is RTL behind bridges that carry the routed block's delays, or its synthesised netlist on the kit's cell transistors in the power benches. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The logic's slow and fast Liberty corners are ss at 1.60 V and -40 C and ff at 1.95 V and -40 C. The figures come from one whole CI run on a clean clone of commit d164f6f (2669 s of wall time; SIGNOFF OPEN for alkeda, SIGNOFF PASS for dll_core; 282 tests passed, 0 failed). Rows not met, and parts not built yet, are in signoff/pending. doc/datasheet.rst gives the same figures with their margins.
+Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads. The channel bench holds dll_control in its locked state: it starts locked, the state's clock is stopped once locked, so only the pump gates (the same subcircuit) and the early inverter are simulated, with the input charge of the rest of the block as pin capacitors (benches/dll_control_locked.spice). The logic is RTL behind bridges that carry the routed block's delays, or its synthesised netlist on the kit's cell transistors in the power benches. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The logic's slow and fast Liberty corners are ss at 1.60 V and -40 C and ff at 1.95 V and -40 C. The figures come from one whole CI run on a clean clone of commit a1f94d7 (2372 s of wall time; SIGNOFF PASS for alkeda and for dll_core; 296 tests passed, 0 failed). signoff/pending holds no row and no part. doc/datasheet.rst gives the same figures with their margins.
+
+The edge of phase k is its edge as the latches see it. Each latch compares tb k with its complement tb k+8, so that edge is where the pair crosses, and the phase-error rows of the channel and dll_mismatch benches are taken there; the benches print the taps' own crossings of vdd/2 beside them (tap_edge_error_ps). The line bench of the drawn core takes the taps' own crossings.
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
-| Twelve conversions, worst error after offset removal | 1 LSB | 0.82 LSB | 0.60 LSB | 0.76 LSB | extracted core | channel |
-| Phase-edge error over the run, conversions included | 60 ps | 29.2 ps | 34.8 ps | 25.9 ps | extracted core | channel |
-| Model against transistors, the twelve codes | 0.5 LSB rms | | 0.50 LSB rms | | model, extracted core | channel |
-| Phase error with mismatch, 20 draws, each at its own locked control | 60 ps | | 20.5 to 44.2 ps | | extracted core | dll_mismatch |
-| DNL, worst of the 20 draws (**not met**) | 10% LSB rms | | 93.6% (best draw 1.6%) | | model on extracted phases | dll_mismatch |
-| INL, worst of the 20 draws (**not met**) | 40% LSB rms | | 71.3% (best draw 10.1%) | | model on extracted phases | dll_mismatch |
-| Lock time from enable out of power-down (tap 16 within 25 ps) | 1.5 us | 796.5 ns | 692.5 ns | 768.4 ns | extracted core | acquisition |
-| Tap-16 error over the 32 periods after locked rises | 25 ps | 13.2 ps | 14.5 ps | 17.6 ps | extracted core | acquisition |
-| Lock from enable after a supply ramp | 1.5 us | 796.5 ns | | | extracted core | acquisition_ramp |
-| Harmonic start: restarts / lock time | 1 or more / 1.5 us | 1 / 672.5 ns | | | extracted core | harmonic |
-| Tap delays, latch input stage against whole latches | 1 ps | 0.004 ps | 0.016 ps | | extracted core | load_check |
+| Twelve conversions, worst error after offset removal | 1 LSB | 0.66 LSB | 0.70 LSB | 0.74 LSB | extracted core | channel |
+| Phase-edge error over the run, conversions included (taps' own crossings) | 60 ps | 21.7 ps (35.6) | 17.0 ps (43.6) | 21.7 ps (35.2) | extracted core | channel |
+| Model against transistors, the twelve codes | 0.5 LSB rms | | 0 LSB rms | | model, extracted core | channel |
+| Phase error with mismatch, 20 draws, each at its own locked control (taps' own crossings) | 60 ps | | 9.8 to 45.0 ps (23.3 to 53.8) | | extracted core | dll_mismatch |
+| DNL, worst of the 20 draws | 10% LSB rms (stretch 6%) | | 0.72% (best draw 0.69%) | | model on extracted phases | dll_mismatch |
+| INL, worst of the 20 draws | 40% LSB rms | | 9.33% (best draw 8.95%) | | model on extracted phases | dll_mismatch |
+| Lock time from enable out of power-down (tap 16 within 25 ps) | 1.5 us (stretch 640 ns) | 612.5 ns | 532.5 ns | 596.4 ns | extracted core | acquisition |
+| Tap-16 error over the 32 periods after locked rises | 25 ps | 14.7 ps | 13.8 ps | 19.5 ps | extracted core | acquisition |
+| Lock from enable after a supply ramp | 1.5 us | 612.5 ns | | | extracted core | acquisition_ramp |
+| Harmonic start: restarts / lock time | 1 or more / 1.5 us | 1 / 568.5 ns | | | extracted core | harmonic |
+| Tap delays, latch input stage against whole latches | 1 ps | 0.015 ps | 0.011 ps | | extracted core | load_check |
 | Avalanche to START at the latches | 1 ns | 0.585 ns | 0.735 ns | 0.496 ns | schematic | front_end |
 | SPAD re-armed to 90% | 50 ns | 24.2 ns | 28.7 ns | 21.2 ns | schematic | front_end |
 | Avalanche 20 ns before frame passed | 0 | 0 | 0 | 0 | schematic | front_end |
-| Bias start-up from enable / from a supply ramp | 250 ns | 37.5 / 28.5 ns | 45.1 / 41.0 ns | 31.2 / 18.6 ns | schematic | bias |
-| Active power over a full-scale conversion, both rails | 1.6 mW | 1.148 mW | | | extracted core, cell transistors | power |
-| Power-down current, both rails | 2 uA | 0.033 uA | 0.028 uA | 0.288 uA | extracted core, cell transistors | power_down |
-| Line alone on the drawn core, phase-edge error | 60 ps | 7.9 ps | 16.0 ps | 12.8 ps | extracted core | line (dll_core) |
-| Spread of the tap / tb nets' extracted capacitance | 0.3 / 1 fF | 0.001 / 0.69 fF | 0.001 / 0.69 fF | 0.001 / 0.69 fF | extracted core | line (dll_core) |
+| Bias start-up from enable / from a supply ramp | 250 ns | 37.3 / 28.5 ns | 45.3 / 41.0 ns | 31.2 / 18.6 ns | schematic | bias |
+| Active power over a full-scale conversion, both rails | 1.6 mW | 1.152 mW | | | extracted core, cell transistors | power |
+| Power-down current, both rails | 2 uA | 0.031 uA | 0.028 uA | 0.291 uA | extracted core, cell transistors | power_down |
+| Line alone on the drawn core, phase-edge error | 60 ps | 11.6 ps | 20.6 ps | 13.1 ps | extracted core | line (dll_core) |
+| Spread of the tap / tb nets' extracted capacitance | 0.3 / 1 fF | 0.001 / 0.74 fF | 0.001 / 0.74 fF | 0.001 / 0.74 fF | extracted core | line (dll_core) |
 | Tap jitter, one stage / tap 16 (estimate from .noise) | none | 1.14 / 4.6 ps | 0.97 / 3.9 ps | 0.96 / 3.8 ps | estimate, extracted core | line (dll_core) |
 | Conversion block against the model, failed frames (11,112 frames) | 0 | 0 | | | RTL | logic |
-| Unknown outputs after reset (250 periods) | 0 | 0 | | | RTL | logic |
+| Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Setup / hold slack, worst of the slow and fast Liberty corners, 5% derate | 0 ns | 0.137 / 0.110 ns | | | routed block | flow |
 | Violations after detailed routing | 0 | 0 | | | routed block | flow |
 | Clock insertion less event path delay, worst at any timing corner | 0.5 ns either way | -0.30 ns | | | routed block | flow |
 
-The channel bench starts locked and prints the tap-16 error at each of its twelve STARTs (15.4, 16.1, 15.5 ps at tt, ss and ff at worst, checked under 25 ps) with the monitor high. The acquisition bench prints the coarse pump step per period during acquisition (3.1 to 20.2 ps at tt, 2.9 to 9.5 ps at ss, 2.5 to 26.8 ps at ff) and the fine step once locked (4.1, 1.7 and 5.4 ps). The specification's stretch goals, lock within 640 ns and DNL within 6% LSB rms, are not reached and have not been tried. The mismatch draws are not those of earlier runs: the extraction numbers its devices afresh whenever the drawing changes, so each device draws a different deviation. The four planted faults were all caught: in the channel configuration the bias start-up clamp on the wrong enable polarity (bias_startup) and a late marker for fine codes 12 to 15 in the logic (logic_bench), and in dll_core a missing via (LVS) and the tap-16 dummy loads ten times too wide (line_phase_error).
+The channel bench starts locked and prints the tap-16 error at each of its twelve STARTs (14.6, 15.5, 12.8 ps at tt, ss and ff at worst, checked under 25 ps) with the monitor high. Over all its settled periods, conversions included, the tap-16 error reaches 23.3, 17.2 and 26.8 ps (printed, not a row). The acquisition bench prints the coarse pump step per period during acquisition (4.4 to 26.3 ps at tt, 4.0 to 12.3 ps at ss, 3.9 to 35.0 ps at ff) and the fine step once locked (5.0, 2.1 and 6.9 ps). The specification's stretch goals were tried once every row held: DNL is 0.72% at worst, within 6%, and a 5.8 pF loop filter, in place of 8 pF, brings the lock from power-down within 640 ns at tt, ss and ff (the design notes give both tries); at the fast_high_rc crossing, outside sign-off, it takes 720.4 ns (doc/crossings.rst). The mismatch draws are not those of earlier runs: the extraction numbers its devices afresh whenever the drawing changes, so each device draws a different deviation. The four planted faults were all caught: in the channel configuration the bias start-up clamp on the wrong enable polarity (bias_startup) and a late marker for fine codes 12 to 15 in the logic (logic_bench), and in dll_core a missing via (LVS) and tb16's dummy latch inputs five times too wide (line_phase_error, 84.4, 104.4 and 80.9 ps at tt, ss and ff).
 
 ### Linearity
 
@@ -61,30 +63,30 @@ Processor time of that CI run on this machine (8 cores, at most four sign-off jo
 
 | Bench | Runs (processor-minutes) | Processor time | Largest run |
 |---|---|---|---|
-| channel | tt 28.5, ss 29.7, ff 30.1 | 88.3 min | 30.1 min (two sessions of about 15) |
-| dll_mismatch | 20 draws at ss, 1.3 to 2.0 each | 32.5 min | 2.0 min |
-| acquisition | tt 6.5, ss 6.3, ff 6.6 | 19.4 min | 6.6 min |
-| power | tt 12.8 | 12.8 min | 12.8 min |
-| power_down | tt 2.0, ss 2.0, ff 1.9 | 6.0 min | 2.0 min |
-| harmonic | tt 5.5 | 5.5 min | 5.5 min |
-| acquisition_ramp | tt 5.2 | 5.2 min | 5.2 min |
-| fault tap16_dummy_width (line) | tt 1.4, ss 1.5, ff 1.5 | 4.4 min | 1.5 min |
-| line (dll_core), with the jitter estimate | tt 1.4, ss 1.4, ff 1.2 | 4.0 min | 1.4 min |
-| flow | tt 3.7 | 3.7 min | 3.7 min |
-| front_end | tt 1.1, ss 1.2, ff 1.3 | 3.6 min | 1.3 min |
-| load_check | tt 1.2, ss 1.2 | 2.4 min | 1.2 min |
-| bias | tt 0.6, ss 0.5, ff 0.6 | 1.7 min | 0.6 min |
-| fault startup_clamp_polarity (bias) | tt 0.5, ss 0.4, ff 0.5 | 1.3 min | 0.5 min |
+| channel | tt 19.5, ss 20.0, ff 19.3 | 58.9 min | 20.0 min (two sessions of about 10) |
+| dll_mismatch | 20 draws at ss, 1.3 to 2.3 each | 35.2 min | 2.3 min |
+| acquisition | tt 4.4, ss 4.6, ff 4.5 | 13.5 min | 4.6 min |
+| power | tt 12.5 | 12.5 min | 12.5 min |
+| fault tap16_dummy_width (line) | tt 1.7, ss 1.9, ff 2.5 | 6.0 min | 2.5 min |
+| power_down | tt 1.8, ss 1.9, ff 1.8 | 5.4 min | 1.9 min |
+| harmonic | tt 4.9 | 4.9 min | 4.9 min |
+| line (dll_core), with the jitter estimate | tt 1.5, ss 1.6, ff 1.4 | 4.4 min | 1.6 min |
+| acquisition_ramp | tt 4.2 | 4.2 min | 4.2 min |
+| flow | tt 4.1 | 4.1 min | 4.1 min |
+| front_end | tt 1.0, ss 0.9, ff 0.9 | 2.8 min | 1.0 min |
+| load_check | tt 1.5, ss 1.2 | 2.7 min | 1.5 min |
 | logic | tt 0.3 | 0.3 min | 0.3 min |
 | fault marker_late_quadrant (logic) | tt 0.3 | 0.3 min | 0.3 min |
+| bias | tt, ss and ff, under 0.02 each | under 0.1 min | under 0.02 min |
+| fault startup_clamp_polarity (bias) | tt, ss and ff, under 0.02 each | under 0.1 min | under 0.02 min |
 | fault tb4_via_missing (LVS), DRC, LVS, extraction, build (logic, model, layout) and tests | | not timed, taken as 5 min | |
-| Sum | | about 196 min, 191.4 of it timed | |
+| Sum | | about 160 min, 155.3 of it timed | |
 
-`.ci/run` took 2669 s (44 minutes) of wall time on this machine. The sum is within the 200 processor-minutes of the plan's CPU budget, but with little to spare. The channel bench cost 20.5 to 21.5 processor-minutes a corner in the CI run of c7cf182 and 28.5 to 30.1 in this one; between the two its bridges took the routed block's delays, the logic gained registers and the ss run gained the model. Which of these costs the time has not been found. Its largest single ngspice run is about 15 minutes, but the channel bench at ff adds up to 30.1 processor-minutes over its control search and its two sessions, just over the 30 that the plan allows a run if the bench counts as one run, and a mismatch draw now costs up to 2.0 processor-minutes against the 1.5 aimed at.
+`.ci/run` took 2372 s (40 minutes) of wall time on this machine. The sum is within the 200 processor-minutes of the plan's CPU budget, and the largest run, the channel bench at ss with its control search, its two sessions and its model, is 20.0 processor-minutes, within the 30 allowed. The channel bench costs about a third less than in the CI run of d164f6f (28.5 to 30.1 processor-minutes a corner); in two single runs at ss on this machine, holding dll_control in its locked state took it from 28.6 to 21.7 processor-minutes. A mismatch draw costs up to 2.3 processor-minutes, against the 1.5 aimed at: each draw now also times two latches with their metastable windows (an aperture deck of 26 short transients), runs the jitter estimate's .noise and draws jitter in its code density.
 
 ## Commands
 
-The sign-off command `signoff` is a tool that the project needs: it comes with the machine, and it judges the benches against the specification's limits (signoff/alkeda.limits.toml and signoff/dll_core.limits.toml, equal copies of the locked limits, included from signoff/alkeda.toml and signoff/dll_core.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. Today a whole run of signoff/alkeda.toml ends in SIGNOFF OPEN: what fails is all on signoff/pending.
+The sign-off command `signoff` is a tool that the project needs: it comes with the machine, and it judges the benches against the specification's limits (signoff/alkeda.limits.toml and signoff/dll_core.limits.toml, equal copies of the locked limits, included from signoff/alkeda.toml and signoff/dll_core.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. In the CI run of a1f94d7 both configurations ended in SIGNOFF PASS, and signoff/pending holds no row.
 
 The main job, which builds the logic and draws dll_core from source and runs the whole sign-off of both configurations:
 
