@@ -4,10 +4,10 @@ namespace eval lock_search {
 
 # The delay line with its real loads and its control node driven from a
 # source: clock buffer, core with the loop filter (clamp off, pump idle), 32
-# tap loads with their clocks low, and the logic
-# pins as capacitors (synthesised block, typical Liberty). The tap load is
-# either the whole sampling latch (sa_latch) or its input stage alone
-# (latch_load), which gives the same tap delays where no latch fires.
+# tap loads with their clocks low, and the logic pins as capacitors
+# (synthesised block, typical Liberty). The tap load is either the whole
+# sampling latch (sa_latch) or its input stage alone (latch_load), which
+# gives the same tap delays where no latch fires.
 proc lock_search::circuit {load} {
     switch -- $load {
         sa_latch {
