@@ -307,15 +307,9 @@ while step < 12"
   end
   alterparam d_$case = \$&try_$case"
     }
-    # The search moves each input's breakpoints across the clock edge, and on
-    # one mismatch draw at ss a breakpoint in the clock's rise stopped the
-    # transient (timestep too small). A 5 ps step limit carries it through.
-    puts $handle "  reset
-  tran 10p 1.5n 0 5p"
+    puts $handle [model::readout_lines $cases]
     foreach case $cases {
-        puts $handle "  meas tran x_$case find v(x$case.x) at=1.45n
-  meas tran y_$case find v(x$case.y) at=1.45n
-  if step = 0 & x_$case > y_$case
+        puts $handle "  if step = 0 & x_$case > y_$case
     echo aperture search error: $case, a crossing 0.2 ns before the clock is not read as passed
   end
   if step = 1 & x_$case < y_$case
@@ -359,12 +353,9 @@ while step < 7"
   end
   alterparam d_$case = \$&try_$case"
         }
-        puts $handle "  reset
-  tran 10p 1.5n 0 5p"
+        puts $handle [model::readout_lines $cases]
         foreach case $cases {
-            puts $handle "  meas tran x_$case find v(x$case.x) at=1.45n
-  meas tran y_$case find v(x$case.y) at=1.45n
-  let apart_$case = abs(x_$case - y_$case)
+            puts $handle "  let apart_$case = abs(x_$case - y_$case)
   if step = 0 & apart_$case < $split
     echo aperture search error: $case, not decided 20 ps $side of its aperture
   end
@@ -386,6 +377,19 @@ echo ${side}_$case = \$&edge_$case"
     puts $handle ".endc
 .end"
     close $handle
+}
+
+# One run of every search: the transient, then each latch's x and y 0.95
+# ns after the clock edge. The search moves each input's breakpoints across
+# the clock edge, and on one mismatch draw at ss a breakpoint in the clock's
+# rise stopped the transient (timestep too small). A 5 ps step limit
+# carries it through.
+proc model::readout_lines {cases} {
+    set lines [list "  reset" "  tran 10p 1.5n 0 5p"]
+    foreach case $cases {
+        lappend lines "  meas tran x_$case find v(x$case.x) at=1.45n" "  meas tran y_$case find v(x$case.y) at=1.45n"
+    }
+    return [join $lines \n]
 }
 
 # Runs the deck in folder as NAME.sp and returns {apertures windows cpu_s}:
