@@ -163,7 +163,7 @@ Status of the blocks
 Results
 -------
 
-Every figure comes from one whole CI run on a clean clone of commit 66a2344 (.ci/run, 3058 s of wall time on 8 cores), which ended in SIGNOFF PASS for both configurations; an earlier CI run of a1f94d7, with the same benches and blocks, gave the same figures. dll_core is simulated as its Magic
+Every figure comes from one whole CI run on a clean clone of commit 155d55a (.ci/run, 1723 s of wall time on 8 cores), which ended in SIGNOFF PASS for both configurations; earlier CI runs of a1f94d7 and 66a2344, with the same benches and blocks, gave the same figures. dll_core is simulated as its Magic
 extraction (capacitance only) wherever a bench lists it, every other block
 as its hand-written schematic with junction areas and estimated wire
 loads, and the conversion block as RTL behind bridges that carry the
@@ -396,24 +396,24 @@ power-down current (0.29 of 2 uA at ff) have wide margins.
 Sign-off cost
 -------------
 
-One CI run (`.ci/run` on a clean clone) cost about 207 processor-minutes
-in the run of 66a2344, 3058 s (51 minutes) of wall time with at most four
-sign-off jobs at a time, over the 200 processor-minutes that CI allows.
-The run of a1f94d7 an hour earlier, with the same benches and figures,
-cost about 160 processor-minutes in 2372 s: the machine's speed varied by
-about 30% between the two. The channel bench is the largest, 22.2 to 23.5
-processor-minutes a corner in two parallel ngspice sessions of about 12,
-then the 20 mismatch draws at 2.0 to 3.1 minutes each. The README's table
-lists every bench.
+One CI run (`.ci/run` on a clean clone) cost about 110 processor-minutes
+in the run of 155d55a, 1723 s (29 minutes) of wall time with at most four
+sign-off jobs at a time, within the 200 processor-minutes that CI allows.
+Two earlier runs of the same benches and blocks on the same afternoon
+cost about 160 (a1f94d7) and about 207 (66a2344): the machine's speed
+varied by nearly a factor of two, so the budget is not reliably met. The
+largest bench is the mismatch run, 20 draws at 1.2 to 1.7 minutes each,
+then the channel bench at 8.9 to 9.5 processor-minutes a corner (23.5 at
+most in the slowest run). The README's table lists every bench.
 
 What is not met
 ---------------
 
-Every row of the specification is met in the CI run of 66a2344, the two
+Every row of the specification is met in the CI run of 155d55a, the two
 stretch goals included, and signoff/pending holds no specification row.
-It holds the processor-time budget of a CI run, which the run of 66a2344
-exceeded (about 207 of 200 minutes) and that of a1f94d7 did not (about
-160). What the figures leave out:
+It holds the processor-time budget of a CI run: of three runs of the same
+benches, 155d55a took about 110 minutes, a1f94d7 about 160 and 66a2344
+about 207, over the 200 allowed. What the figures leave out:
 
 - The model times two latches in each mismatch draw, one standing for the
   16 START latches and one for the 16 STOP latches, so the spread between
@@ -436,17 +436,17 @@ Curves
 .. figure:: lock_transient.png
 
    Lock from enable at tt: the control voltage and the tap-16 error
-   (acquisition bench, extracted core, CI run of 66a2344).
+   (acquisition bench, extracted core, CI run of 155d55a).
 
 .. figure:: conversion_errors.png
 
    The twelve conversions of the channel bench at tt, ss and ff, error
-   after offset removal (extracted core, CI run of 66a2344).
+   after offset removal (extracted core, CI run of 155d55a).
 
 .. figure:: linearity.png
 
    DNL and INL of the worst mismatch draw at ss (model on the draw's
-   extracted phases, CI run of 66a2344).
+   extracted phases, CI run of 155d55a).
 
 .. figure:: dll_core_layout.png
 

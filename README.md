@@ -19,7 +19,7 @@ The analog blocks and the loop's control logic are hand-written SPICE on the kit
 
 ## Results
 
-Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads. The channel bench holds dll_control in its locked state: it starts locked, the state's clock is stopped once locked, so only the pump gates (the same subcircuit) and the early inverter are simulated, with the input charge of the rest of the block as pin capacitors (benches/dll_control_locked.spice). The logic is RTL behind bridges that carry the routed block's delays, or its synthesised netlist on the kit's cell transistors in the power benches. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The logic's slow and fast Liberty corners are ss at 1.60 V and -40 C and ff at 1.95 V and -40 C. The figures come from one whole CI run on a clean clone of commit 66a2344 (3058 s of wall time; SIGNOFF PASS for alkeda and for dll_core; 296 tests passed, 0 failed). An earlier whole CI run on a1f94d7, whose benches and blocks are the same, gave every figure the same. signoff/pending holds no specification row and no part; it lists the processor-time budget, which the last CI run exceeded (see CPU time). doc/datasheet.rst gives the same figures with their margins.
+Each figure names its run, `signoff sim signoff/alkeda.toml BENCH --corner CORNER` (or `signoff/dll_core.toml` for the line). dll_core is simulated as its Magic extraction, capacitance only, in every bench that lists it; every other block is its hand-written schematic with junction areas and estimated wire loads. The channel bench holds dll_control in its locked state: it starts locked, the state's clock is stopped once locked, so only the pump gates (the same subcircuit) and the early inverter are simulated, with the input charge of the rest of the block as pin capacitors (benches/dll_control_locked.spice). The logic is RTL behind bridges that carry the routed block's delays, or its synthesised netlist on the kit's cell transistors in the power benches. tt is typical devices at 1.8 V, 3.3 V and 27 C; ss is slow devices at 1.7 V, 3.0 V and -20 C with high R and C; ff is fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The logic's slow and fast Liberty corners are ss at 1.60 V and -40 C and ff at 1.95 V and -40 C. The figures come from one whole CI run on a clean clone of commit 155d55a (1723 s of wall time; SIGNOFF PASS for alkeda and for dll_core; 296 tests passed, 0 failed). Two earlier whole CI runs, on a1f94d7 and 66a2344, whose benches and blocks are the same, gave every figure the same. signoff/pending holds no specification row and no part; it lists the processor-time budget, which one of the three CI runs exceeded (see CPU time). doc/datasheet.rst gives the same figures with their margins.
 
 The edge of phase k is its edge as the latches see it. Each latch compares tb k with its complement tb k+8, so that edge is where the pair crosses, and the phase-error rows of the channel and dll_mismatch benches are taken there; the benches print the taps' own crossings of vdd/2 beside them (tap_edge_error_ps). The line bench of the drawn core takes the taps' own crossings.
 
@@ -59,34 +59,34 @@ The real-number model (model/alkeda_model_pkg.sv) forms the code as the conversi
 
 ### CPU time
 
-Processor time of the CI run of 66a2344 on this machine (8 cores, at most four sign-off jobs at a time), as each command bench printed it (cpu_s), or for a deck the elapsed time that ngspice reported, which bounds its processor time. The channel bench runs its twelve conversions as two ngspice sessions in parallel, so its largest single ngspice run is about half of its figure.
+Processor time of the CI run of 155d55a on this machine (8 cores, at most four sign-off jobs at a time), as each command bench printed it (cpu_s), or for a deck the elapsed time that ngspice reported, which bounds its processor time. The channel bench runs its twelve conversions as two ngspice sessions in parallel, so its largest single ngspice run is about half of its figure.
 
 | Bench | Runs (processor-minutes) | Processor time | Largest run |
 |---|---|---|---|
-| channel | tt 22.2, ss 23.0, ff 23.5 | 68.7 min | 23.5 min (two sessions of about 12) |
-| dll_mismatch | 20 draws at ss, 2.0 to 3.1 each | 51.8 min | 3.1 min |
-| acquisition | tt 6.0, ss 5.8, ff 6.7 | 18.6 min | 6.7 min |
-| power | tt 16.6 | 16.6 min | 16.6 min |
-| power_down | tt 2.6, ss 2.6, ff 2.3 | 7.5 min | 2.6 min |
-| acquisition_ramp | tt 7.0 | 7.0 min | 7.0 min |
-| line (dll_core), with the jitter estimate | tt 2.3, ss 2.6, ff 2.1 | 7.0 min | 2.6 min |
-| harmonic | tt 6.8 | 6.8 min | 6.8 min |
-| fault tap16_dummy_width (line) | tt 2.5, ss 2.2, ff 1.6 | 6.3 min | 2.5 min |
-| flow | tt 4.4 | 4.4 min | 4.4 min |
-| front_end | tt 0.9, ss 1.1, ff 1.5 | 3.5 min | 1.5 min |
-| load_check | tt 1.8, ss 1.3 | 3.1 min | 1.8 min |
-| logic | tt 0.4 | 0.4 min | 0.4 min |
+| dll_mismatch | 20 draws at ss, 1.2 to 1.7 each | 28.6 min | 1.7 min |
+| channel | tt 8.9, ss 9.4, ff 9.5 | 27.9 min | 9.5 min (two sessions of about 5) |
+| acquisition | tt 3.7, ss 3.4, ff 3.4 | 10.6 min | 3.7 min |
+| power | tt 10.5 | 10.5 min | 10.5 min |
+| power_down | tt 1.6, ss 1.9, ff 1.5 | 5.0 min | 1.9 min |
+| acquisition_ramp | tt 4.2 | 4.2 min | 4.2 min |
+| fault tap16_dummy_width (line) | tt 1.2, ss 1.5, ff 1.3 | 4.0 min | 1.5 min |
+| line (dll_core), with the jitter estimate | tt 1.2, ss 1.2, ff 1.2 | 3.6 min | 1.2 min |
+| harmonic | tt 3.6 | 3.6 min | 3.6 min |
+| flow | tt 3.1 | 3.1 min | 3.1 min |
+| front_end | tt 0.6, ss 0.7, ff 0.5 | 1.8 min | 0.7 min |
+| load_check | tt 0.9, ss 0.9 | 1.8 min | 0.9 min |
+| logic | tt 0.3 | 0.3 min | 0.3 min |
 | fault marker_late_quadrant (logic) | tt 0.3 | 0.3 min | 0.3 min |
 | bias | tt, ss and ff, under 0.02 each | under 0.1 min | under 0.02 min |
 | fault startup_clamp_polarity (bias) | tt, ss and ff, under 0.02 each | under 0.1 min | under 0.02 min |
 | fault tb4_via_missing (LVS), DRC, LVS, extraction, build (logic, model, layout) and tests | | not timed, taken as 5 min | |
-| Sum | | about 207 min, 202.1 of it timed | |
+| Sum | | about 110 min, 105.3 of it timed | |
 
-`.ci/run` took 3058 s (51 minutes) of wall time on this machine. **The sum is over the 200 processor-minutes of the plan's CPU budget** in this run. The CI run of a1f94d7, an hour earlier, ran the same benches with the same figures in 155.3 timed processor-minutes (about 160 in all) and 2372 s of wall time: every bench took about 30% more processor time in the later run, with nothing else of the project running on the machine, and a fixed .noise deck timed alone afterwards took 6.9 to 7.5 s against 6.4 s earlier in the day. The machine's speed varies that much, so the budget holds only with more margin than the project has; the item stays on signoff/pending. The largest run, the channel bench at ff with its control search and its two sessions, is 23.5 processor-minutes, within the 30 allowed. In two single runs at ss on this machine, holding dll_control in its locked state took the channel bench from 28.6 to 21.7 processor-minutes. A mismatch draw costs 2.0 to 3.1 processor-minutes, against the 1.5 aimed at: each draw runs the control search and the line (about half of it), then times two latches with their metastable windows (an aperture deck of 26 short transients), runs the jitter estimate's .noise and draws jitter in its code density.
+`.ci/run` took 1723 s (29 minutes) of wall time on this machine. The sum is within the 200 processor-minutes of the plan's CPU budget in this run, and the largest run, the channel bench at ff with its control search and its two sessions, is 9.5 processor-minutes. **The budget is not reliably met on this machine.** Three whole CI runs of the same benches and blocks, on the same afternoon and with nothing else of the project running, took about 160 (a1f94d7, 2372 s), about 207 (66a2344, 3058 s) and about 110 (155d55a, 1723 s) processor-minutes, every bench slower or faster together; a fixed .noise deck timed alone took 6.4 s at one time and 6.9 to 7.5 s at another. In the slowest run the largest run was the channel bench at ff at 23.5 processor-minutes, within the 30 allowed, and the sum was over 200. The item stays on signoff/pending. In two single runs at ss, holding dll_control in its locked state took the channel bench from 28.6 to 21.7 processor-minutes. A mismatch draw costs 1.2 to 3.1 processor-minutes over the three runs, against the 1.5 aimed at: each draw runs the control search and the line (about half of it), then times two latches with their metastable windows (an aperture deck of 26 short transients), runs the jitter estimate's .noise and draws jitter in its code density.
 
 ## Commands
 
-The sign-off command `signoff` is a tool that the project needs: it comes with the machine, and it judges the benches against the specification's limits (signoff/alkeda.limits.toml and signoff/dll_core.limits.toml, equal copies of the locked limits, included from signoff/alkeda.toml and signoff/dll_core.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. In the CI run of 66a2344 both configurations ended in SIGNOFF PASS, and signoff/pending holds no specification row.
+The sign-off command `signoff` is a tool that the project needs: it comes with the machine, and it judges the benches against the specification's limits (signoff/alkeda.limits.toml and signoff/dll_core.limits.toml, equal copies of the locked limits, included from signoff/alkeda.toml and signoff/dll_core.toml). Its last line is the verdict, and only SIGNOFF PASS is signed off. In the CI run of 155d55a both configurations ended in SIGNOFF PASS, and signoff/pending holds no specification row.
 
 The main job, which builds the logic and draws dll_core from source and runs the whole sign-off of both configurations:
 
