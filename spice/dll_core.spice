@@ -51,7 +51,7 @@ xb6 b2 enable vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd
 .ends dll_detector
 
 .subckt dll_core clk_line enable vctrl up_b dn early mon
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 ck0 ck8 ck13 ck14 vdd vss
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 ck0 ck8 ck13 ck14 vdd vss
 
 * LINE
 * Stage 0 makes tap 0 from the buffered reference, and stage 17 only loads
@@ -101,11 +101,9 @@ xt16 tap16 tb16 ck16 vdd vss dll_tap
 xdl vdd vss dll_dummy
 xdr vdd vss dll_dummy
 
-* Tap 16 carries no samplers, so dummy latch inputs stand in for the four
-* that every other tb net drives: the START and STOP latches of its own
-* phase and, as their second input, those of the phase eight away.
-xd16a vss tb16 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ two latch inputs, START
-xd16b vss tb16 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ two latch inputs, STOP
+* tb16 leaves the core like every other tb net, and each sampler bank
+* gives it tb0's two latch inputs as dummies. tb17 ends here, so it
+* carries its four latch inputs in the core.
 xd17a vss tb17 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ two latch inputs
 xd17b vss tb17 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ two latch inputs
 
