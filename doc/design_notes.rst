@@ -80,6 +80,19 @@ Lock from power-down over the 640 ns stretch goal
    acquisition at tt, ss and ff, harmonic and acquisition_ramp at tt (5.8
    pF), extracted core, in a copy of the project (not kept).
 
+Filter clamp leaked into the control
+   The clamp that holds the loop filter at vdd in power-down is a 16 um
+   PMOS, off while the channel runs. At 0.15 um it leaked 57.6 nA into the
+   control at ff and 85 C (control at 1.0 V), against 0.40 nA at 0.18 um,
+   which the project uses elsewhere for devices that are off. That leak
+   is a sizeable share of the fine pump's charge in a period. The clamp is
+   now 0.18 um long. The settled tap-16 error after locked at ff went from
+   19.51 to 18.88 ps, and the lock from power-down from 596.4 to 592.4 ns.
+   Run: one-device operating point at ff (not kept); signoff sim
+   signoff/alkeda.toml acquisition --corner ff before and after the change,
+   extracted core of 97347f5 with schematic latches, in a copy of the
+   project (not kept).
+
 Pump currents unequal
    With equal lengths the NMOS sink gave 2.2 times the PMOS source at a 1 V
    control. The sink is now twice as long as the source. A DC sweep at tt
