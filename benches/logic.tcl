@@ -15,7 +15,7 @@ foreach tool {iverilog vvp timeout bash} {
         error "$tool is not on PATH"
     }
 }
-foreach file [concat $rtl model/alkeda_model_pkg.sv benches/logic_tb.sv benches/logic_reset_tb.sv] {
+foreach file [concat $rtl model/alkeda_model_pkg.sv benches/conversion_bench.svh benches/logic_tb.sv benches/logic_reset_tb.sv] {
     if {![file readable [file join $root $file]]} {
         error "cannot read $file"
     }
@@ -46,7 +46,7 @@ proc timed {command} {
 
 proc compile {top sources image} {
     file delete -force $image
-    lassign [timed "iverilog -g2012 -Wall -s $top -o '$image' [join $sources]"] status output
+    lassign [timed "iverilog -g2012 -Wall -I benches -s $top -o '$image' [join $sources]"] status output
     if {$status != 0 || ![file exists $image]} {
         puts [string trimright $output]
         error "iverilog could not compile $top"

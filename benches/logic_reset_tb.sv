@@ -2,10 +2,11 @@
 
 module logic_reset_tb;
 
-  localparam real PERIOD = 4.0;
-  localparam real STEP = PERIOD / 16;
-  localparam real EVENT_DELAY = 0.3;  // event to start_evt or stop_evt, also phase 0 to clk0
   localparam int WATCHED_PERIODS = 250;  // from enable falling
+
+  `define CONVERSION_BENCH_TIMING_ONLY
+  `include "conversion_bench.svh"
+  `undef CONVERSION_BENCH_TIMING_ONLY
 
   // DEVICE UNDER TEST
   // enable and the latch samples start unknown, as at power-up. The clocks
@@ -53,8 +54,8 @@ module logic_reset_tb;
   // CLOCKS
   bit clocks_on = 1'b0;
 
-  // The clocks start on the next clk0 edge of the phase grid and stop at the
-  // end of a period.
+  // The clocks start on the next clk0 edge of the phase grid, EVENT_DELAY
+  // after phase 0, and stop at the end of a period.
   always begin
     wait (clocks_on);
     #(EVENT_DELAY + PERIOD * $ceil(($realtime - EVENT_DELAY) / PERIOD) - $realtime);
@@ -67,17 +68,6 @@ module logic_reset_tb;
   end
 
   // EVENTS
-  function automatic logic [15:0] phases_at(input real t);
-    logic [15:0] sample;
-    real age;
-    for (int k = 0; k < 16; k++) begin
-      age = t - k * STEP;
-      age = age - PERIOD * $floor(age / PERIOD);
-      sample[k] = age < PERIOD / 2;
-    end
-    return sample;
-  endfunction
-
   task automatic fire(input bit is_stop, input real delay);
     #(delay);
     if (is_stop) stop_q = phases_at($realtime);

@@ -4,8 +4,9 @@
 module model_tb;
   import alkeda_model_pkg::*;
 
-  localparam real PERIOD = 4.0;
-  localparam real STEP = PERIOD / 16;
+  `define CONVERSION_BENCH_TIMING_ONLY
+  `include "conversion_bench.svh"
+  `undef CONVERSION_BENCH_TIMING_ONLY
 
   alkeda_params ideal;
   int case_failures;
@@ -31,43 +32,9 @@ module model_tb;
     end
   endtask
 
-  // REFERENCE OF THE RTL BENCH
-  // The code that the conversion bench expects for two event times, with
-  // phase k rising at k x 250 ps.
-  function automatic int period_of(input real t);
-    return int'($floor(t / PERIOD));
-  endfunction
-
-  function automatic int fine_of(input real t);
-    return int'($floor((t - PERIOD * $floor(t / PERIOD)) / STEP));
-  endfunction
-
-  function automatic int reference_code(input real start_time, input real stop_time);
-    int value;
-    if (stop_time < start_time) return CODE_NONE;
-    value = 16 * (period_of(stop_time) - period_of(start_time)) + fine_of(stop_time)
-        - fine_of(start_time);
-    return value > 1023 ? CODE_OVERFLOW : value;
-  endfunction
-
   // EVENT PAIRS OF THE RTL BENCH
-  real positions[22];
   real pair_start[$];
   real pair_stop[$];
-
-  function automatic int span(input int pick);
-    case (pick)
-      0: return 0;
-      1: return 1;
-      2: return 2;
-      3: return 5;
-      4: return 16;
-      5: return 33;
-      6: return 63;
-      7: return -1;
-      default: return 64;
-    endcase
-  endfunction
 
   task automatic add_pair(input real start_time, input real stop_time);
     pair_start.push_back(start_time);
@@ -80,29 +47,13 @@ module model_tb;
   endtask
 
   task automatic collect_pairs(input real offset);
-    int periods, base;
+    int base;
     real start_time, stop_time, clk0_edge, clk8_edge;
     base = 20;
-    for (int k = 0; k < 16; k++) positions[k] = (k + 0.5) * STEP;
-    positions[16] = 0.01;
-    positions[17] = 0.99;
-    positions[18] = 1.01;
-    positions[19] = 2.99;
-    positions[20] = 3.01;
-    positions[21] = 3.99;
-
-    for (int i = 0; i < 22; i++) begin
-      for (int j = 0; j < 22; j++) begin
-        periods = span((3 * i + 7 * j) % 9);
-        if (periods >= 0) begin
-          start_time = base * PERIOD + positions[i];
-          stop_time = (base + periods) * PERIOD + positions[j];
-        end else begin
-          stop_time = base * PERIOD + positions[j];
-          start_time = (base - periods) * PERIOD + positions[i];
-        end
-        if (periods == 0 && fine_of(stop_time) == fine_of(start_time) && stop_time < start_time)
-          stop_time = start_time + 0.001;
+    place_grid_positions();
+    foreach (positions[i]) begin
+      foreach (positions[j]) begin
+        grid_pair(i, j, base, start_time, stop_time);
         add_pair(start_time, stop_time);
         base += 3;
       end
@@ -137,7 +88,7 @@ module model_tb;
     add_single(base, 1.1, 12, 3.3);
     for (int k = 0; k < 16; k++) add_single(base, positions[k], 3 + k, positions[(k * 7 + 2) % 16]);
 
-    clk0_edge = offset - PERIOD * $floor(offset / PERIOD);
+    clk0_edge = in_period(offset);
     clk8_edge = PERIOD / 2 + offset;
     add_single(base, clk0_edge, 11, clk8_edge);
     add_single(base, clk8_edge, 11, clk0_edge);
@@ -155,13 +106,13 @@ module model_tb;
     foreach (pair_start[i])
       expect_code($sformatf("START %0.3f STOP %0.3f", pair_start[i], pair_stop[i]),
                   expected_code(pair_start[i], pair_stop[i], p),
-                  reference_code(pair_start[i], pair_stop[i]));
+                  ideal_code(pair_start[i], pair_stop[i]));
     end_case($sformatf("ideal model gives the RTL bench's codes at clock offset %0.1f ns", offset));
   endtask
 
   // A single-bit flip anywhere in a clean run, against the majority-and-boundary rule.
   task automatic case_decoder();
-    logic [15:0] sample, filtered;
+    logic [15:0] sample;
     int boundaries, found;
     begin_case();
     for (int width = 4; width <= 12; width++) begin
@@ -171,15 +122,7 @@ module model_tb;
           sample = '0;
           for (int k = 0; k < width; k++) sample[(top-k+16)%16] = 1'b1;
           if (flip >= 0) sample[flip] = ~sample[flip];
-          for (int k = 0; k < 16; k++)
-            filtered[k] = majority(sample[(k+15)%16], sample[k], sample[(k+1)%16]);
-          boundaries = 0;
-          found = 0;
-          for (int k = 0; k < 16; k++)
-            if (filtered[k] && !filtered[(k+1)%16]) begin
-              boundaries++;
-              found = k;
-            end
+          reference_fine(sample, found, boundaries);
           if (boundaries == 1) expect_code($sformatf("pattern %b", sample), fine_code(sample), found);
         end
       end

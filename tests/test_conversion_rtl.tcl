@@ -2,6 +2,7 @@
 
 set sources {rtl/clock_gate.sv rtl/fine_decoder.sv rtl/conversion.sv}
 set bench tests/rtl/conversion_tb.sv
+set include benches/conversion_bench.svh
 set image build/rtl/conversion_tb.vvp
 set defines {}
 set prefix ""
@@ -56,7 +57,7 @@ foreach tool {iverilog vvp timeout} {
         finish
     }
 }
-foreach file [concat $sources [list $bench]] {
+foreach file [concat $sources [list $bench $include]] {
     if {![file readable $file]} {
         report 0 "$file is readable (run from the repository root, after synthesis for --netlist)"
         finish
@@ -66,7 +67,7 @@ foreach file [concat $sources [list $bench]] {
 # COMPILE
 file mkdir [file dirname $image]
 file delete -force $image
-if {[catch {exec iverilog -g2012 -Wall {*}$defines -s conversion_tb -o $image $bench {*}$sources 2>@1} output]} {
+if {[catch {exec iverilog -g2012 -Wall {*}$defines -I [file dirname $include] -s conversion_tb -o $image $bench {*}$sources 2>@1} output]} {
     comment $output
     report 0 "testbench compiles"
     finish

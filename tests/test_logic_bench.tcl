@@ -83,7 +83,7 @@ proc variant {name from to} {
 
 proc simulate {top sources arguments} {
     global folder
-    exec iverilog -g2012 -s $top -o $folder/$top.vvp {*}$sources 2>@1
+    exec iverilog -g2012 -I benches -s $top -o $folder/$top.vvp {*}$sources 2>@1
     return [exec vvp -n $folder/$top.vvp {*}$arguments 2>@1]
 }
 

@@ -24,7 +24,7 @@ proc case {name} {
 set image [file join $work model_tb.vvp]
 file delete -force $image
 set sources [list [file join $root model alkeda_model_pkg.sv] [file join $root model model_tb.sv]]
-if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} output]} {
+if {[catch {exec iverilog -g2012 -Wall -I [file join $root benches] -o $image {*}$sources 2>@1} output]} {
     report 0 "model testbench compiles in Icarus" [string range $output 0 400]
 } else {
     set status [catch {exec vvp -n $image 2>@1} output]
