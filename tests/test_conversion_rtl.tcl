@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+
 set sources {rtl/clock_gate.sv rtl/fine_decoder.sv rtl/conversion.sv}
 set bench tests/rtl/conversion_tb.sv
 set include benches/conversion_bench.svh
 set image build/rtl/conversion_tb.vvp
 set defines {}
-set prefix ""
 
 # With --netlist the same bench runs on the synthesised netlist, on the kit's
 # functional cell models. The decoder probe still uses the RTL decoder.
@@ -19,29 +20,14 @@ if {[lsearch -exact $argv --netlist] >= 0} {
     set sources [list build/synth/conversion.v rtl/fine_decoder.sv $models/primitives.v $models/sky130_fd_sc_hd.v]
     set image build/rtl/conversion_netlist_tb.vvp
     set defines {-DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=}
-    set prefix "netlist: "
+    set harness::prefix "netlist: "
 }
 set offsets {-0.5 0 0.5}
 set run_limit_s 600
 
-set passed 0
-set failed 0
-
-proc report {ok name} {
-    global passed failed prefix
-    if {$ok} {
-        puts "ok - $prefix$name"
-        incr passed
-    } else {
-        puts "not ok - $prefix$name"
-        incr failed
-    }
-}
-
 proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed == 0 && $passed > 0 ? 0 : 1}]
+    puts "$harness::passed passed, $harness::failed failed"
+    exit [expr {$harness::failed == 0 && $harness::passed > 0 ? 0 : 1}]
 }
 
 proc comment {text} {

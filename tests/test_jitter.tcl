@@ -1,30 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
+set harness::tolerance 1e-18
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib jitter.tcl]
-
-proc check {name script expected {tolerance 1e-18}} {
-    if {[catch {uplevel 1 $script} result]} {
-        puts "not ok - $name (error: $result)"
-        return
-    }
-    if {![string is double -strict $result] || abs($result - $expected) > $tolerance} {
-        puts "not ok - $name (got $result, want $expected)"
-    } else {
-        puts "ok - $name"
-    }
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} result]} {
-        if {[string match $pattern $result]} {
-            puts "ok - $name"
-        } else {
-            puts "not ok - $name (wrong error: $result)"
-        }
-    } else {
-        puts "not ok - $name (no error, returned $result)"
-    }
-}
 
 # COMBINATION
 # 1 mV of noise over a slowest edge of 1 V/ns is 1 ps a stage, and sixteen

@@ -1,37 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
+set harness::tolerance 1e-9
 source [file join $root benches lib linearity.tcl]
-
-proc check {name script expected {tolerance 1e-9}} {
-    if {[catch {uplevel 1 $script} result]} {
-        puts "not ok - $name (error: $result)"
-        return
-    }
-    set good [expr {[llength $result] == [llength $expected]}]
-    if {$good} {
-        foreach a $result b $expected {
-            if {![string is double -strict $a] || abs($a - $b) > $tolerance} {
-                set good 0
-            }
-        }
-    }
-    puts [expr {$good ? "ok - $name" : "not ok - $name (got $result, want $expected)"}]
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} result]} {
-        if {[string match $pattern $result]} {
-            puts "ok - $name"
-        } else {
-            puts "not ok - $name (wrong error: $result)"
-        }
-    } else {
-        puts "not ok - $name (no error, returned $result)"
-    }
-}
-
-proc case {name} {
-    return [file join $::root tests cases $name]
-}
 
 proc figure {path name} {
     return [dict get [linearity::figures [linearity::read_histogram $path]] $name]

@@ -1,28 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
 cd $root
 source benches/lib/logic.tcl
-
-proc check {name script expected} {
-    if {[catch {uplevel 1 $script} result]} {
-        puts "not ok - $name (error: $result)"
-    } elseif {$result ne $expected} {
-        puts "not ok - $name (got $result, want $expected)"
-    } else {
-        puts "ok - $name"
-    }
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} result]} {
-        if {[string match $pattern $result]} {
-            puts "ok - $name"
-        } else {
-            puts "not ok - $name (wrong error: $result)"
-        }
-    } else {
-        puts "not ok - $name (no error, returned $result)"
-    }
-}
 
 # The parsers pass the bench's lines on, which would bury the test lines.
 proc quiet {script} {

@@ -1,39 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
+set harness::tolerance 1e-9
 source [file join $root benches lib measure.tcl]
-
-proc check {name script expected {tolerance 1e-9}} {
-    if {[catch {uplevel 1 $script} result]} {
-        puts "not ok - $name (error: $result)"
-        return
-    }
-    set good 1
-    if {[llength $result] != [llength $expected]} {
-        set good 0
-    } else {
-        foreach a $result b $expected {
-            if {[string is double -strict $b]} {
-                if {![string is double -strict $a] || abs($a - $b) > $tolerance} {
-                    set good 0
-                }
-            } elseif {$a ne $b} {
-                set good 0
-            }
-        }
-    }
-    puts [expr {$good ? "ok - $name" : "not ok - $name (got $result, want $expected)"}]
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} result]} {
-        if {[string match $pattern $result]} {
-            puts "ok - $name"
-        } else {
-            puts "not ok - $name (wrong error: $result)"
-        }
-    } else {
-        puts "not ok - $name (no error, returned $result)"
-    }
-}
 
 # CROSSINGS
 # A triangle from 0 V up to 1.8 V over 1 ns and back: mid-rail at 0.5 ns

@@ -1,22 +1,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
 source [file join $root benches lib linearity.tcl]
 source [file join $root benches lib model.tcl]
 
 set binary [file join $root build model code_density]
 set work [file join $root build model tests]
 file mkdir $work
-
-proc report {good name {detail {}}} {
-    if {$good} {
-        puts "ok - $name"
-    } else {
-        puts "not ok - $name[expr {$detail eq {} ? {} : " ($detail)"}]"
-    }
-}
-
-proc case {name} {
-    return [file join $::root tests cases $name]
-}
 
 # MODEL TESTBENCH
 # The package must build in Icarus as well, since the logic bench uses it
