@@ -19,6 +19,10 @@ proc fail {message} {
     exit 1
 }
 
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is missing; install it with 'apt-get install gnuplot-nox' (Debian) and run make plots again"
+}
+
 proc need {path} {
     if {![file readable $path]} {
         fail "$path is missing; run the sign-off first"
