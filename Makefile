@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout layout_png model plots test signoff crossings flow clean
+.PHONY: all rtl synth layout layout_png model plots linearity_long test signoff crossings flow clean
 
 all: rtl synth layout model
 
@@ -36,6 +36,15 @@ doc/dll_core_layout.png: build/layout/dll_core.mag scripts/plot_layout.py
 # The datasheet's curves, from the run folders of a whole sign-off run.
 plots:
 	tclsh scripts/plot_datasheet.tcl
+
+# The model's code density of the worst mismatch draw at 1,000,000 hits a
+# code, and as the reference paper measured it, outside CI. RUNS is the spec
+# folder of a run: a whole sign-off run's by default, or a signoff sim --out
+# folder's spec.
+RUNS := build/signoff/alkeda/spec
+
+linearity_long: build/model/code_density
+	tclsh scripts/linearity_long.tcl $(RUNS)
 
 # Fails when the committed spice/conversion.spice is not the fresh netlist.
 synth: build/synth/conversion.spice
