@@ -43,7 +43,7 @@ DNL and 9.2% INL rms there.
      - +0.37%
      - 0.95%
      - -2.79%
-     - 514 s
+     - 499 s
    * - As the reference paper
      - 70,000
      - 40 to 983
@@ -51,7 +51,7 @@ DNL and 9.2% INL rms there.
      - +1.24%
      - 3.83%
      - -7.98%
-     - 34 s
+     - 36 s
 
 Both DNL figures lie close to the counting floor of one over the square
 root of the hits (0.10% and 0.38%). Taking the floor out of the long run in
