@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
 source [file join $root benches lib linearity.tcl]
 source [file join $root benches lib model.tcl]
 
@@ -6,25 +7,13 @@ set binary [file join $root build model code_density]
 set work [file join $root build model tests]
 file mkdir $work
 
-proc report {good name {detail {}}} {
-    if {$good} {
-        puts "ok - $name"
-    } else {
-        puts "not ok - $name[expr {$detail eq {} ? {} : " ($detail)"}]"
-    }
-}
-
-proc case {name} {
-    return [file join $::root tests cases $name]
-}
-
 # MODEL TESTBENCH
 # The package must build in Icarus as well, since the logic bench uses it
 # there.
 set image [file join $work model_tb.vvp]
 file delete -force $image
 set sources [list [file join $root model alkeda_model_pkg.sv] [file join $root model model_tb.sv]]
-if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} output]} {
+if {[catch {exec iverilog -g2012 -Wall -I [file join $root benches] -o $image {*}$sources 2>@1} output]} {
     report 0 "model testbench compiles in Icarus" [string range $output 0 400]
 } else {
     set status [catch {exec vvp -n $image 2>@1} output]
