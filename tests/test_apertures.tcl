@@ -1,36 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
+set harness::tolerance 1e-15
 source [file join $root benches lib apertures.tcl]
-
-proc check {name script expected {tolerance 1e-15}} {
-    if {[catch {uplevel 1 $script} result]} {
-        puts "not ok - $name (error: $result)"
-        return
-    }
-    if {[llength $expected] != [llength $result]} {
-        puts "not ok - $name (got $result, want $expected)"
-        return
-    }
-    foreach got $result want $expected {
-        if {[string is double -strict $want]} {
-            if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
-                puts "not ok - $name (got $result, want $expected)"
-                return
-            }
-        } elseif {$got ne $want} {
-            puts "not ok - $name (got $result, want $expected)"
-            return
-        }
-    }
-    puts "ok - $name"
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} result]} {
-        puts [expr {[string match $pattern $result] ? "ok - $name" : "not ok - $name (wrong error: $result)"}]
-    } else {
-        puts "not ok - $name (no error, returned $result)"
-    }
-}
 
 # SWEEP
 # Delays from -2 to +2 ps in 1 ps steps: a latch that passes the first
