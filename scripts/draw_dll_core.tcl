@@ -614,6 +614,8 @@ foreach k {0 8 13 14} {
 
 paint_ties
 select top cell
+# Magic's start-up cell has no name, and writeall would try to save it.
+cellname delete "(UNNAMED)"
 writeall force
 puts "dll_core: [format %.1f [expr {$right_column(vss) + 0.5 - $left_edge}]] x [format %.1f [expr {$top_edge - $bottom_edge}]] um, unit pitch [format %.2f $pitch] um"
 quit -noprompt
