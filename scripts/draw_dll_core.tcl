@@ -29,7 +29,6 @@ array set size {
     pump_dn_sw   {nfet 0.42 0.15}
     pump_dn      {nfet 0.42 2.1}
     latch_in2    {nfet 1.68 0.15}
-    tb16_load    {nfet 1.68 0.15}
     ck16_tail    {nfet 1    0.15}
     ck16_reset   {pfet 1.68 0.15}
     ck16_pin_n   {nfet 3.3  0.15}
@@ -559,11 +558,11 @@ via1 $right_column(vdd) $block_sd(vdd)
 column $right_column(vdd) $block_sd(vdd) $sd(vdd)
 
 # TOP EDGE
-# tb16 and tb17 carry the latch inputs that the samplers put on the other
-# taps, as devices hung off their columns under a vss rail that crosses every
-# tb column alike.
+# tb17 ends in the core, so it carries the four latch inputs that the
+# samplers put on the other taps, as devices hung off its column under a vss
+# rail that crosses every tb column alike.
 set load_row [expr {$sd(vdd) + 1.2}]
-set tb_loads {16 {xd16a tb16_load xd16b tb16_load} 17 {xd17a latch_in2 xd17b latch_in2}}
+set tb_loads {17 {xd17a latch_in2 xd17b latch_in2}}
 set load_top $load_row
 set load_pads {}
 set load_pairs {}
@@ -605,7 +604,7 @@ pin vctrl m2 $right_column(vctrl) $gate(vctrl)
 foreach net {enable up_b dn early mon} {
     pin $net m2 [lindex [span $net gate] 2] [gate_y $net]
 }
-for {set k 0} {$k < 16} {incr k} {
+for {set k 0} {$k <= 16} {incr k} {
     pin tb$k m1 [dict get $line([expr {$k + 1}]) tb_column] [expr {$top_edge - 0.1}]
 }
 foreach k {0 8 13 14} {
