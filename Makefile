@@ -22,10 +22,12 @@ build/model/%: $(MODEL_PACKAGES) model/%.sv
 	mkdir -p build/model
 	$(VERILATOR_MODEL) --Mdir build/model/$*.obj -o ../$* --top-module $* $^
 
+MAGIC_BATCH := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout: build/layout/dll_core.mag
 
-build/layout/dll_core.mag: scripts/draw_dll_core.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/draw_dll_core.tcl < /dev/null
+build/layout/dll_core.mag: scripts/draw_dll_core.tcl scripts/draw_lib.tcl
+	$(MAGIC_BATCH) scripts/draw_dll_core.tcl < /dev/null
 
 layout_png: doc/dll_core_layout.png
 

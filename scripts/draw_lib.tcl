@@ -103,14 +103,13 @@ proc device_reach {key {gate top}} {
     return [list $diff [expr {max($pad, ($gc - $ga) / 2.0 + 0.06, 0.16)}] $half]
 }
 
-# Places a device centred on x. The anchor sets y: diff puts the diffusion
-# bottom there, gate_top and gate_bottom the outer edge of the gate pad.
-# Returns {x_right left right gate}, each terminal as {x_center y_low y_high
-# half_width} of its metal pad.
-proc place {instance key x y {gate top} {anchor diff}} {
-    global target
+# Where a device centred on x goes, and its terminals. The anchor sets y:
+# diff puts the diffusion bottom there, gate_top and gate_bottom the outer
+# edge of the gate pad. Returns {name x0 y0 pads}, the pads as {x_right left
+# right gate}, each terminal as {x_center y_low y_high half_width} of its
+# metal pad.
+proc device_frame {key x y {gate top} {anchor diff}} {
     lassign [device_cell $key $gate] name geometry
-    load $target
     set x0 [expr {$x - ([dict get $geometry x1] + [dict get $geometry x2]) / 2.0}]
     lassign [dict get $geometry gate] ga gb gc gd
     switch $anchor {
@@ -118,16 +117,24 @@ proc place {instance key x y {gate top} {anchor diff}} {
         gate_top { set y0 [expr {$y - $gd - 0.03}] }
         gate_bottom { set y0 [expr {$y - $gb + 0.03}] }
     }
-    getcell $name child 0 0 parent [um $x0] [um $y0]
-    identify $instance
-    set result [list [expr {$x0 + [dict get $geometry x2]}]]
+    set pads [list [expr {$x0 + [dict get $geometry x2]}]]
     foreach side {left right gate} {
         lassign [dict get $geometry $side] a b c d
         set grow [expr {$side eq "gate" ? 0.06 : 0.03}]
         set rise [expr {$side eq "gate" ? 0.03 : 0.06}]
-        lappend result [list [expr {$x0 + ($a + $c) / 2.0}] [expr {$y0 + $b - $rise}] [expr {$y0 + $d + $rise}] [expr {($c - $a) / 2.0 + $grow}]]
+        lappend pads [list [expr {$x0 + ($a + $c) / 2.0}] [expr {$y0 + $b - $rise}] [expr {$y0 + $d + $rise}] [expr {($c - $a) / 2.0 + $grow}]]
     }
-    return $result
+    return [list $name $x0 $y0 $pads]
+}
+
+# Places a device in the target cell and returns its pads.
+proc place {instance key x y {gate top} {anchor diff}} {
+    global target
+    lassign [device_frame $key $x $y $gate $anchor] name x0 y0 pads
+    load $target
+    getcell $name child 0 0 parent [um $x0] [um $y0]
+    identify $instance
+    return $pads
 }
 
 # A vertical stub from a pad to a track, with the via on the track.
