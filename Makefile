@@ -24,10 +24,16 @@ build/model/%: $(MODEL_PACKAGES) model/%.sv
 
 MAGIC_BATCH := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/dll_core.mag
+layout: build/layout/dll_core.mag build/layout/sa_latch.mag build/layout/sampler_bank.mag
 
 build/layout/dll_core.mag: scripts/draw_dll_core.tcl scripts/draw_lib.tcl
 	$(MAGIC_BATCH) scripts/draw_dll_core.tcl < /dev/null
+
+# The bank takes its column positions from the core's tb pins and its
+# latch polarities from the schematic, and writes sa_latch on the way.
+build/layout/sa_latch.mag build/layout/sampler_bank.mag &: scripts/draw_sampler_bank.tcl scripts/draw_lib.tcl \
+        build/layout/dll_core.mag spice/sampler_bank.spice
+	$(MAGIC_BATCH) scripts/draw_sampler_bank.tcl < /dev/null
 
 layout_png: doc/dll_core_layout.png
 

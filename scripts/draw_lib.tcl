@@ -185,6 +185,7 @@ proc paint_ties {} {
         rect mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
         rect m1 [expr {$cx - 0.145}] [expr {$cy - 0.145}] [expr {$cx + 0.145}] [expr {$cy + 0.145}]
     }
+    set ties {}
 }
 
 # Width of a pad pair for devices whose two sides share one track: their
