@@ -286,12 +286,11 @@ proc draw_latch {cell shell_mode} {
         foreach x [list [lindex [lindex $pads(q3) 1] 0] [lindex [lindex $pads(b3) 0] 0]] {
             via1 $x $c1_s
         }
-        foreach x [list $lq $lc $lqb] {
+        foreach x [list $lx $lq $lc $lqb $ly] {
             via2 $x $c1_vss
         }
-        foreach x [list $lx $ly] {
-            via2 $x $c3_vdd
-        }
+        link $lx $c1_vss $c1_xy
+        link $ly $c1_vss $c1_xy
         lassign [lindex $pads(tail) 0] x - - half
         rect m1 [expr {$x - $half}] $c1_s [expr {$x + $half}] $c1_vss
         via1 $x $c1_vss
