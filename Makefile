@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout layout_png model plots test signoff crossings flow clean
+.PHONY: all rtl synth layout layout_png bank_png model plots test signoff crossings flow clean
 
 all: rtl synth layout model
 
@@ -40,6 +40,15 @@ layout_png: doc/dll_core_layout.png
 doc/dll_core_layout.png: build/layout/dll_core.mag scripts/plot_layout.py
 	signoff extract signoff/dll_core.toml dll_core
 	$(PYTHON_EXE) scripts/plot_layout.py build/extracted/dll_core.gds $@
+
+# The core with two banks stacked on its tb edge, as the channel has them.
+bank_png: doc/bank_stack_layout.png
+
+doc/bank_stack_layout.png: build/layout/dll_core.mag build/layout/sampler_bank.mag scripts/stack_layout.py scripts/plot_layout.py
+	signoff extract signoff/dll_core.toml dll_core
+	signoff extract signoff/sampler_bank.toml sampler_bank
+	$(PYTHON_EXE) scripts/stack_layout.py build/extracted/dll_core.gds build/extracted/sampler_bank.gds 2 build/extracted/bank_stack.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/extracted/bank_stack.gds $@ 1100
 
 # The datasheet's curves, from the run folders of a whole sign-off run.
 plots:

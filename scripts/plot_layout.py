@@ -4,7 +4,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-window = [float(value) for value in sys.argv[3:7]] if len(sys.argv) > 6 else None
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
+window = [float(value) for value in sys.argv[4:8]] if len(sys.argv) > 7 else None
 
 # LAYERS
 # (layer, datatype, colour): wells, diffusion, poly, local interconnect, metals
@@ -28,4 +29,4 @@ for layer, datatype, colour in layers:
 view.max_hier()
 box = db.DBox(*window) if window else view.cellview(view.active_cellview_index).layout().top_cell().dbbox()
 view.zoom_box(box)
-view.save_image(png, 1600, int(1600 * box.height() / box.width()) + 20)
+view.save_image(png, width, int(width * box.height() / box.width()) + 20)
