@@ -23,7 +23,7 @@ set shield_width 0.14
 set stub_width 0.14
 set rail_width 0.32
 set local_width 0.32
-set q_pitch 0.5
+set q_pitch 0.65
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
@@ -45,6 +45,12 @@ proc via2 {x y} {
 }
 
 # As wide as a via2 pad, so that pads on one link leave no notches.
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.2}] [expr {$x + 0.165}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc link {x y1 y2} {
     rect m3 [expr {$x - 0.165}] $y1 [expr {$x + 0.165}] $y2
 }
@@ -388,14 +394,14 @@ for {set i 0} {$i <= 8} {incr i} {
 }
 
 # y PLAN
-# From the core up: row A's outputs, row A turned over, the tb tracks of
-# row A, the clock spine, the tb tracks of row B, row B and its outputs.
-# Each half has nine run tracks, the last of row B's all vss, between ten
-# shields, so every stub crosses the same tracks.
+# From the core up: row A turned over, the tb tracks of row A, the clock
+# spine, the tb tracks of row B and row B. Each half has nine run tracks,
+# the last of row B's all vss, between ten shields, so every stub crosses
+# the same tracks. The q outputs run over their rows on metal4.
 set height_latch [dict get $latch height]
 set q_tracks 8
-set q_low 0.55
-set row_a [expr {$q_low + ($q_tracks - 1) * $q_pitch + 0.4 + $height_latch}]
+set q_first [expr {($height_latch - ($q_tracks - 1) * $q_pitch) / 2}]
+set row_a [expr {0.4 + $height_latch}]
 set half_tracks 19
 proc half_y {half j} {
     global row_a run_pitch half_tracks
@@ -404,8 +410,7 @@ proc half_y {half j} {
 }
 set spine [expr {[half_y A [expr {$half_tracks - 1}]] + 0.6}]
 set row_b [expr {[half_y B [expr {$half_tracks - 1}]] + 0.2}]
-set q_high [expr {$row_b + $height_latch + 0.5}]
-set top [expr {$q_high + ($q_tracks - 1) * $q_pitch + 0.55}]
+set top [expr {$row_b + $height_latch + 0.4}]
 proc cell_y {row y} {
     global row_a row_b
     return [expr {$row eq "A" ? $row_a - $y : $row_b + $y}]
@@ -539,8 +544,9 @@ foreach half {A B} {
 }
 
 # q OUTPUTS
-# Each q leaves at the right edge on a full-width track, and its metal3
-# stub crosses all tracks of its row.
+# Each q leaves at the right edge on a full-width metal4 track over its
+# row, which every latch's metal3 links cross alike. The fill ends on a bar
+# at the left edge that drops to the row's vss rail.
 foreach row {A B} {
     set order {}
     foreach entry $latches {
@@ -548,23 +554,26 @@ foreach row {A B} {
             lappend order $entry
         }
     }
-    set order [lsort -integer -index 2 $order]
     set tracks {}
     for {set j 0} {$j < $q_tracks} {incr j} {
-        lappend tracks [expr {$row eq "A" ? $q_low + ($q_tracks - 1 - $j) * $q_pitch : $q_high + $j * $q_pitch}]
+        lappend tracks [cell_y $row [expr {$q_first + $j * $q_pitch}]]
     }
-    foreach entry $order y $tracks {
+    foreach entry [lsort -integer -index 2 $order] y $tracks {
         lassign $entry k - gap mirrored
         set x [expr {[column_x $gap] + ($mirrored ? 6.45 - [dict get $link_x q] : [dict get $link_x q])}]
-        set far [expr {$row eq "A" ? [lindex $tracks end] - 0.165 : [lindex $tracks end] + 0.165}]
-        link $x [cell_y $row $height_latch] $far
-        via2 $x $y
-        span $y $x $x_right $rail_width
-        fill $y $x_left [expr {$x - 0.5}] $rail_width
-        pin q$k m2 [expr {$x_right - 0.2}] $y
+        via3 $x $y
+        rect m4 [expr {$x - 0.165}] [expr {$y - 0.16}] $x_right [expr {$y + 0.16}]
+        rect m4 $x_left [expr {$y - 0.16}] [expr {$x - 0.5}] [expr {$y + 0.16}]
+        pin q$k m4 [expr {$x_right - 0.2}] $y
     }
-    bar [expr {$x_left + 0.16}] [expr {min([lindex $tracks 0], [lindex $tracks end]) - 0.2}] \
-        [expr {max([lindex $tracks 0], [lindex $tracks end]) + 0.2}]
+    set low [expr {min([lindex $tracks 0], [lindex $tracks end], [cell_y $row [dict get $latch c1_vss]]) - 0.16}]
+    set high [expr {max([lindex $tracks 0], [lindex $tracks end], [cell_y $row [dict get $latch c1_vss]]) + 0.16}]
+    rect m4 $x_left $low [expr {$x_left + 0.33}] $high
+    set x [expr {$x_left + 0.165}]
+    set y [cell_y $row [dict get $latch c1_vss]]
+    via2 $x $y
+    via3 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
 # COLUMNS AND EDGE STRAPS
