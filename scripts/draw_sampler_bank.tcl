@@ -167,7 +167,7 @@ proc draw_latch {cell shell_mode} {
         }
     }
     if {!$shell} {
-        rect nwell 0.55 [expr {$y3 - 0.2}] [expr {$width - 0.55}] [expr {$c4_vdd + 0.25}]
+        rect nwell 0.55 [expr {$y3 - 0.2}] [expr {$width - 0.55}] [expr {$c4_q + 0.45}]
     }
 
     # channel 0: output gates of row 1
@@ -315,7 +315,7 @@ proc draw_latch {cell shell_mode} {
         pin vss m2 [expr {$width / 2}] $c1_vss
     }
     set latch [dict create height $height y1 $y1 c1_vss $c1_vss c3_vdd $c3_vdd c4_vdd $c4_vdd \
-        well_low [expr {$y3 - 0.2}] well_high [expr {$c4_vdd + 0.25}]]
+        well_low [expr {$y3 - 0.2}] well_high [expr {$c4_q + 0.45}]]
 }
 
 draw_latch sa_latch 0
