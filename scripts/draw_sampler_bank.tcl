@@ -14,6 +14,7 @@ array set size {
 # PITCHES AND TRACKS (um)
 # Device slots are measured from the left column of a gap. The outer two
 # hold the latch inputs, so every tb stub lands 1.115 um from a column.
+set gap_width 6.45 ;# the core's tb pitch
 set slot {1.115 2.185 3.225 4.265 5.335}
 set channel_pitch 0.5
 set link_pitch 0.63
@@ -62,6 +63,16 @@ proc strap {low high} {
     rect m1 [expr {$x - $half}] $top [expr {$x + $half}] $bottom
 }
 
+# Pads of a latch device, kept as {left right gate} in the caller's array.
+proc terminal {name side} {
+    upvar 1 pads pads
+    return [lindex $pads($name) [lsearch {left right gate} $side]]
+}
+
+proc x_of {pad} {
+    return [lindex $pad 0]
+}
+
 # Lowest and highest end of a device's source and drain pads, with the
 # gate pad's outer edge at 0.
 proc pad_ends {key gate} {
@@ -101,7 +112,7 @@ proc latch_device {instance key index gate y} {
 }
 
 proc draw_latch {cell shell_mode} {
-    global target shell slot link_x channel_pitch latch
+    global target shell slot link_x channel_pitch latch gap_width
     set target $cell
     set shell $shell_mode
     load $cell
@@ -112,7 +123,7 @@ proc draw_latch {cell shell_mode} {
     set ln [dict get $link_x n]
     set lqb [dict get $link_x qb]
     set ly [dict get $link_x y]
-    set width 6.45
+    set width $gap_width
 
     # row 1
     set c0_q 0.35
@@ -171,62 +182,61 @@ proc draw_latch {cell shell_mode} {
     }
 
     # channel 0: output gates of row 1
-    foreach {name net track} [list q3 qb $c0_qb b3 q $c0_q] {
-        stub [lindex $pads($name) 2] $track
-    }
-    track $c0_q $lq [lindex [lindex $pads(b3) 2] 0] $::local_width
-    track $c0_qb [lindex [lindex $pads(q3) 2] 0] $lqb $::local_width
+    stub [terminal q3 gate] $c0_qb
+    stub [terminal b3 gate] $c0_q
+    track $c0_q $lq [x_of [terminal b3 gate]] $::local_width
+    track $c0_qb [x_of [terminal q3 gate]] $lqb $::local_width
     via2 $lq $c0_q
     via2 $lqb $c0_qb
 
     # channel 1: sources and drains of rows 1 and 2
-    foreach name {inp tail inn} side {1 0 0} {
-        stub [lindex $pads($name) $side] $c1_s
+    foreach {name side} {inp right tail left inn left} {
+        stub [terminal $name $side] $c1_s
     }
-    track $c1_s [lindex [lindex $pads(inp) 1] 0] [lindex [lindex $pads(inn) 0] 0] $::local_width
-    stub [lindex $pads(q3) 0] $c1_qq
-    stub [lindex $pads(b3) 1] $c1_qq
+    track $c1_s [x_of [terminal inp right]] [x_of [terminal inn left]] $::local_width
+    stub [terminal q3 left] $c1_qq
+    stub [terminal b3 right] $c1_qq
     via2 $lq $c1_qq
     via2 $lqb $c1_qq
-    strap [lindex $pads(inp) 0] [lindex $pads(nx) 0]
-    strap [lindex $pads(inn) 1] [lindex $pads(ny) 1]
-    strap [lindex $pads(q3) 1] [lindex $pads(q4) 1]
-    strap [lindex $pads(b3) 0] [lindex $pads(b4) 0]
-    set p_x [lindex [lindex $pads(inp) 0] 0]
-    set n_x [lindex [lindex $pads(inn) 1] 0]
+    strap [terminal inp left] [terminal nx left]
+    strap [terminal inn right] [terminal ny right]
+    strap [terminal q3 right] [terminal q4 right]
+    strap [terminal b3 left] [terminal b4 left]
+    set p_x [x_of [terminal inp left]]
+    set n_x [x_of [terminal inn right]]
     via1 $p_x $c1_pn
     via1 $n_x $c1_pn
     track $c1_pn $p_x $lp $::local_width
     track $c1_pn $ln $n_x $::local_width
     via2 $lp $c1_pn
     via2 $ln $c1_pn
-    stub [lindex $pads(tail) 1] $c1_vss
-    stub [lindex $pads(q4) 0] $c1_vss
-    stub [lindex $pads(b4) 1] $c1_vss
+    stub [terminal tail right] $c1_vss
+    stub [terminal q4 left] $c1_vss
+    stub [terminal b4 right] $c1_vss
     stub $tap_pad $c1_vss
     track $c1_vss 0 $width $::rail_width
-    stub [lindex $pads(nx) 1] $c1_xy
-    stub [lindex $pads(ny) 0] $c1_xy
+    stub [terminal nx right] $c1_xy
+    stub [terminal ny left] $c1_xy
     via2 $lx $c1_xy
     via2 $ly $c1_xy
 
     # channel 2: gates of rows 2 and 3
     foreach {low high net} {nx px y  q4 q1 x  b4 b1 y  ny py x} {
-        strap [lindex $pads($low) 2] [lindex $pads($high) 2]
-        via1 [lindex [lindex $pads($low) 2] 0] [set c2_$net]
+        strap [terminal $low gate] [terminal $high gate]
+        via1 [x_of [terminal $low gate]] [set c2_$net]
     }
-    track $c2_x $lx [lindex [lindex $pads(ny) 2] 0] $::local_width
-    track $c2_y [lindex [lindex $pads(nx) 2] 0] $ly $::local_width
+    track $c2_x $lx [x_of [terminal ny gate]] $::local_width
+    track $c2_y [x_of [terminal nx gate]] $ly $::local_width
     via2 $lx $c2_x
     via2 $ly $c2_y
-    stub [lindex $pads(rp) 2] $c2_clk
+    stub [terminal rp gate] $c2_clk
     via2 $lc $c2_clk
 
     # channel 3: sources and drains of rows 3 and 4
     foreach {low high net} {px rx {vdd x}  q1 q2 {q vdd}  b1 b2 {vdd qb}  py ry {y vdd}} {
-        foreach side {0 1} strap_net $net {
-            strap [lindex $pads($low) $side] [lindex $pads($high) $side]
-            set strap_x [lindex [lindex $pads($low) $side] 0]
+        foreach side {left right} strap_net $net {
+            strap [terminal $low $side] [terminal $high $side]
+            set strap_x [x_of [terminal $low $side]]
             if {$strap_net eq "vdd"} {
                 via1 $strap_x $c3_vdd
             } else {
@@ -235,42 +245,42 @@ proc draw_latch {cell shell_mode} {
             }
         }
     }
-    strap [lindex $pads(rp) 1] [lindex $pads(rn) 1]
-    via1 [lindex [lindex $pads(rp) 1] 0] $c3_vdd
+    strap [terminal rp right] [terminal rn right]
+    via1 [x_of [terminal rp right]] $c3_vdd
     track $c3_vdd 0 $width $::rail_width
     # p lands a row below n, so its track and link are drawn as long as
     # those of n to keep the two inner nodes alike.
-    set reset_x [lindex [lindex $pads(rp) 0] 0]
-    stub [lindex $pads(rp) 0] $c3_p
+    set reset_x [x_of [terminal rp left]]
+    stub [terminal rp left] $c3_p
     track $c3_p [expr {2 * $reset_x - $ln}] $reset_x $::local_width
     via2 $lp $c3_p
-    stub [lindex $pads(rn) 0] $c3_land
+    stub [terminal rn left] $c3_land
     track $c3_land $reset_x $ln $::local_width
     via2 $ln $c3_land
 
     # channel 4: gates of row 4, and the nwell ties
     foreach name {rx rn ry} {
-        stub [lindex $pads($name) 2] $c4_clk
+        stub [terminal $name gate] $c4_clk
     }
-    track $c4_clk [lindex [lindex $pads(rx) 2] 0] [lindex [lindex $pads(ry) 2] 0] $::local_width
+    track $c4_clk [x_of [terminal rx gate]] [x_of [terminal ry gate]] $::local_width
     via2 $lc $c4_clk
-    stub [lindex $pads(q2) 2] $c4_qb
-    track $c4_qb [lindex [lindex $pads(q2) 2] 0] $lqb $::local_width
+    stub [terminal q2 gate] $c4_qb
+    track $c4_qb [x_of [terminal q2 gate]] $lqb $::local_width
     via2 $lqb $c4_qb
-    stub [lindex $pads(b2) 2] $c4_q
-    track $c4_q $lq [lindex [lindex $pads(b2) 2] 0] $::local_width
+    stub [terminal b2 gate] $c4_q
+    track $c4_q $lq [x_of [terminal b2 gate]] $::local_width
     via2 $lq $c4_q
     track $c4_vdd 0 $width $::rail_width
 
     # Input and clock gates reach the cell's lower edge, where the tb and
     # clock stubs of the bank meet them.
     foreach name {inp tail inn} {
-        lassign [lindex $pads($name) 2] x low
+        lassign [terminal $name gate] x low
         rect m1 [expr {$x - $::stub_width / 2}] 0 [expr {$x + $::stub_width / 2}] $low
     }
 
     # clock onto the tail gate
-    lassign [lindex $pads(tail) 2] tail_x tail_low
+    lassign [terminal tail gate] tail_x tail_low
     set clock_via [expr {$tail_low + 0.075}]
     via1 $tail_x $clock_via
     via2 $tail_x $clock_via
@@ -289,7 +299,7 @@ proc draw_latch {cell shell_mode} {
         foreach x [list $p_x $n_x] {
             via1 $x $c1_vss
         }
-        foreach x [list [lindex [lindex $pads(q3) 1] 0] [lindex [lindex $pads(b3) 0] 0]] {
+        foreach x [list [x_of [terminal q3 right]] [x_of [terminal b3 left]]] {
             via1 $x $c1_s
         }
         foreach x [list $lx $lq $lc $lqb $ly] {
@@ -297,14 +307,14 @@ proc draw_latch {cell shell_mode} {
         }
         link $lx $c1_vss $c1_xy
         link $ly $c1_vss $c1_xy
-        lassign [lindex $pads(tail) 0] x - - half
+        lassign [terminal tail left] x - - half
         rect m1 [expr {$x - $half}] $c1_s [expr {$x + $half}] $c1_vss
         via1 $x $c1_vss
     }
     paint_ties
     if {!$shell} {
         foreach name {inp inn} {
-            lassign [lindex $pads($name) 2] x low
+            lassign [terminal $name gate] x low
             pin $name m1 $x [expr {$low / 2}]
         }
         pin clk m2 $tail_x $c4_clk
@@ -320,8 +330,7 @@ proc draw_latch {cell shell_mode} {
 
 draw_latch sa_latch 0
 draw_latch sa_latch_shell 1
-puts "sa_latch: 6.45 x [format %.2f [dict get $latch height]] um"
-
+puts "sa_latch: $gap_width x [format %.2f [dict get $latch height]] um"
 
 # BANK
 # The bank shares the core's x: the tb columns stand where the core's tb
@@ -340,12 +349,17 @@ for {set k 0} {$k <= 16} {incr k} {
         error "the core's tb$k pin is missing or off its pitch"
     }
 }
-if {abs($pitch - 6.45) > 0.003} {
-    error "the core's tb pitch is $pitch um, and the latch is drawn for 6.45 um"
+if {abs($pitch - $gap_width) > 0.003} {
+    error "the core's tb pitch is $pitch um, and the latch is drawn for $gap_width um"
 }
 proc column_x {k} {
     global column pitch
     return [expr {$column(0) + $k * $pitch}]
+}
+
+proc slot_x {gap index} {
+    global slot
+    return [expr {[column_x $gap] + [lindex $slot $index]}]
 }
 
 # Latch k reads tb k and tb k+8. Pair i (latches i and i+8) sits on column
@@ -385,12 +399,14 @@ set occupied(A,12) dummy
 set runs {}
 for {set i 0} {$i <= 8} {incr i} {
     set row [expr {$i % 2 ? "B" : "A"}]
+    set left_gap [expr {$i + 3}]
+    set right_gap [expr {$i + 4}]
     if {$i < 8} {
-        lappend runs [list tb$i $row [expr {[column_x $i] - 0.35}] [expr {[column_x [expr {$i + 4}]] + [lindex $slot 0] + 0.35}] \
-            [list [expr {[column_x [expr {$i + 3}]] + [lindex $slot 0]}] [expr {[column_x [expr {$i + 4}]] + [lindex $slot 0]}]]]
+        set stubs [list [slot_x $left_gap 0] [slot_x $right_gap 0]]
+        lappend runs [list tb$i $row [expr {[column_x $i] - 0.35}] [expr {[lindex $stubs 1] + 0.35}] $stubs]
     }
-    lappend runs [list tb[expr {$i + 8}] $row [expr {[column_x [expr {$i + 3}]] + [lindex $slot 4] - 0.35}] [expr {[column_x [expr {$i + 8}]] + 0.35}] \
-        [list [expr {[column_x [expr {$i + 3}]] + [lindex $slot 4]}] [expr {[column_x [expr {$i + 4}]] + [lindex $slot 4]}]]]
+    set stubs [list [slot_x $left_gap 4] [slot_x $right_gap 4]]
+    lappend runs [list tb[expr {$i + 8}] $row [expr {[lindex $stubs 0] - 0.35}] [expr {[column_x [expr {$i + 8}]] + 0.35}] $stubs]
 }
 
 # y PLAN
@@ -445,7 +461,7 @@ foreach row {A B} {
         [expr {[column_x 16] + 5.9}] [cell_y $row [dict get $latch well_high]]
 }
 foreach gap {11 12} instance {xd16a xd16b} {
-    place $instance tb16_load [expr {[column_x $gap] + [lindex $slot 4]}] [cell_y A [dict get $latch y1]] top gate_top
+    place $instance tb16_load [slot_x $gap 4] [cell_y A [dict get $latch y1]] top gate_top
 }
 
 # FULL-WIDTH TRACKS
@@ -454,9 +470,6 @@ foreach gap {11 12} instance {xd16a xd16b} {
 # and the bar meets the edge's vss column.
 proc span {y x1 x2 width} {
     rect m2 $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
-}
-proc fill {y x1 x2 width} {
-    span $y $x1 $x2 $width
 }
 proc bar {x y1 y2} {
     global vss_left vss_right
@@ -489,13 +502,13 @@ foreach run $runs {
     incr run_index($row)
     dict set run_track $net $y
     span $y $x1 $x2 $run_width
-    fill $y $x_left [expr {$x1 - 0.3}] $run_width
-    fill $y [expr {$x2 + 0.3}] $x_right $run_width
+    span $y $x_left [expr {$x1 - 0.3}] $run_width
+    span $y [expr {$x2 + 0.3}] $x_right $run_width
 }
-fill [half_y B [expr {2 * $run_index(B) + 1}]] $x_left $x_right $run_width
+span [half_y B [expr {2 * $run_index(B) + 1}]] $x_left $x_right $run_width
 foreach half {A B} {
     for {set j 0} {$j < $half_tracks} {incr j 2} {
-        fill [half_y $half $j] $x_left $x_right $shield_width
+        span [half_y $half $j] $x_left $x_right $shield_width
     }
 }
 set field_low [expr {[half_y A 0] - 0.1}]
@@ -517,7 +530,7 @@ foreach half {A B} {
     set end [expr {$half eq "A" ? $inner + 0.16 : $inner - 0.16}]
     for {set gap -1} {$gap <= 16} {incr gap} {
         foreach index {0 2 4} {
-            set x [expr {[column_x $gap] + [lindex $slot $index]}]
+            set x [slot_x $gap $index]
             set net vss
             if {[info exists occupied($half,$gap)]} {
                 if {$index == 2 && $occupied($half,$gap) ne "dummy"} {
@@ -560,7 +573,7 @@ foreach row {A B} {
     }
     foreach entry [lsort -integer -index 2 $order] y $tracks {
         lassign $entry k - gap mirrored
-        set x [expr {[column_x $gap] + ($mirrored ? 6.45 - [dict get $link_x q] : [dict get $link_x q])}]
+        set x [expr {[column_x $gap] + ($mirrored ? $gap_width - [dict get $link_x q] : [dict get $link_x q])}]
         via3 $x $y
         rect m4 [expr {$x - 0.165}] [expr {$y - 0.16}] $x_right [expr {$y + 0.16}]
         rect m4 $x_left [expr {$y - 0.16}] [expr {$x - 0.5}] [expr {$y + 0.16}]
@@ -596,5 +609,5 @@ select top cell
 # Magic's start-up cell has no name, and writeall would try to save it.
 cellname delete "(UNNAMED)"
 writeall force
-puts "sampler_bank: [format %.1f [expr {$x_right - $x_left}]] x [format %.1f $top] um, latch 6.45 x [format %.2f $height_latch] um"
+puts "sampler_bank: [format %.1f [expr {$x_right - $x_left}]] x [format %.1f $top] um, latch $gap_width x [format %.2f $height_latch] um"
 quit -noprompt
