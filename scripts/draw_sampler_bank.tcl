@@ -523,7 +523,8 @@ pin clk m2 [column_x 8] $spine
 # STUBS
 # Every gap has the same three stubs in each half, across all of that
 # half's tracks: the two inputs and the clock. Those without a latch are
-# vss, on the shield next to the spine.
+# vss, on the shield next to the spine. Where both rows hold a latch, their
+# clock stubs meet on the spine, so either via alone feeds both.
 foreach half {A B} {
     set inner [half_y $half [expr {$half eq "A" ? $half_tracks - 1 : 0}]]
     set edge [cell_y $half 0]
