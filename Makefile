@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout layout_png model plots linearity_long test signoff crossings flow clean
+.PHONY: all rtl synth layout layout_png bank_png model plots linearity_long test signoff crossings flow clean
 
 all: rtl synth layout model
 
@@ -22,16 +22,33 @@ build/model/%: $(MODEL_PACKAGES) model/%.sv
 	mkdir -p build/model
 	$(VERILATOR_MODEL) --Mdir build/model/$*.obj -o ../$* --top-module $* $^
 
-layout: build/layout/dll_core.mag
+MAGIC_BATCH := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/dll_core.mag: scripts/draw_dll_core.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/draw_dll_core.tcl < /dev/null
+layout: build/layout/dll_core.mag build/layout/sa_latch.mag build/layout/sampler_bank.mag
+
+build/layout/dll_core.mag: scripts/draw_dll_core.tcl scripts/draw_lib.tcl
+	$(MAGIC_BATCH) scripts/draw_dll_core.tcl < /dev/null
+
+# The bank takes its column positions from the core's tb pins and its
+# latch polarities from the schematic, and writes sa_latch on the way.
+build/layout/sa_latch.mag build/layout/sampler_bank.mag &: scripts/draw_sampler_bank.tcl scripts/draw_lib.tcl \
+        build/layout/dll_core.mag spice/sampler_bank.spice
+	$(MAGIC_BATCH) scripts/draw_sampler_bank.tcl < /dev/null
 
 layout_png: doc/dll_core_layout.png
 
 doc/dll_core_layout.png: build/layout/dll_core.mag scripts/plot_layout.py
 	signoff extract signoff/dll_core.toml dll_core
 	$(PYTHON_EXE) scripts/plot_layout.py build/extracted/dll_core.gds $@
+
+# The core with two banks stacked on its tb edge, as the channel has them.
+bank_png: doc/bank_stack_layout.png
+
+doc/bank_stack_layout.png: build/layout/dll_core.mag build/layout/sampler_bank.mag scripts/stack_layout.py scripts/plot_layout.py
+	signoff extract signoff/dll_core.toml dll_core
+	signoff extract signoff/sampler_bank.toml sampler_bank
+	$(PYTHON_EXE) scripts/stack_layout.py build/extracted/dll_core.gds build/extracted/sampler_bank.gds 2 build/extracted/bank_stack.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/extracted/bank_stack.gds $@ 1100
 
 # The datasheet's curves, from the run folders of a whole sign-off run.
 plots:
