@@ -413,6 +413,57 @@ Harmonic start not restarted on the extracted core
    ss and ff (796.5, 692.5 and 768.4 ns) and harmonic at tt (one restart,
    lock in 672.5 ns), extracted.
 
+Sampler banks
+-------------
+
+p and n unequal in the first latch
+   In the first drawn latch the inner node n landed one track row higher
+   than p, and their capacitances differed by 12%. p's track and link are
+   now drawn as long as n's, which brings the two within 2%.
+   Run: signoff extract signoff/sampler_bank.toml sa_latch, summed with
+   benches/lib/capacitance.tcl (not kept).
+
+Vias too close at the bank's edges
+   The vias that tie the metal-only shells to vss came 0.12 um apart, and
+   vias on neighbouring tracks at the same x collided where the tb field
+   ends. The shell ties moved to other tracks, and the fill and shield
+   tracks now end on metal2 bars. Via2 pads also left notches on 0.3 um
+   metal3 links, which are now as wide as the pads.
+   Run: signoff run signoff/sampler_bank.toml --only drc.
+
+Wells of stacked banks too close
+   Two banks stacked one on the other left their nwells 0.9 um apart at the
+   seam. The latch's well now ends 0.45 um past its ties.
+   Run: DRC of a core with two banks stacked, in a scratch configuration
+   (not kept).
+
+A wider tb16 dummy shorted vdd to vss
+   With the dummies five times wider, as the planted fault makes them, the
+   dummy's diffusion met shell metal that was tied to vdd. Every shell
+   piece, x and y included, is now tied to vss, so a resized dummy meets
+   only vss metal and the fault still passes DRC and LVS.
+   Run: signoff run signoff/sampler_bank.toml --only drc,lvs with the patch
+   applied to a copy.
+
+Planted clock fault that LVS did not see
+   The first missing clock via was in a gap where both rows hold a latch,
+   and their clock stubs meet on the spine from either side, so the latch
+   kept its clock. The fault now removes the spine via of latch 15's stub
+   in gap 11, where only one row holds a latch, and LVS reports the clock
+   one nfet gate and four pfet gates short.
+   Run: signoff run signoff/sampler_bank.toml --only lvs with the patch
+   applied to a copy.
+
+Bank wiring on every tb net
+   Each bank puts 15.2 fF of wiring on every tb net (shields, crossings and
+   the input devices' coupling), after the runs and stubs went to minimum
+   metal width (0.75 fF less a net) and the q outputs moved to metal4 over
+   their rows (1.45 fF less a net and a bank 8 um shorter). At 250 MHz the
+   two banks' wiring on 17 nets costs about 0.42 mW by hand, close to the
+   margin of the active power row.
+   Run: signoff extract of sampler_bank and dll_core, summed with
+   benches/lib/capacitance.tcl (not kept).
+
 Control logic
 -------------
 
