@@ -22,6 +22,7 @@ set run_pitch 0.4
 set run_width 0.14
 set shield_width 0.14
 set stub_width 0.14
+set column_width 0.14 ;# the core's columns are 0.26
 set rail_width 0.32
 set local_width 0.32
 set q_pitch 0.65
@@ -592,7 +593,7 @@ foreach row {A B} {
 
 # COLUMNS AND EDGE STRAPS
 for {set k 0} {$k <= 16} {incr k} {
-    column [column_x $k] 0 $top
+    rect m1 [expr {[column_x $k] - $column_width / 2}] 0 [expr {[column_x $k] + $column_width / 2}] $top
     via1 [column_x $k] [dict get $run_track tb$k]
     pin tb$k m1 [column_x $k] 0.2
 }
