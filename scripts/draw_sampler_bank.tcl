@@ -410,16 +410,31 @@ for {set i 0} {$i <= 8} {incr i} {
     lappend runs [list tb[expr {$i + 8}] $row [expr {[lindex $stubs 0] - 0.35}] [expr {[column_x [expr {$i + 8}]] + 0.35}] $stubs]
 }
 
+# Runs that do not overlap share a track, with vss fill between them, so a
+# half needs only as many run tracks as it has runs over any one column.
+set fill_length 0.5
+set lane_count 0
+foreach run [lsort -real -index 2 $runs] {
+    lassign $run net row x1
+    set lane 0
+    while {[info exists lane_end($row,$lane)] && $lane_end($row,$lane) + 0.6 + $fill_length > $x1} {
+        incr lane
+    }
+    set lane_end($row,$lane) [lindex $run 3]
+    dict set lane_of $net $lane
+    set lane_count [expr {max($lane_count, $lane + 1)}]
+}
+
 # y PLAN
 # From the core up: row A turned over, the tb tracks of row A, the clock
-# spine, the tb tracks of row B and row B. Each half has nine run tracks,
-# the last of row B's all vss, between ten shields, so every stub crosses
-# the same tracks. The q outputs run over their rows on metal4.
+# spine, the tb tracks of row B and row B. Each half has the same run
+# tracks between shields, so every stub crosses the same tracks. The q
+# outputs run over their rows on metal4.
 set height_latch [dict get $latch height]
 set q_tracks 8
 set q_first [expr {($height_latch - ($q_tracks - 1) * $q_pitch) / 2}]
 set row_a [expr {0.4 + $height_latch}]
-set half_tracks 19
+set half_tracks [expr {2 * $lane_count + 1}]
 proc half_y {half j} {
     global row_a run_pitch half_tracks
     set base [expr {$half eq "A" ? $row_a + 0.2 : $row_a + 0.2 + ($half_tracks - 1) * $run_pitch + 1.2}]
@@ -494,19 +509,24 @@ foreach row {A B} {
 }
 
 # tb tracks
-set run_index(A) 0
-set run_index(B) 0
 set run_track [dict create]
-foreach run $runs {
-    lassign $run net row x1 x2 vias
-    set y [half_y $row [expr {2 * $run_index($row) + 1}]]
-    incr run_index($row)
-    dict set run_track $net $y
-    span $y $x1 $x2 $run_width
-    span $y $x_left [expr {$x1 - 0.3}] $run_width
-    span $y [expr {$x2 + 0.3}] $x_right $run_width
+foreach half {A B} {
+    for {set lane 0} {$lane < $lane_count} {incr lane} {
+        set y [half_y $half [expr {2 * $lane + 1}]]
+        set fill_start $x_left
+        foreach run [lsort -real -index 2 $runs] {
+            lassign $run net row x1 x2
+            if {$row ne $half || [dict get $lane_of $net] != $lane} {
+                continue
+            }
+            dict set run_track $net $y
+            span $y $x1 $x2 $run_width
+            span $y $fill_start [expr {$x1 - 0.3}] $run_width
+            set fill_start [expr {$x2 + 0.3}]
+        }
+        span $y $fill_start $x_right $run_width
+    }
 }
-span [half_y B [expr {2 * $run_index(B) + 1}]] $x_left $x_right $run_width
 foreach half {A B} {
     for {set j 0} {$j < $half_tracks} {incr j 2} {
         span [half_y $half $j] $x_left $x_right $shield_width
