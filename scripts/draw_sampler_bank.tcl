@@ -396,7 +396,8 @@ set occupied(A,12) dummy
 
 # Runs: the left net of pair i runs from its column to the right latch's
 # left slot, the right net from the left latch's right slot to its column.
-# Both are the same length, mirrored, and end 0.35 um past their last via.
+# Both are the same length, mirrored, and end flush with their last via's
+# pad.
 set runs {}
 for {set i 0} {$i <= 8} {incr i} {
     set row [expr {$i % 2 ? "B" : "A"}]
@@ -404,10 +405,10 @@ for {set i 0} {$i <= 8} {incr i} {
     set right_gap [expr {$i + 4}]
     if {$i < 8} {
         set stubs [list [slot_x $left_gap 0] [slot_x $right_gap 0]]
-        lappend runs [list tb$i $row [expr {[column_x $i] - 0.35}] [expr {[lindex $stubs 1] + 0.35}] $stubs]
+        lappend runs [list tb$i $row [expr {[column_x $i] - 0.16}] [expr {[lindex $stubs 1] + 0.16}] $stubs]
     }
     set stubs [list [slot_x $left_gap 4] [slot_x $right_gap 4]]
-    lappend runs [list tb[expr {$i + 8}] $row [expr {[lindex $stubs 0] - 0.35}] [expr {[column_x [expr {$i + 8}]] + 0.35}] $stubs]
+    lappend runs [list tb[expr {$i + 8}] $row [expr {[lindex $stubs 0] - 0.16}] [expr {[column_x [expr {$i + 8}]] + 0.16}] $stubs]
 }
 
 # Runs that do not overlap share a track, with vss fill between them, so a
@@ -542,14 +543,16 @@ span $spine [expr {$x_left + 0.8}] [expr {$x_right - 0.8}] $rail_width
 pin clk m2 [column_x 8] $spine
 
 # STUBS
-# Every gap has the same three stubs in each half, across all of that
-# half's tracks: the two inputs and the clock. Those without a latch are
-# vss, on the shield next to the spine. Where both rows hold a latch, their
-# clock stubs meet on the spine, so either via alone feeds both.
+# Every gap has the same three stubs in each half: the two inputs, which
+# end on the run track farthest from the row, and the clock. Those without
+# a latch are vss, on the shield just short of that track. Where both rows
+# hold a latch, their clock stubs meet on the spine, so either via alone
+# feeds both.
 foreach half {A B} {
-    set inner [half_y $half [expr {$half eq "A" ? $half_tracks - 1 : 0}]]
+    set far [half_y $half [expr {$half eq "A" ? $half_tracks - 2 : 1}]]
+    set inner [half_y $half [expr {$half eq "A" ? $half_tracks - 3 : 2}]]
     set edge [cell_y $half 0]
-    set end [expr {$half eq "A" ? $inner + 0.16 : $inner - 0.16}]
+    set end [expr {$half eq "A" ? $far + 0.16 : $far - 0.16}]
     for {set gap -1} {$gap <= 16} {incr gap} {
         foreach index {0 2 4} {
             set x [slot_x $gap $index]
