@@ -18,7 +18,7 @@ set gap_width 6.45 ;# the core's tb pitch
 set slot {1.115 2.185 3.225 4.265 5.335}
 set channel_pitch 0.5
 set link_pitch 0.63
-set run_pitch 0.4
+set run_pitch 0.6
 set run_width 0.14
 set shield_width 0.14
 set stub_width 0.14
