@@ -418,12 +418,15 @@ set lane_count 0
 foreach run [lsort -real -index 2 $runs] {
     lassign $run net row x1
     set lane 0
-    while {[info exists lane_end($row,$lane)] && $lane_end($row,$lane) + 0.6 + $fill_length > $x1} {
+    while {[info exists lane_end($row,$lane)] && $lane_end($row,$lane) + 0.3 + $fill_length + 0.3 > $x1} {
         incr lane
     }
     set lane_end($row,$lane) [lindex $run 3]
     dict set lane_of $net $lane
     set lane_count [expr {max($lane_count, $lane + 1)}]
+}
+if {[dict get $lane_of tb16] != [dict get $lane_of tb0]} {
+    error "tb16's run is not on tb0's track"
 }
 
 # y PLAN
@@ -550,7 +553,7 @@ pin clk m2 [column_x 8] $spine
 # feeds both.
 foreach half {A B} {
     set far [half_y $half [expr {$half eq "A" ? $half_tracks - 2 : 1}]]
-    set inner [half_y $half [expr {$half eq "A" ? $half_tracks - 3 : 2}]]
+    set tie [half_y $half [expr {$half eq "A" ? $half_tracks - 3 : 2}]]
     set edge [cell_y $half 0]
     set end [expr {$half eq "A" ? $far + 0.16 : $far - 0.16}]
     for {set gap -1} {$gap <= 16} {incr gap} {
@@ -572,7 +575,7 @@ foreach half {A B} {
                 set reach [expr {$half eq "A" ? $spine + 0.16 : $spine - 0.16}]
                 via1 $x $spine
             } elseif {$net eq "vss"} {
-                via1 $x $inner
+                via1 $x $tie
             } else {
                 via1 $x [dict get $run_track $net]
             }
