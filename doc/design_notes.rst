@@ -454,15 +454,32 @@ Planted clock fault that LVS did not see
    Run: signoff run signoff/sampler_bank.toml --only lvs with the patch
    applied to a copy.
 
-Bank wiring on every tb net
-   Each bank puts 15.2 fF of wiring on every tb net (shields, crossings and
-   the input devices' coupling), after the runs and stubs went to minimum
-   metal width (0.75 fF less a net) and the q outputs moved to metal4 over
-   their rows (1.45 fF less a net and a bank 8 um shorter). At 250 MHz the
-   two banks' wiring on 17 nets costs about 0.42 mW by hand, close to the
-   margin of the active power row.
+Bank wiring put the active power over its row
+   The first drawn bank put 15.2 fF of wiring on every tb net, after its
+   runs and stubs went to minimum metal width (0.75 fF less a net) and its
+   q outputs moved to metal4 over their rows (1.45 fF less a net). With two
+   banks the channel drew 1.649 mW at tt over a full-scale conversion,
+   against 1.6 mW allowed (1.152 mW before the banks). The tb nets are
+   charged every period, so each femtofarad on every net of both banks
+   costs about 27.5 uW. Most of the wiring was the vss it is shielded by:
+   of tb4's 15.21 fF, 9.76 fF went to vss, 2.33 fF to other tb nets, 1.14
+   fF to latch inner nodes and the rest to vdd, clk and q. Four changes
+   brought it to 11.9 fF a net:
+
+   - feed-through columns at metal1's minimum width in the bank (14.32 fF);
+   - runs that do not overlap share a track, so each half of the bank has
+     five run tracks in place of nine (12.43 fF);
+   - runs end flush with their last via, and input stubs stop at the
+     farthest run track (12.24 fF);
+   - run tracks 0.6 um apart in place of 0.4 um, which leaves a shield on
+     each side (11.90 fF; 0.5 um gave 11.98 and 0.7 um 11.92, as the longer
+     columns began to cost more than the runs saved).
+
+   One bank's tb nets now lie within 0.037 fF of each other, and the core
+   with two banks within 0.074 fF. The bank is 118.5 x 41.6 um.
    Run: signoff extract of sampler_bank and dll_core, summed with
-   benches/lib/capacitance.tcl (not kept).
+   benches/lib/capacitance.tcl (not kept); power at tt on the first bank,
+   signoff sim signoff/alkeda.toml power (1.649 mW, cpu_s 762).
 
 Control logic
 -------------
