@@ -77,3 +77,26 @@ proc capacitance::spread {values} {
     set sorted [lsort -real $values]
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
+
+# Whole capacitance of each named net of a subcircuit, as {drawn values} in
+# farads. A subcircuit with no capacitor at all is a schematic: drawn is 0
+# and every net reads zero. In an extraction every named net must have
+# some.
+proc capacitance::nets {path subcircuit names} {
+    set totals [capacitance::read $path $subcircuit]
+    if {![dict size $totals]} {
+        return [list 0 [lrepeat [llength $names] 0.0]]
+    }
+    return [list 1 [lmap net $names {capacitance::of $totals $net}]]
+}
+
+# Net by net, a core's capacitance plus that of count stacked banks.
+proc capacitance::stacked {core bank count} {
+    if {[llength $core] != [llength $bank]} {
+        error "[llength $core] core nets against [llength $bank] bank nets"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "a stack needs at least one bank, not '$count'"
+    }
+    return [lmap own $core each $bank {expr {$own + $count * $each}}]
+}
