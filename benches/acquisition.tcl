@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib capacitance.tcl]
 source [file join $root benches lib lock_search.tcl]
 source [file join $root benches lib locked_start.tcl]
 
@@ -47,14 +48,14 @@ set limit [expr {$from + 1600e-9}]
 
 # DECK
 # The loop alone: clock buffer, core, filter and control, with the bias
-# generator, whose current the enable edge checks. No latch fires here, so the taps carry the latches'
-# input stage, and the logic pins are capacitors.
+# generator, whose current the enable edge checks. No latch fires here, so
+# the taps carry the latches' input stage and the banks' wiring, and the
+# logic pins are capacitors.
 set deck [file join $folder acquisition.sp]
 set handle [open $deck w]
 puts $handle "Delay-locked loop acquisition, $case case
 .include [bench::setting header]
 .include [bench::setting netlist]
-.include [file join $root benches latch_load.spice]
 
 vdd vdd 0 $supply
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 1.9n 4n)
@@ -67,7 +68,7 @@ vbias ib_fe fe 0
 xfe fe fe 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb clk_ref enable clk_line vdd 0 clock_buffer
 xcore clk_line enable vctrl up_b dn early mon
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd 0 dll_core
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 clk0 clk8 ck13 ck14 vdd 0 dll_core
 xfilter vctrl clamp_b vdd 0 loop_filter
 xcontrol clk8 ck13 ck14 early mon enable up_b dn clamp_b locked vdd 0 dll_control
 
@@ -81,18 +82,16 @@ shold mon vdd hold 0 start_hold
 .model start_hold sw vt={vdd / 2} vh=0.1 ron=200 roff=1e12
 cclk0 clk0 0 7.7f
 cclk8 clk8 0 5.9f
-clocked locked 0 12f"
-for {set k 0} {$k < 16} {incr k} {
-    set inputs [expr {$k % 2 ? "tb$k tb[expr {($k + 8) % 16}]" : "tb[expr {($k + 8) % 16}] tb$k"}]
-    puts $handle "xstart$k 0 $inputs vdd 0 latch_load"
-    puts $handle "xstop$k 0 $inputs vdd 0 latch_load"
-}
+clocked locked 0 12f
+
+* TAP LOADS
+[lock_search::tap_loads input_stage]"
 
 # STOPPING
 # The run stops once locked has held for 32 periods. locked can start high
 # from the initial state, so the run first waits for the enable edge, or in
 # the harmonic case for the restart.
-set saved {v(tb0) v(xcore.tb16) v(locked) v(clamp_b) v(vctrl) i(vbias)}
+set saved {v(tb0) v(tb16) v(locked) v(clamp_b) v(vctrl) i(vbias)}
 if {$case eq "harmonic"} {
     set wait "stop when v(clamp_b) < $half"
 } else {
@@ -136,7 +135,7 @@ if {$case ne "harmonic"} {
 
 # LOCK
 set first [measure::crossings $time [measure::column $table v(tb0)] $half fall]
-set last [measure::crossings $time [measure::column $table v(xcore.tb16)] $half fall]
+set last [measure::crossings $time [measure::column $table v(tb16)] $half fall]
 set pairs [measure::offsets $first $last $period [expr {$period / 2}]]
 set locked_wave [measure::column $table v(locked)]
 set rises [measure::crossings $time $locked_wave $half rise]

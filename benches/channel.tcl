@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib capacitance.tcl]
 source [file join $root benches lib lock_search.tcl]
 source [file join $root benches lib locked_start.tcl]
 source [file join $root benches lib routed_delays.tcl]
@@ -86,7 +87,7 @@ set taps {}
 for {set k 0} {$k < 16} {incr k} {
     lappend taps v(xchan.tb$k)
 }
-lappend taps v(xchan.xcore.tb16)
+lappend taps v(xchan.tb16)
 set saved [concat $taps v(xchan.mon) [lmap name $outputs {string cat v( $name )}]]
 set with_model [expr {[bench::setting corner] eq "ss"}]
 if {$with_model} {

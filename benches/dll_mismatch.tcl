@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib capacitance.tcl]
 source [file join $root benches lib lock_search.tcl]
 source [file join $root benches lib linearity.tcl]
 source [file join $root benches lib model.tcl]
@@ -14,19 +15,15 @@ set period 4e-9
 # DECK
 # One sample: the search finds this draw's own detector balance, then every
 # phase edge is measured with the control held there. No latch fires, so
-# the taps carry the latches' input stage alone. The phases are taken over
-# three periods after ten, once vp has settled.
-set taps {}
-for {set k 0} {$k < 16} {incr k} {
-    lappend taps v(tb$k)
-}
-lappend taps v(xcore.tb16)
+# the taps carry the latches' input stage and the banks' wiring. The phases
+# are taken over three periods after ten, once vp has settled.
+set taps [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {string cat v(tb $k )}]
 set deck [file join $folder dll_mismatch.sp]
 set handle [open $deck w]
 puts $handle "Delay line held at its own locked control
 .include [bench::setting header]
 .include [bench::setting netlist]
-[lock_search::circuit latch_load]
+[lock_search::circuit input_stage]
 .options klu bypass=1
 .save v(early) [join $taps] [join [lmap k {4 5 6 7 8 9 10 11 12} {string cat v(xcore.tap $k )}]]
 .control
@@ -80,8 +77,8 @@ set boundary_worst [lmap row $boundary_rows {measure::worst [lrange $row 1 end]}
 
 # LATCH APERTURES
 # No latch fires in the deck above, so the sampling latches are timed in two
-# short runs of their own at this draw: start_gate driving its 16 latch
-# clocks gives the START clock's edge, and two latches, each its own
+# short runs of their own at this draw: start_gate driving a sampler bank
+# gives the START clock's edge, and two latches, each its own
 # mismatch draw, find their apertures on that clock with the input pair
 # shapes of phase 1 (tb1 rising against tb9) from this draw's run. The
 # first stands for the 16 START latches and the second for the 16 STOP

@@ -1,9 +1,10 @@
-front_end testbench: SPAD, front end, start gate and 16 start latches
+front_end testbench: SPAD, front end, start gate and START sampler bank
 
 .include spad.spice
 .include ../spice/front_end.spice
 .include ../spice/start_gate.spice
 .include ../spice/sa_latch.spice
+.include ../spice/sampler_bank.spice
 
 .param ibias=10u
 
@@ -47,28 +48,13 @@ xfront anode enable ib_fe start vddio vdd_fe 0 front_end
 xgate start frame start_clk start_evt vdd_gate 0 start_gate
 cevent start_evt 0 2f
 
-* START LATCHES
-* Each latch sees a tap pair away from its crossing, one input high and the
-* other low: even latches high on the positive input, odd ones on the
-* negative.
+* START BANK
+* Each latch sees its tap pair away from its crossing, one input high and
+* the other low: tb0 to tb7 and tb16 low, tb8 to tb15 high.
 rhigh vdd high 1k
 rlow low 0 1k
-xlatch0 start_clk high low q0 qb0 vdd 0 sa_latch
-xlatch1 start_clk low high q1 qb1 vdd 0 sa_latch
-xlatch2 start_clk high low q2 qb2 vdd 0 sa_latch
-xlatch3 start_clk low high q3 qb3 vdd 0 sa_latch
-xlatch4 start_clk high low q4 qb4 vdd 0 sa_latch
-xlatch5 start_clk low high q5 qb5 vdd 0 sa_latch
-xlatch6 start_clk high low q6 qb6 vdd 0 sa_latch
-xlatch7 start_clk low high q7 qb7 vdd 0 sa_latch
-xlatch8 start_clk high low q8 qb8 vdd 0 sa_latch
-xlatch9 start_clk low high q9 qb9 vdd 0 sa_latch
-xlatch10 start_clk high low q10 qb10 vdd 0 sa_latch
-xlatch11 start_clk low high q11 qb11 vdd 0 sa_latch
-xlatch12 start_clk high low q12 qb12 vdd 0 sa_latch
-xlatch13 start_clk low high q13 qb13 vdd 0 sa_latch
-xlatch14 start_clk high low q14 qb14 vdd 0 sa_latch
-xlatch15 start_clk low high q15 qb15 vdd 0 sa_latch
+xbank start_clk low low low low low low low low high high high high high high high high low
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sampler_bank
 cq0 q0 0 2f
 cq1 q1 0 2f
 cq2 q2 0 2f

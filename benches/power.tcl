@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches lib capacitance.tcl]
 source [file join $root benches lib lock_search.tcl]
 source [file join $root benches lib locked_start.tcl]
 

@@ -10,39 +10,20 @@ namespace eval jitter {
 # which the loop tracks the line, to 100 GHz, well past the stage's
 # bandwidth. A short transient of the running line gives the slew of the
 # middle taps at vdd/2. The stage's edge error is the noise over the slew,
-# and tap 16 adds sixteen independent stages.
-proc jitter::circuit {control} {
-    return "
-.include [file join $::bench::root benches latch_load.spice]
-vdd vdd 0 {vdd}
-venable enable 0 {vdd}
-xcore clk_line enable vctrl vdd 0 early mon
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd 0 dll_core
-vcontrol vctrl 0 $control
-cclk0 clk0 0 7.7f
-cclk8 clk8 0 9.3f
-cck13 ck13 0 3.4f
-cck14 ck14 0 3.4f
-cearly early 0 5.1f
-cmon mon 0 5.1f
-[join [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        set inputs [expr {$k % 2 ? "tb$k tb[expr {($k + 8) % 16}]" : "tb[expr {($k + 8) % 16}] tb$k"}]
-        string cat "xstart$k 0 $inputs vdd 0 latch_load\nxstop$k 0 $inputs vdd 0 latch_load"
-    }] \n]
-"
-}
+# and tap 16 adds sixteen independent stages. Both decks take the line with
+# its tap loads from lock_search::circuit.
 
 # Writes and runs both decks in folder and returns a dict with the stage's
 # output noise (V rms), the slew (V/s), the stage's edge error and that of
 # tap 16 (s).
-proc jitter::estimate {folder control} {
-    set noise_deck [jitter::noise_deck $folder $control]
+proc jitter::estimate {folder control {load input_stage}} {
+    set noise_deck [jitter::noise_deck $folder $control $load]
     set slew_deck [file join $folder jitter_slew.sp]
     set handle [open $slew_deck w]
     puts $handle "Tap jitter estimate, slew of the running line
 .include [bench::setting header]
 .include [bench::setting netlist]
-[jitter::circuit $control]
+[lock_search::circuit $load $control]
 vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclock clock_source clk_ref 50
 xcb clk_ref enable clk_line vdd 0 clock_buffer
@@ -64,14 +45,14 @@ run
 }
 
 # The stage's noise at its switching point, as a deck in folder.
-proc jitter::noise_deck {folder control} {
+proc jitter::noise_deck {folder control {load input_stage}} {
     set half "{vdd / 2}"
     set deck [file join $folder jitter_noise.sp]
     set handle [open $deck w]
     puts $handle "Tap jitter estimate, stage noise at its switching point
 .include [bench::setting header]
 .include [bench::setting netlist]
-[jitter::circuit $control]
+[lock_search::circuit $load $control]
 vin clk_line 0 dc 0.9 ac 1
 .control
 set num_threads=1

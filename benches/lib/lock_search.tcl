@@ -2,42 +2,115 @@ namespace eval lock_search {
     namespace export *
 }
 
-# The delay line with its real loads and its control node driven from a
-# source: clock buffer, core with the loop filter (clamp off, pump idle), 32
-# tap loads with their clocks low, and the logic pins as capacitors
-# (synthesised block, typical Liberty). The tap load is either the whole
-# sampling latch (sa_latch) or its input stage alone (latch_load), which
-# gives the same tap delays where no latch fires.
-proc lock_search::circuit {load} {
+# TAP LOADS
+# What the tb nets drive, as deck lines, for a load of
+#   banks: the START and STOP sampler banks, their latch clocks on the nets
+#     given (ground holds them idle);
+#   input_stage: every latch's input stage (benches/latch_load.spice), the
+#     two dummy latch inputs of each bank on tb16, and on every tb net the
+#     wiring of both banks as extracted in this run's netlist;
+#   input_stage_unwired: the same without the wiring, for a netlist that
+#     holds the core alone.
+# Where no latch fires the input stage gives the taps the delays of the
+# whole banks, which the load check holds to 1 ps.
+proc lock_search::tap_loads {load {clocks {0 0}}} {
+    set phases {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
+    set nets [lmap k $phases {string cat tb $k}]
     switch -- $load {
-        sa_latch {
-            set include {}
-            set outputs {start_q$k start_qb$k}
+        banks {
+            set text {}
+            foreach side {start stop} clock $clocks {
+                set outputs [lmap k [lrange $phases 0 15] {string cat ${side}_q $k}]
+                append text "x$side $clock [join $nets] [join $outputs] vdd 0 sampler_bank\n"
+            }
+            return $text
         }
-        latch_load {
-            set include ".include [file join $::bench::root benches latch_load.spice]"
-            set outputs {}
-        }
+        input_stage - input_stage_unwired {}
         default {
-            error "the tap load must be sa_latch or latch_load, not '$load'"
+            error "the tap load must be banks, input_stage or input_stage_unwired, not '$load'"
         }
     }
-    set text "$include
 
-* SUPPLY AND REFERENCE CLOCK
+    set text ".include [file join $::bench::root benches latch_load.spice]\n"
+    for {set k 0} {$k < 16} {incr k} {
+        # Each latch compares tb k with its complement, tb k+8.
+        set other tb[expr {($k + 8) % 16}]
+        set inputs [expr {$k % 2 ? "tb$k $other" : "$other tb$k"}]
+        foreach side {start stop} {
+            append text "x$side$k 0 $inputs vdd 0 latch_load\n"
+        }
+    }
+    foreach side {start stop} {
+        foreach dummy {a b} {
+            append text "x${side}_d16$dummy 0 tb16 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26\n"
+        }
+    }
+    if {$load eq "input_stage"} {
+        foreach net $nets farads [lock_search::bank_wiring] {
+            append text [format "cbank_%s %s 0 %.6gf\n" $net $net [expr {$farads * 1e15}]]
+        }
+    }
+    return $text
+}
+
+# Both banks' wiring on tb0 to tb16, in farads, from this run's netlist. A
+# netlist whose sampler_bank has no capacitor holds its schematic, and the
+# wiring is then zero, which the bench prints; one with no sampler_bank at
+# all stops the bench. Read and printed once a bench.
+proc lock_search::bank_wiring {} {
+    variable wiring
+    if {[info exists wiring]} {
+        return $wiring
+    }
+    set netlist [bench::setting netlist]
+    set nets [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {string cat tb $k}]
+    lassign [capacitance::nets $netlist sampler_bank $nets] drawn bank
+    set wiring [lmap farads $bank {expr {2 * $farads}}]
+    if {$drawn} {
+        set sorted [lsort -real $wiring]
+        puts [format "Bank wiring on the tb nets, two extracted sampler banks: %.2f to %.2f fF a net" \
+            [expr {[lindex $sorted 0] * 1e15}] [expr {[lindex $sorted end] * 1e15}]]
+    } else {
+        puts "Bank wiring on the tb nets is zero: sampler_bank in this netlist is its schematic"
+    }
+    return $wiring
+}
+
+# LINE WITH ITS LOADS
+# The delay line with its tap loads and the logic pins as capacitors
+# (synthesised block, typical Liberty). Without a control voltage, the
+# reference drives the line through the clock buffer and vcontrol sets the
+# control through 100 ohms and the loop filter (clamp off, pump idle),
+# starting at 1 V. With one, an ideal source holds the control there and
+# the deck drives clk_line itself (the jitter estimate).
+proc lock_search::circuit {load {control {}}} {
+    set text "
+* SUPPLY
 vdd vdd 0 {vdd}
+venable enable 0 {vdd}
+"
+    if {$control eq {}} {
+        append text "
+* REFERENCE CLOCK
 vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclock clock_source clk_ref 50
-venable enable 0 {vdd}
-
-* LINE
 xcb clk_ref enable clk_line vdd 0 clock_buffer
+"
+    }
+    append text "
+* LINE
 xcore clk_line enable vctrl vdd 0 early mon
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 clk0 clk8 ck13 ck14 vdd 0 dll_core
-xfilter vctrl vdd vdd 0 loop_filter
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 clk0 clk8 ck13 ck14 vdd 0 dll_core
+"
+    if {$control eq {}} {
+        append text "xfilter vctrl vdd vdd 0 loop_filter
 vcontrol control 0 1
 rcontrol control vctrl 100
-
+"
+    } else {
+        append text "vcontrol vctrl 0 $control\n"
+    }
+    append text "
 * LOGIC PINS
 cclk0 clk0 0 7.7f
 cclk8 clk8 0 9.3f
@@ -47,20 +120,7 @@ cearly early 0 5.1f
 cmon mon 0 5.1f
 
 * TAP LOADS
-"
-    for {set k 0} {$k < 16} {incr k} {
-        # Each latch compares tb k with its complement, tb k+8.
-        set other tb[expr {($k + 8) % 16}]
-        if {$k % 2} {
-            set inputs "tb$k $other"
-        } else {
-            set inputs "$other tb$k"
-        }
-        foreach side {start stop} {
-            set pins [string map [list start $side] [subst $outputs]]
-            append text "x$side$k 0 $inputs $pins vdd 0 $load\n"
-        }
-    }
+[lock_search::tap_loads $load]"
     return $text
 }
 
@@ -108,7 +168,7 @@ let vlock = 0
 * DELAY SECANT
 alter vcontrol = $&va
 tran 50p 30n
-meas tran delay16 trig v(tb0) val=$half fall=5 targ v(xcore.tb16) val=$half fall=5
+meas tran delay16 trig v(tb0) val=$half fall=5 targ v(tb16) val=$half fall=5
 let ga = 1 / delay16 - 1 / period
 if ga > 0
   let vshort = va
@@ -118,7 +178,7 @@ end
 while abs(error16) > 1e-12 & count < 10
   alter vcontrol = $&vb
   tran 50p 30n
-  meas tran delay16 trig v(tb0) val=$half fall=5 targ v(xcore.tb16) val=$half fall=5
+  meas tran delay16 trig v(tb0) val=$half fall=5 targ v(tb16) val=$half fall=5
   let gb = 1 / delay16 - 1 / period
   let error16 = delay16 - period
   if gb > 0
@@ -203,7 +263,7 @@ alter vcontrol = $&vlock
 
 # Writes and runs search.sp in folder and returns the control voltage at
 # which the detector balances at this corner.
-proc lock_search::run {folder title half {load latch_load}} {
+proc lock_search::run {folder title half {load input_stage}} {
     set deck [file join $folder search.sp]
     set handle [open $deck w]
     puts $handle "$title
@@ -211,7 +271,7 @@ proc lock_search::run {folder title half {load latch_load}} {
 .include [bench::setting netlist]
 [lock_search::circuit $load]
 .options klu bypass=1
-.save v(early) v(tb0) v(xcore.tb16)
+.save v(early) v(tb0) v(tb16)
 .control
 [lock_search::search $half]
 echo control_v = \$&vlock

@@ -435,9 +435,10 @@ proc model::window {early aperture late} {
 
 # START LATCH CLOCK
 # Where a bench has no latch clock of its own: start_gate passes one START
-# and drives its 16 latch clocks. The latches' inputs are tied to the rails,
-# so that each decides at once and none sits at its balance point. Returns
-# {shape cpu_s}, the rising edge's shape as model::edge_shape gives it.
+# and drives one sampler bank. tb0 to tb7 are tied high and tb8 to tb16
+# low, so that every latch sees one input at each rail, decides at once and
+# never sits at its balance point. Returns {shape cpu_s}, the rising edge's
+# shape as model::edge_shape gives it.
 proc model::start_clock_shape {folder vdd half} {
     set deck [file join $folder start_clock.sp]
     set handle [open $deck w]
@@ -451,9 +452,9 @@ vstart start_source 0 pwl(0 0 1n 0 1.05n {vdd})
 rstart start_source start 200
 xgate start frame clock event vdd 0 start_gate
 cevent event 0 5f"
-    for {set k 0} {$k < 16} {incr k} {
-        puts $handle "xlatch$k clock vdd 0 q$k qb$k vdd 0 sa_latch"
-    }
+    set inputs [concat [lrepeat 8 vdd] [lrepeat 9 0]]
+    set outputs [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat q $k}]
+    puts $handle "xbank clock [join $inputs] [join $outputs] vdd 0 sampler_bank"
     puts $handle ".options klu
 .control
 set wr_singlescale
