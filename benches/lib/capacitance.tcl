@@ -18,10 +18,9 @@ proc capacitance::value {text} {
     error "'$text' is not a capacitance"
 }
 
-# WHOLE NET CAPACITANCE
-# Every capacitor of the subcircuit counts in full on each net it touches,
-# coupling as well as ground, and the result is in farads per net.
-proc capacitance::read {path subcircuit} {
+# CAPACITORS
+# Every capacitor of the subcircuit as {net net farads}.
+proc capacitance::capacitors {path subcircuit} {
     if {![file readable $path]} {
         error "netlist $path is missing"
     }
@@ -30,10 +29,8 @@ proc capacitance::read {path subcircuit} {
     close $handle
     set inside 0
     set found 0
-    set totals [dict create]
-    set number 0
+    set capacitors {}
     foreach line [split [string map {"\n+" " "} $text] \n] {
-        incr number
         set fields [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $fields 0]]
         if {$first eq ".subckt"} {
@@ -51,15 +48,48 @@ proc capacitance::read {path subcircuit} {
         if {[llength $fields] < 4} {
             error "netlist $path: capacitor line '$line' has no value"
         }
-        set farads [capacitance::value [lindex $fields 3]]
-        foreach net [lrange $fields 1 2] {
-            dict set totals $net [expr {[dict exists $totals $net] ? [dict get $totals $net] + $farads : $farads}]
-        }
+        lappend capacitors [list {*}[lrange $fields 1 2] [capacitance::value [lindex $fields 3]]]
     }
     if {!$found} {
         error "netlist $path has no subcircuit $subcircuit"
     }
+    return $capacitors
+}
+
+# WHOLE NET CAPACITANCE
+# Every capacitor of the subcircuit counts in full on each net it touches,
+# coupling as well as ground, and the result is in farads per net.
+proc capacitance::read {path subcircuit} {
+    set totals [dict create]
+    foreach capacitor [capacitance::capacitors $path $subcircuit] {
+        lassign $capacitor first second farads
+        foreach net [list $first $second] {
+            dict set totals $net [expr {[dict exists $totals $net] ? [dict get $totals $net] + $farads : $farads}]
+        }
+    }
     return $totals
+}
+
+# Capacitance between each pair of the named nets, as a sorted list of
+# {net net farads}, the pair in the order of names.
+proc capacitance::between {path subcircuit names} {
+    set pairs [dict create]
+    foreach capacitor [capacitance::capacitors $path $subcircuit] {
+        lassign $capacitor first second farads
+        set a [lsearch -exact $names $first]
+        set b [lsearch -exact $names $second]
+        if {$a < 0 || $b < 0 || $a == $b} {
+            continue
+        }
+        set key [lsort -integer [list $a $b]]
+        dict set pairs $key [expr {[dict exists $pairs $key] ? [dict get $pairs $key] + $farads : $farads}]
+    }
+    set result {}
+    foreach key [lsort -dictionary [dict keys $pairs]] {
+        lassign $key a b
+        lappend result [list [lindex $names $a] [lindex $names $b] [dict get $pairs $key]]
+    }
+    return $result
 }
 
 proc capacitance::of {totals net} {

@@ -7,8 +7,8 @@ namespace eval lock_search {
 #   banks: the START and STOP sampler banks, their latch clocks on the nets
 #     given (ground holds them idle);
 #   input_stage: every latch's input stage (benches/latch_load.spice), the
-#     two dummy latch inputs of each bank on tb16, and on every tb net the
-#     wiring of both banks as extracted in this run's netlist;
+#     two dummy latch inputs of each bank on tb16, and the wiring of both
+#     banks as extracted in this run's netlist;
 #   input_stage_unwired: the same without the wiring, for a netlist that
 #     holds the core alone.
 # Where no latch fires the input stage gives the taps the delays of the
@@ -46,17 +46,28 @@ proc lock_search::tap_loads {load {clocks {0 0}}} {
         }
     }
     if {$load eq "input_stage"} {
-        foreach net $nets farads [lock_search::bank_wiring] {
+        set wiring [lock_search::bank_wiring]
+        foreach net $nets farads [dict get $wiring ground] {
             append text [format "cbank_%s %s 0 %.6gf\n" $net $net [expr {$farads * 1e15}]]
+        }
+        foreach pair [dict get $wiring between] {
+            lassign $pair first second farads
+            append text [format "cbank_%s_%s %s %s %.6gf\n" $first $second $first $second [expr {$farads * 1e15}]]
         }
     }
     return $text
 }
 
-# Both banks' wiring on tb0 to tb16, in farads, from this run's netlist. A
-# netlist whose sampler_bank has no capacitor holds its schematic, and the
-# wiring is then zero, which the bench prints; one with no sampler_bank at
-# all stops the bench. Read and printed once a bench.
+# BANK WIRING
+# Both banks' wiring on tb0 to tb16 from this run's netlist, in farads, as
+# a dict: ground holds each net's capacitance to all but the other tb nets,
+# and between the capacitors {net net farads} from one tb net to another.
+# The coupling between tb nets is kept as it is drawn, because tb nets
+# switching at other times load each other unlike a grounded capacitor
+# (taken to ground, it left the input stage 1.6 ps off the whole banks at
+# ss). A sampler_bank with no capacitor is its schematic, whose wiring is
+# zero, as the bench prints; a netlist without one stops the bench. Read
+# and printed once a bench.
 proc lock_search::bank_wiring {} {
     variable wiring
     if {[info exists wiring]} {
@@ -64,12 +75,24 @@ proc lock_search::bank_wiring {} {
     }
     set netlist [bench::setting netlist]
     set nets [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {string cat tb $k}]
-    lassign [capacitance::nets $netlist sampler_bank $nets] drawn bank
-    set wiring [lmap farads $bank {expr {2 * $farads}}]
+    lassign [capacitance::nets $netlist sampler_bank $nets] drawn whole
+    set ground [lmap farads $whole {expr {2 * $farads}}]
+    set between {}
+    foreach pair [capacitance::between $netlist sampler_bank $nets] {
+        lassign $pair first second farads
+        lappend between [list $first $second [expr {2 * $farads}]]
+        foreach net [list $first $second] {
+            set index [lsearch -exact $nets $net]
+            lset ground $index [expr {[lindex $ground $index] - 2 * $farads}]
+        }
+    }
+    set wiring [dict create ground $ground between $between]
     if {$drawn} {
-        set sorted [lsort -real $wiring]
-        puts [format "Bank wiring on the tb nets, two extracted sampler banks: %.2f to %.2f fF a net" \
-            [expr {[lindex $sorted 0] * 1e15}] [expr {[lindex $sorted end] * 1e15}]]
+        set totals [lmap farads $whole {expr {2 * $farads}}]
+        set shares [lmap total $totals own $ground {expr {$total - $own}}]
+        puts [format "Bank wiring on the tb nets, two extracted sampler banks: %.2f to %.2f fF a net, %.2f to %.2f fF of it to other tb nets" \
+            [expr {[tcl::mathfunc::min {*}$totals] * 1e15}] [expr {[tcl::mathfunc::max {*}$totals] * 1e15}] \
+            [expr {[tcl::mathfunc::min {*}$shares] * 1e15}] [expr {[tcl::mathfunc::max {*}$shares] * 1e15}]]
     } else {
         puts "Bank wiring on the tb nets is zero: sampler_bank in this netlist is its schematic"
     }

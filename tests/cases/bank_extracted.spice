@@ -42,6 +42,7 @@ C14 tb14 vss 2.4f
 C15 tb15 vss 2.5f
 C16 tb16 vss 2.6f
 C17 tb7 tb8 0.2f
+C20 tb8 tb7 1e-16
 C18 x15_p tb16 5e-17
 C19 clk vss
 + 3.1f
