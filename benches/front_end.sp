@@ -77,7 +77,9 @@ set num_threads=1
 .endc
 
 * The 20 ps step is also the largest time step ngspice takes. A 5 ps step moved
-* start_delay_ns by 4 ps and took three times the CPU time.
+* start_delay_ns by 4 ps and took three times the CPU time. The extracted bank
+* took three times as long again without KLU.
+.options klu
 .save v(trigger) v(anode) v(start) v(start_clk) v(start_evt) v(frame) v(enable) v(q0) v(q1)
 + v(xfront.sense_n) v(xfront.detect) v(xfront.expired) v(xfront.reset)
 + i(vddfe) i(vddio) i(vddgate) i(vbias)

@@ -332,20 +332,22 @@ echo aperture_$case = \$&aperture_$case"
     # METASTABLE WINDOW
     # Around its aperture a latch has not split x and y by half a supply at
     # the readout. Two more bisections find the delays on either side at
-    # which it just has, from 20 ps before and after the aperture.
+    # which it just has, from 60 ps before and after the aperture. The drawn
+    # latch in its bank stays undecided for more than 20 ps after its
+    # aperture at ss.
     set split [expr {$vdd / 2.0}]
     foreach side {early late} {
         foreach case $cases {
             if {$side eq "early"} {
-                puts $handle "let out_$case = aperture_$case - 20e-12
+                puts $handle "let out_$case = aperture_$case - 60e-12
 let in_$case = aperture_$case"
             } else {
                 puts $handle "let in_$case = aperture_$case
-let out_$case = aperture_$case + 20e-12"
+let out_$case = aperture_$case + 60e-12"
             }
         }
         puts $handle "let step = 0
-while step < 7"
+while step < 9"
         foreach case $cases {
             puts $handle "  let try_$case = (out_$case + in_$case) / 2
   if step = 0
@@ -357,7 +359,7 @@ while step < 7"
         foreach case $cases {
             puts $handle "  let apart_$case = abs(x_$case - y_$case)
   if step = 0 & apart_$case < $split
-    echo aperture search error: $case, not decided 20 ps $side of its aperture
+    echo aperture search error: $case, not decided 60 ps $side of its aperture
   end
   if step > 0
     if apart_$case < $split
