@@ -332,20 +332,22 @@ echo aperture_$case = \$&aperture_$case"
     # METASTABLE WINDOW
     # Around its aperture a latch has not split x and y by half a supply at
     # the readout. Two more bisections find the delays on either side at
-    # which it just has, from 20 ps before and after the aperture.
+    # which it just has, from 60 ps before and after the aperture. The drawn
+    # latch in its bank stays undecided for more than 20 ps after its
+    # aperture at ss.
     set split [expr {$vdd / 2.0}]
     foreach side {early late} {
         foreach case $cases {
             if {$side eq "early"} {
-                puts $handle "let out_$case = aperture_$case - 20e-12
+                puts $handle "let out_$case = aperture_$case - 60e-12
 let in_$case = aperture_$case"
             } else {
                 puts $handle "let in_$case = aperture_$case
-let out_$case = aperture_$case + 20e-12"
+let out_$case = aperture_$case + 60e-12"
             }
         }
         puts $handle "let step = 0
-while step < 7"
+while step < 9"
         foreach case $cases {
             puts $handle "  let try_$case = (out_$case + in_$case) / 2
   if step = 0
@@ -357,7 +359,7 @@ while step < 7"
         foreach case $cases {
             puts $handle "  let apart_$case = abs(x_$case - y_$case)
   if step = 0 & apart_$case < $split
-    echo aperture search error: $case, not decided 20 ps $side of its aperture
+    echo aperture search error: $case, not decided 60 ps $side of its aperture
   end
   if step > 0
     if apart_$case < $split
@@ -435,9 +437,10 @@ proc model::window {early aperture late} {
 
 # START LATCH CLOCK
 # Where a bench has no latch clock of its own: start_gate passes one START
-# and drives its 16 latch clocks. The latches' inputs are tied to the rails,
-# so that each decides at once and none sits at its balance point. Returns
-# {shape cpu_s}, the rising edge's shape as model::edge_shape gives it.
+# and drives one sampler bank. tb0 to tb7 are tied high and tb8 to tb16
+# low, so that every latch sees one input at each rail, decides at once and
+# never sits at its balance point. Returns {shape cpu_s}, the rising edge's
+# shape as model::edge_shape gives it.
 proc model::start_clock_shape {folder vdd half} {
     set deck [file join $folder start_clock.sp]
     set handle [open $deck w]
@@ -451,9 +454,9 @@ vstart start_source 0 pwl(0 0 1n 0 1.05n {vdd})
 rstart start_source start 200
 xgate start frame clock event vdd 0 start_gate
 cevent event 0 5f"
-    for {set k 0} {$k < 16} {incr k} {
-        puts $handle "xlatch$k clock vdd 0 q$k qb$k vdd 0 sa_latch"
-    }
+    set inputs [concat [lrepeat 8 vdd] [lrepeat 9 0]]
+    set outputs [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat q $k}]
+    puts $handle "xbank clock [join $inputs] [join $outputs] vdd 0 sampler_bank"
     puts $handle ".options klu
 .control
 set wr_singlescale
