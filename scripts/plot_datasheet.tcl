@@ -72,7 +72,7 @@ set time [measure::column $table time]
 set control [measure::column $table v(vctrl)]
 set from 40e-9
 set first [measure::crossings $time [measure::column $table v(tb0)] $half fall]
-set last [measure::crossings $time [measure::column $table v(xcore.tb16)] $half fall]
+set last [measure::crossings $time [measure::column $table v(tb16)] $half fall]
 set rows {}
 foreach pair [measure::offsets $first $last $period [expr {$period / 2}]] {
     lassign $pair at error

@@ -1,31 +1,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
+set harness::tolerance 1e-21
 source [file join $root benches lib bench.tcl]
 source [file join $root benches lib capacitance.tcl]
 source [file join $root benches lib lock_search.tcl]
-
-proc check {name script expected {tolerance 1e-21}} {
-    if {[catch {uplevel 1 $script} result]} {
-        puts "not ok - $name (error: $result)"
-        return
-    }
-    if {![string is double -strict $result] || abs($result - $expected) > $tolerance} {
-        puts "not ok - $name (got $result, want $expected)"
-    } else {
-        puts "ok - $name"
-    }
-}
-
-proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} result]} {
-        puts [expr {[string match $pattern $result] ? "ok - $name" : "not ok - $name (wrong error: $result)"}]
-    } else {
-        puts "not ok - $name (no error, returned $result)"
-    }
-}
-
-proc case {name} {
-    return [file join $::root tests cases $name]
-}
 
 # A fresh read of the bank wiring from the given netlist.
 proc wiring {path} {
