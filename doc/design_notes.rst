@@ -481,6 +481,40 @@ Bank wiring put the active power over its row
    benches/lib/capacitance.tcl (not kept); power at tt on the first bank,
    signoff sim signoff/alkeda.toml power (1.649 mW, cpu_s 762).
 
+Input-stage load off the banks at ss
+   Where no latch fires, the benches load the taps with the latches' input
+   stage and each tb net's extracted bank wiring. With all of a net's bank
+   wiring put to ground, the tap delays sat 0.94 ps (tt) and 1.63 ps (ss)
+   off those with the two whole banks, over the 1 ps of the
+   input_stage_load row at ss. Between 2 and 6 fF of that wiring couples
+   one tb net to another, and a coupling capacitor between two nets that
+   switch at different times is not the same load as one to ground. The
+   input-stage load now keeps the tb-to-tb part between the same nets and
+   puts only the rest to ground, which brought the difference to 0.080 and
+   0.161 ps on the first bank.
+   Run: signoff sim signoff/alkeda.toml load_check at tt and ss, extracted
+   core and first bank.
+
+Clock wiring of the bank slowed the latch clock
+   Each bank's latch clock carries about 136 fF of wiring, about 6 fF inside
+   each latch and the rest on the spine. At ss the START latch clock's 10 to
+   90% rise grew from 203 to 557 ps, and the start delay (avalanche to the
+   latches' clock) from 0.735 to 0.887 ns, against 1 ns allowed. The drawn
+   latch's own wiring (x and y about 4.5 fF, p and n about 3.7 fF) and the
+   slower clock moved its aperture from about 115 ps to 280 to 298 ps at
+   ss. The aperture is the same on the START and STOP banks, so it shifts
+   both events alike, and the model takes it from the drawn latch.
+   Run: signoff sim signoff/alkeda.toml front_end at tt, ss and ff, and
+   dll_mismatch at ss on two draws, extracted core and first bank.
+
+Metastable window wider than its search
+   The model's window search looked 20 ps either side of the aperture, and
+   the drawn latch was still undecided 20 ps after it, so the search stopped
+   with an error. It now looks 60 ps either side. The drawn latch's window is
+   34 to 36 ps at ss.
+   Run: signoff sim signoff/alkeda.toml dll_mismatch at ss on two draws,
+   extracted core and first bank.
+
 Control logic
 -------------
 
