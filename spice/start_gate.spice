@@ -29,9 +29,8 @@ xpsn3 ps2 idle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * LATCH CLOCK DRIVER
 * Wide PMOS devices that are off in power-down use L = 0.18 um here and in the
 * event stages, which leaks about 40 times less than 0.15 um at ff and 85 C.
-xckp start_clk pass_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 latch clocks and the wire, about 110 fF
+xckp start_clk pass_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the bank's clock, about 200 fF with its drawn wire
 xckn start_clk pass_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ falling edge only starts the precharge
-cclock start_clk vss 30f $ wire along 16 latches in a row
 
 * EVENT LATCH
 xevp1 event pass_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ sets the event within 0.1 ns

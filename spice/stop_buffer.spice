@@ -36,9 +36,8 @@ xe4 e1 d3 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 p
 * long, as in start_gate, because at 0.15 um xo1 alone leaked 200 nA at ff
 * and 85 C. xg7 and xo1 are wider so that STOP reaches the latches as early
 * as it did with 0.15 um devices.
-xo1 stop_clk p_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.18 ad=2.44 as=2.44 pd=17.38 ps=17.38 $ 16 latch clocks and wire, 100 fF
+xo1 stop_clk p_b vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.18 ad=4.87 as=4.87 pd=34.18 ps=34.18 $ the bank's clock, about 200 fF with its drawn wire
 xo2 stop_clk p_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ falling edge only starts the precharge
-cw stop_clk vss 30f
 
 * SEEN AND DONE
 xs1 seen frame_b s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked nor pull-up
