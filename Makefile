@@ -79,8 +79,8 @@ signoff: all
 # temperature and passive ranges, once before the corners are closed, outside
 # CI: the front end and start latches at both ends of vddio, and the bias, the
 # leakage of every block, the loop (clock buffer, core, filter, control) and
-# the stop buffer and logic in the power run. Slow and cold is the ss corner,
-# which CI runs.
+# the stop buffer and logic in the power run, and the sampler bank alone.
+# Slow and cold is the ss corner, which CI runs.
 CROSSINGS := fast_hot_low_supply,slow_low_rc,fast_high_rc
 VDDIO_CROSSINGS := fast_hot_low_supply_vddio_high,slow_cold_vddio_high
 
@@ -89,7 +89,9 @@ crossings: all
 	signoff sim benches/crossings.toml front_end bias power_down acquisition power --corner $(CROSSINGS) -j 4 \
 	    --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; \
 	signoff sim benches/crossings.toml front_end --corner $(VDDIO_CROSSINGS) -j 2 \
-	    --out build/crossings_vddio > build/crossings_vddio.log 2>&1 || status=1; cat build/crossings_vddio.log; exit $$status
+	    --out build/crossings_vddio > build/crossings_vddio.log 2>&1 || status=1; cat build/crossings_vddio.log; \
+	signoff sim benches/bank_crossings.toml apertures --corner $(CROSSINGS) -j 2 \
+	    --out build/crossings_bank > build/crossings_bank.log 2>&1 || status=1; cat build/crossings_bank.log; exit $$status
 
 # The conversion block through the OpenROAD flow, which also writes the
 # routed delays for the channel bench again.

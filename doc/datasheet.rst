@@ -15,9 +15,10 @@ line's nonlinearity turns into a small spread instead of a fixed pattern of
 wide and narrow codes.
 
 The analog blocks and the loop's control logic are transistor-level SPICE
-on the kit's devices. The delay-line core (dll_core) is drawn in Magic by a
-Tcl script from the kit's device generators. The conversion block is
-synthesisable SystemVerilog on sky130_fd_sc_hd.
+on the kit's devices. The delay-line core (dll_core) and the two sampler
+banks stacked on its tb edge (sampler_bank, 16 sampling latches each) are
+drawn in Magic by Tcl scripts from the kit's device generators. The
+conversion block is synthesisable SystemVerilog on sky130_fd_sc_hd.
 
 Block diagram
 -------------
@@ -25,10 +26,10 @@ Block diagram
 ::
 
     vddio 3.3 V                                        vdd 1.8 V
-    SPAD ─anode─► front_end ─start─► start_gate ──start_clk──► 16 sa_latch ──┐
+    SPAD ─anode─► front_end ─start─► start_gate ──start_clk──► sampler_bank ─┐
     (off chip)    quench, reset,      (first START              ▲            │ start_q
-                  sense, shift         of a frame)              │ tb0..tb15  ▼
-    stop ───────► stop_buffer ───────────stop_clk──► 16 sa_latch ─── stop_q ─► conversion ─► code, valid,
+                  sense, shift         of a frame)              │ tb0..tb16  ▼
+    stop ───────► stop_buffer ───────────stop_clk──► sampler_bank ── stop_q ─► conversion ─► code, valid,
     clk_ref ────► clock_buffer ─► dll_core ─────────────────────┘  clk0,clk8 ─►              overflow
                                   line, tap buffers, replica,        ▲
                                   detector, monitor, pump ◄─ dll_control ─ locked
@@ -115,14 +116,21 @@ Lock
    at every corner, and the control logic's clock stops once locked.
 
 Placement
-   dll_core is the only drawn block. Its extraction covers the wiring inside
-   the core, and the benches add the latches' input devices on every tb
-   net. Each tb net drives four latch inputs: the START and STOP latches of
-   its own phase and, as their second input, those of the phase eight away,
-   since the latch of phase k compares tb k with its complement tb k+8.
-   The wiring from the tb pins to the 32 latches should be short and equal
-   for every tap; no estimate of it is simulated. tb16 carries dummy inputs
-   for the same four latch inputs inside the core.
+   The two sampler banks stack on the tb edge of dll_core, the START bank
+   first and the STOP bank on top of it (doc/bank_stack_layout.png). The 17
+   tb nets cross each bank as straight metal1 columns at the core's 6.45 um
+   pin pitch. Each tb net drives four latch inputs: the START and STOP
+   latches of its own phase and, as their second input, those of the phase
+   eight away, since the latch of phase k compares tb k with its
+   complement tb k+8. Latches k and k+8 sit side by side midway between
+   their two columns, so every sideways run is 4.2 pitches long, and every
+   run has a vss shield on each side. Every track spans the whole bank with
+   vss fill where no net uses it, and every gap between columns holds the
+   same stubs or a metal-only latch shell, so every column sees the same
+   crossings and neighbours. tb16, which feeds the detector against tb0,
+   gets tb0's run and two dummy latch inputs in each bank. The latch clock
+   enters at the middle of the bank on one metal2 spine, and the q outputs
+   leave at the bank's right edge on metal4.
 
 Status of the blocks
 --------------------
@@ -144,14 +152,21 @@ Status of the blocks
      - matched
      - capacitance only
      - yes (phases)
+   * - sampler_bank (16 sa_latch)
+     - yes
+     - yes
+     - clean
+     - matched
+     - capacitance only
+     - yes (apertures of the drawn latch)
    * - bias_gen, front_end, start_gate, stop_buffer, clock_buffer,
-       loop_filter, dll_control, sa_latch
+       loop_filter, dll_control
      - yes
      - no
      -
      -
      -
-     - path delays and latches
+     - path delays
    * - conversion
      - RTL and kit-cell netlist
      - placed and routed by the kit's flow
@@ -163,21 +178,28 @@ Status of the blocks
 Results
 -------
 
-Every figure comes from one whole CI run on a clean clone of commit 155d55a (.ci/run, 1723 s of wall time on 8 cores), which ended in SIGNOFF PASS for both configurations; earlier CI runs of a1f94d7 and 66a2344, with the same benches and blocks, gave the same figures. dll_core is simulated as its Magic
-extraction (capacitance only) wherever a bench lists it, every other block
-as its hand-written schematic with junction areas and estimated wire
-loads, and the conversion block as RTL behind bridges that carry the
-routed block's delays, or as its synthesised netlist on the kit's cell
-transistors in the power benches. tt is typical devices at 1.8 V, 3.3 V
-and 27 C, ss slow devices at 1.7 V, 3.0 V and -20 C with high R and C, and
-ff fast devices at 1.9 V, 3.6 V and 85 C with low R and C. The logic's
-slow and fast Liberty corners are ss at 1.60 V and -40 C and ff at 1.95 V
-and -40 C. The channel bench holds dll_control in its locked state (its
-pump gates and early inverter, and the rest of its pins as capacitors).
-The phase-edge errors of the channel and dll_mismatch benches are taken
-where each latch's input pair crosses, which is the edge of the phase as
-the latches see it; the taps' own crossings of vdd/2 are given in
-brackets.
+Every figure comes from one whole CI run on a clean clone of commit
+fd8fc44 (.ci/run with an empty HOME, about 1770 s of wall time on 8
+cores), which ended in SIGNOFF PASS for alkeda, dll_core and sampler_bank.
+dll_core and the two sampler banks are simulated as their Magic
+extractions (capacitance only) wherever a bench lists them. Where no latch
+fires (acquisition, the control searches, dll_mismatch), the taps carry
+the latches' input stage and each tb net's extracted bank wiring, which
+the load check holds within 1 ps of the whole banks. Every other block is
+its hand-written schematic with junction areas and estimated wire loads,
+and the conversion block is RTL behind bridges that carry the routed
+block's delays, or its synthesised netlist on the kit's cell transistors
+in the power benches.
+
+tt is typical devices at 1.8 V, 3.3 V and 27 C, ss slow devices at 1.7 V,
+3.0 V and -20 C with high R and C, and ff fast devices at 1.9 V, 3.6 V and
+85 C with low R and C. The logic's slow and fast Liberty corners are ss at
+1.60 V and -40 C and ff at 1.95 V and -40 C. The channel bench holds
+dll_control in its locked state (its pump gates and early inverter, and
+the rest of its pins as capacitors). The phase-edge errors of the channel
+and dll_mismatch benches are taken where each latch's input pair crosses,
+which is the edge of the phase as the latches see it, and the taps' own
+crossings of vdd/2 are given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -192,109 +214,109 @@ brackets.
    * - Twelve conversions, worst error after offset removal
      - 1 LSB
      - 0.66 LSB
-     - 0.70 LSB
-     - 0.74 LSB
-     - extracted core, schematic blocks, RTL
+     - 0.78 LSB
+     - 0.72 LSB
+     - extracted core and banks
      - channel
-   * - Phase-edge error over the channel run
+   * - Phase-edge error over the run, conversions included (taps' own crossings)
      - 60 ps
-     - 21.7 ps (35.6)
-     - 17.0 ps (43.6)
-     - 21.7 ps (35.2)
-     - extracted core
+     - 18.2 ps (23.9)
+     - 12.9 ps (26.6)
+     - 18.7 ps (26.3)
+     - extracted core and banks
      - channel
-   * - Tap-16 error at the twelve STARTs
-     - 25 ps (bench check)
-     - 14.6 ps
-     - 15.5 ps
-     - 12.8 ps
-     - extracted core
-     - channel
-   * - Model against transistors, twelve codes
+   * - Model against transistors, the twelve codes
      - 0.5 LSB rms
      -
-     - 0 LSB rms
+     - 0.41 LSB rms
      -
-     - model and extracted core
+     - model, extracted core and banks
      - channel
-   * - Phase error with mismatch, 20 draws, each at its own locked control
+   * - Phase error with mismatch, 20 draws, each at its own locked control (taps' own crossings)
      - 60 ps
      -
-     - 9.8 to 45.0 ps (23.3 to 53.8)
+     - 9.7 to 38.4 ps (21.4 to 52.9)
      -
-     - extracted core
+     - extracted core, bank wiring
      - dll_mismatch
-   * - DNL, worst of the 20 draws, 20,000 hits a code
+   * - DNL, worst of the 20 draws
      - 10% LSB rms (stretch 6%)
      -
-     - 0.72% (best draw 0.69%)
+     - 0.71% (best draw 0.68%)
      -
-     - model on the draws' extracted phases
+     - model on extracted phases
      - dll_mismatch
    * - INL, worst of the 20 draws
      - 40% LSB rms
      -
-     - 9.33% (best draw 8.95%)
+     - 9.49% (best draw 9.13%)
      -
-     - model on the draws' extracted phases
+     - model on extracted phases
      - dll_mismatch
-   * - Lock time from enable out of power-down
+   * - Lock time from enable out of power-down (tap 16 within 25 ps)
      - 1.5 us (stretch 640 ns)
-     - 612.5 ns
-     - 532.5 ns
-     - 596.4 ns
-     - extracted core
+     - 632.6 ns
+     - 572.6 ns
+     - 604.5 ns
+     - extracted core, bank wiring
      - acquisition
-   * - Tap-16 error over the 32 periods after locked
+   * - Tap-16 error over the 32 periods after locked rises
      - 25 ps
-     - 14.7 ps
-     - 13.8 ps
-     - 19.5 ps
-     - extracted core
+     - 17.7 ps
+     - 17.8 ps
+     - 23.9 ps
+     - extracted core, bank wiring
      - acquisition
    * - Lock from enable after a supply ramp
      - 1.5 us
-     - 612.5 ns
+     - 632.6 ns
      -
      -
-     - extracted core
+     - extracted core, bank wiring
      - acquisition_ramp
-   * - Harmonic start: restarts and lock time
-     - 1 or more, 1.5 us
-     - 1 / 568.5 ns
+   * - Harmonic start: restarts / lock time
+     - 1 or more / 1.5 us
+     - 1 / 560.6 ns
      -
      -
-     - extracted core
+     - extracted core, bank wiring
      - harmonic
-   * - Tap delays, latch input stage against whole latches
+   * - Tap delays, input stage with bank wiring against the whole banks
      - 1 ps
-     - 0.015 ps
-     - 0.011 ps
+     - 0.141 ps
+     - 0.142 ps
      -
-     - extracted core
+     - extracted core and banks
+     - load_check
+   * - Spread of the tb nets' whole capacitance, core and two banks
+     - 1 fF
+     - 0.074 fF
+     - 0.074 fF
+     -
+     - extracted core and banks
      - load_check
    * - Avalanche to START at the latches
      - 1 ns
-     - 0.585 ns
-     - 0.735 ns
-     - 0.496 ns
-     - schematic
+     - 0.615 ns
+     - 0.771 ns
+     - 0.521 ns
+     - schematic, extracted bank
      - front_end
-   * - SPAD re-armed to 90% of its excess bias
+   * - SPAD re-armed to 90%
      - 50 ns
      - 24.2 ns
      - 28.7 ns
      - 21.2 ns
      - schematic
      - front_end
-   * - Avalanche 20 ns before frame passed as START
+   * - Avalanche 20 ns before frame passed
      - 0
      - 0
      - 0
      - 0
-     - schematic
+     - schematic, extracted bank
      - front_end
-   * - Bias start-up from enable and from a supply ramp
+   * - Bias start-up from enable / from a supply ramp
      - 250 ns
      - 37.3 / 28.5 ns
      - 45.3 / 41.0 ns
@@ -303,40 +325,47 @@ brackets.
      - bias
    * - Active power over a full-scale conversion, both rails
      - 1.6 mW
-     - 1.152 mW
+     - 1.498 mW
      -
      -
-     - extracted core, schematic blocks, netlist on cell transistors
+     - extracted core and banks, cell transistors
      - power
    * - Power-down current, both rails
      - 2 uA
      - 0.031 uA
      - 0.028 uA
-     - 0.291 uA
-     - extracted core, schematic blocks, netlist on cell transistors
+     - 0.293 uA
+     - extracted core and banks, cell transistors
      - power_down
    * - Line alone on the drawn core, phase-edge error
      - 60 ps
-     - 11.6 ps
-     - 20.6 ps
-     - 13.1 ps
+     - 8.7 ps
+     - 16.9 ps
+     - 13.5 ps
      - extracted core
      - line (dll_core)
-   * - Spread of the tap nets' and tb nets' extracted capacitance
-     - 0.3 fF and 1 fF
-     - 0.001 / 0.74 fF
-     - 0.001 / 0.74 fF
-     - 0.001 / 0.74 fF
+   * - Spread of the tap / tb nets' extracted capacitance, core alone
+     - 0.3 / 1 fF
+     - 0.001 / 0.001 fF
+     - 0.001 / 0.001 fF
+     - 0.001 / 0.001 fF
      - extracted core
      - line (dll_core)
-   * - Tap jitter, one stage and tap 16 (estimate from .noise)
+   * - Tap jitter, one stage / tap 16 (estimate from .noise)
      - none
      - 1.14 / 4.6 ps
      - 0.97 / 3.9 ps
      - 0.96 / 3.8 ps
      - estimate, extracted core
      - line (dll_core)
-   * - Conversion block against the model, failed frames
+   * - Spread of the 16 latches' apertures, one input pair and clock edge
+     - 10 ps
+     - 5 ps
+     - 6 ps
+     - 4 ps
+     - extracted bank
+     - apertures (sampler_bank)
+   * - Conversion block against the model, failed frames (11,112 frames)
      - 0
      - 0
      -
@@ -350,7 +379,7 @@ brackets.
      -
      - RTL
      - logic
-   * - Setup and hold slack, 5% derate, worst of the slow and fast Liberty corners
+   * - Setup / hold slack, worst of the slow and fast Liberty corners, 5% derate
      - 0 ns
      - 0.137 / 0.110 ns
      -
@@ -364,7 +393,7 @@ brackets.
      -
      - routed block
      - flow
-   * - Clock insertion less event path delay, every timing corner
+   * - Clock insertion less event path delay, worst at any timing corner
      - 0.5 ns either way
      - -0.30 ns
      -
@@ -372,63 +401,288 @@ brackets.
      - routed block
      - flow
 
+The channel bench starts locked and checks the line at each of its twelve
+STARTs: the tap-16 error was at most 21.5, 20.2 and 14.0 ps at tt, ss and
+ff (under 25 ps), with the monitor high. Over all its settled periods,
+conversions included, the tap-16 error reached 21.5, 20.3 and 23.9 ps
+(printed, not a row). The acquisition bench prints the coarse pump step
+per period during acquisition (4.2 to 27.2 ps at tt, 4.2 to 13.3 ps at ss,
+4.0 to 36.7 ps at ff) and the fine step once locked (5.8, 2.6 and 7.6 ps).
+
+Both stretch goals are met. DNL is 0.71% at worst, within 6%, and the lock
+from power-down takes at most 632.6 ns, within 640 ns.
+
+The mismatch draws are not those of earlier runs, because the extraction
+numbers its devices afresh whenever the drawing changes, so each device
+draws a different deviation.
+
+The five planted faults were all caught:
+
+- bias_startup misses with the bias start-up clamp on the wrong enable
+  polarity;
+- logic_bench misses with a late marker for fine codes 12 to 15;
+- input_stage_load misses, at 51.8 and 53.5 ps at tt and ss, with the
+  banks' tb16 dummy inputs five times too wide;
+- LVS fails with a missing via on tb4 in the core;
+- LVS fails with a missing clock via to one latch of the bank.
+
+Linearity
+---------
+
+The real-number model (model/alkeda_model_pkg.sv) forms the code as the
+conversion block does. Its inputs are measured by each bench in its own
+run at its own corner: the phase edges, the START and STOP path delays,
+the latch offsets, a metastable window and the tap jitter.
+
+- The phase edges are the boundaries that the latches see. The latch of
+  phase k compares tb k with tb k+8, so its boundary is where that pair
+  crosses. The model takes phase k as passed for half a period from its
+  boundary.
+- A latch's offset is minus its aperture, the time from its clock's
+  crossing of half the supply to the latest pair crossing that it still
+  reads as passed. It is found by bisection on the drawn latch's
+  extraction (sa_latch), driven with the run's own clock edge and pair
+  shapes.
+- The metastable window is the span of pair delays around the aperture
+  for which x and y are not yet half a supply apart 0.95 ns after the
+  clock.
+- The tap jitter is the estimate from .noise, k stages' worth for phase k.
+
+The channel bench at ss times one latch on each latch clock. Its run has
+no mismatch, and the drawn latch is the same cell in every position of
+the bank; the bank's aperture bench puts the 16 positions within
+4 to 6 ps of each other, which the model leaves out. dll_mismatch times
+two latches on each draw, each its own mismatch draw, one for the 16 START
+latches and one for the 16 STOP latches. The spread between the latches
+of one group is left out as well (the design notes give why and its
+estimated effect).
+
+dll_mismatch runs the code density on every draw (Verilator,
+build/model/code_density). Every hit comes from a fixed-seed generator,
+with START uniform over one clock period and the interval between the
+START and STOP latch clocks uniform from zero to 1024 LSB, which is
+20,000 hits a code on average. DNL and INL are taken over codes 1 to
+1022. Code 0 gets about half the hits of a full code, because an interval
+under one LSB reaches it from one side only, and code 1023 can lose hits
+to overflow where a phase or latch error moves its upper edge past the
+end of the spread. DNL is each kept code's count over their mean, less
+one, and INL is its running sum from code 1. At 20,000 hits a code the
+counting floor is about 0.7% DNL rms and 9% INL rms, which is most of the
+figures in the results.
+
+Long code-density run
+~~~~~~~~~~~~~~~~~~~~~
+
+The linearity rows take 20,000 hits a code, so their DNL and INL sit at the
+counting floor (about 0.7% and 9% LSB rms). To look below that floor,
+`make linearity_long` runs the model's code density again on the mismatch
+draw with the largest DNL of a run, from that draw's own model parameters
+(the phase boundaries, latch apertures, metastable window and jitter
+estimate that dll_mismatch measured). It runs twice:
+
+- 1,000,000 hits a code over the full range, with DNL and INL over codes
+  1 to 1022 as in the linearity rows.
+- As the reference paper measured its TDCs ("High fill-factor 60x1 SPAD
+  array with 60 sub-nanosecond integrated TDCs", section III.B, TDC
+  performance): about 70,000 hits a code, with the first and last 10 ns of
+  the range left out, which keeps codes 40 to 983.
+
+In both, DNL is each kept code's count over their mean, less one, and INL
+is its running sum from the first kept code. Both runs start the model's
+fixed-seed generator afresh, so the hits of the shorter run are the first
+of the longer one's.
+
+We ran it on two dll_mismatch draws at ss of our own (`signoff sim` with
+two samples, extracted core, design of commit 97347f5), not on the 20 draws
+of a sign-off run. The worse draw, by DNL at 20,000 hits a code, gave 0.71%
+DNL and 9.2% INL rms there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Hits a code
+     - Codes kept
+     - DNL rms
+     - DNL worst
+     - INL rms
+     - INL worst
+     - Processor time
+   * - Long
+     - 1,000,000
+     - 1 to 1022
+     - 0.12%
+     - +0.37%
+     - 0.95%
+     - -2.79%
+     - 499 s
+   * - As the reference paper
+     - 70,000
+     - 40 to 983
+     - 0.38%
+     - +1.24%
+     - 3.83%
+     - -7.98%
+     - 36 s
+
+Both DNL figures lie close to the counting floor of one over the square
+root of the hits (0.10% and 0.38%). Taking the floor out of the long run in
+quadrature leaves about 0.07% LSB rms for the pattern that the line keeps
+after the sliding scale. INL carries the counting noise of every code
+before it, so it too falls with the square root of the hits. The paper
+reports 5.3% DNL and 30.2% INL rms, averaged over its 60 pixels.
+
+.. figure:: linearity_long.png
+
+   DNL and INL of the worse of the two draws at ss at 1,000,000 hits a
+   code (model on the draw's extracted phases).
+
 Margins
 -------
 
-The tightest rows, as the worst corner over the limit:
+The tightest rows, as the worst corner against the limit:
 
-- Phase error with mismatch: 45.0 of 60 ps at ss, over 20 draws (53.8 ps
-  at the taps' own crossings).
-- Conversion error: 0.74 LSB of 1 LSB, which is the quantisation of a
-  single code plus the line's error.
-- Tap-16 error after locked: 19.5 of 25 ps at ff.
-- Lock within the 640 ns stretch goal: 612.5 ns at tt.
+- Tap-16 error after locked: 23.9 of 25 ps at ff (19.5 ps before the
+  banks were drawn).
+- Lock within the 640 ns stretch goal: 632.6 ns at tt.
+- Conversion error: 0.78 LSB of 1 LSB at ss, which is the quantisation of
+  a single code plus the line's error.
+- Start delay: 0.771 of 1 ns at ss.
+- Phase error with mismatch: 38.4 of 60 ps at ss over 20 draws (52.9 ps at
+  the taps' own crossings).
 - Setup slack of the routed block: 0.14 ns at the slow Liberty corner.
 - Clock insertion less event path delay: 0.30 ns of 0.5 ns.
-- Spread of the tb nets' capacitance: 0.74 of 1 fF.
+- Active power: 1.498 of 1.6 mW. The drawn tb wire of the two banks,
+  11.9 fF on every net of each bank, is charged every period.
 
-DNL (0.72% of 10%) and INL (9.3% of 40%) sit at the counting floor of
-20,000 hits a code. The model gives the same twelve codes as the
-transistors at ss. Lock (under 0.62 us of 1.5 us), start delay (0.74 of
-1 ns at ss), re-arm, bias start-up, active power (1.15 of 1.6 mW) and
+DNL (0.71% of 10%) and INL (9.5% of 40%) sit at the counting floor of
+20,000 hits a code. The model agrees with the transistors to 0.41 LSB rms
+at ss. Lock (under 0.64 us of 1.5 us), re-arm, bias start-up, the bank's
+aperture spread (6 of 10 ps), the tb spread (0.074 of 1 fF) and the
 power-down current (0.29 of 2 uA at ff) have wide margins.
 
 Sign-off cost
 -------------
 
-One CI run (`.ci/run` on a clean clone) cost about 110 processor-minutes
-in the run of 155d55a, 1723 s (29 minutes) of wall time with at most four
-sign-off jobs at a time, within the 200 processor-minutes that CI allows.
-Two earlier runs of the same benches and blocks on the same afternoon
-cost about 160 (a1f94d7) and about 207 (66a2344): the machine's speed
-varied by nearly a factor of two, so the budget is not reliably met. The
-largest bench is the mismatch run, 20 draws at 1.2 to 1.7 minutes each,
-then the channel bench at 8.9 to 9.5 processor-minutes a corner (23.5 at
-most in the slowest run). The README's table lists every bench.
+One CI run (.ci/run on a clean clone of fd8fc44, with nothing else
+running on the machine) cost 116.1 processor-minutes, as `times` in the
+shell that ran it gave for its children (115.2 user and 0.9 system), and
+about 1770 s of wall time on 8 cores with at most four sign-off jobs at a
+time. That is within the 200 processor-minutes that CI allows. The table
+gives each bench's cpu_s from the same run, or for a deck the elapsed
+time that ngspice reported, which bounds its processor time. The channel
+bench runs its twelve conversions as two ngspice sessions in parallel, so
+its largest single ngspice run is about half of its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs (processor-minutes)
+     - Processor time
+     - Largest run
+   * - channel
+     - tt 15.9, ss 15.9, ff 16.2
+     - 48.0 min
+     - 16.2 min (two sessions)
+   * - dll_mismatch
+     - 20 draws at ss, 1.0 to 1.3 each
+     - 23.4 min
+     - 1.3 min
+   * - power
+     - tt 9.1
+     - 9.1 min
+     - 9.1 min
+   * - acquisition
+     - tt 2.8, ss 2.7, ff 2.8
+     - 8.3 min
+     - 2.8 min
+   * - power_down
+     - tt 1.2, ss 1.4, ff 1.3
+     - 3.9 min
+     - 1.4 min
+   * - line (dll_core), with the jitter estimate
+     - tt 1.1, ss 1.2, ff 1.2
+     - 3.6 min
+     - 1.2 min
+   * - apertures (sampler_bank)
+     - tt 1.2, ss 1.1, ff 1.2
+     - 3.5 min
+     - 1.2 min
+   * - harmonic
+     - tt 3.0
+     - 3.0 min
+     - 3.0 min
+   * - acquisition_ramp
+     - tt 2.9
+     - 2.9 min
+     - 2.9 min
+   * - flow
+     - tt 2.5
+     - 2.5 min
+     - 2.5 min
+   * - front_end
+     - tt 0.6, ss 0.7, ff 0.6
+     - 1.9 min
+     - 0.7 min
+   * - load_check
+     - tt 1.0, ss 0.9
+     - 1.9 min
+     - 1.0 min
+   * - fault tap16_dummy_width (load_check)
+     - tt 1.0, ss 0.9
+     - 1.9 min
+     - 1.0 min
+   * - logic, and fault marker_late_quadrant (logic)
+     - 0.2 and 0.2
+     - 0.4 min
+     - 0.2 min
+   * - bias, and fault startup_clamp_polarity (bias)
+     - six runs under 0.01 each
+     - under 0.1 min
+     - under 0.01 min
+   * - build, DRC, LVS, extraction, the layout faults and the tests
+     - not timed one by one
+     - about 1.8 min (the rest of the whole)
+     -
+   * - Whole run
+     -
+     - 116.1 min
+     -
+
+The channel bench grew from about 9 to about 16 processor-minutes a corner
+with the drawn banks: their extraction adds about 3,600 capacitors, and
+the deck with the whole banks costs about 1.5 times the schematic one. The
+three earlier runs of the design before the banks took about 110, 160 and
+207 processor-minutes on a shared machine; this one had the machine to
+itself.
 
 What is not met
 ---------------
 
-Every row of the specification is met in the CI run of 155d55a, the two
-stretch goals included, and signoff/pending holds no specification row.
-It holds the processor-time budget of a CI run: of three runs of the same
-benches, 155d55a took about 110 minutes, a1f94d7 about 160 and 66a2344
-about 207, over the 200 allowed. What the figures leave out:
+Every row of the specification is met in the CI run of fd8fc44, the two
+stretch goals included, and so are the project's own rows. signoff/pending
+lists only the parts not built yet, the paired channels and the 800 ps
+mode. What the figures leave out:
 
-- The model times two latches in each mismatch draw, one standing for the
-  16 START latches and one for the 16 STOP latches, so the spread between
-  the latches of one group is left out. Timing all 32 would cost about 16
-  times as much; by the sliding scale their spread reaches DNL only as a
-  product of small width errors, estimated well under 0.1% LSB rms (an
-  estimate, not run). The model takes each phase as passed for half a
-  period from its boundary, and centres each latch's metastable window on
-  its aperture.
+- The model times one drawn latch on each latch clock in the channel
+  bench, and two in each mismatch draw, so the spread between the
+  latches of one bank is left out. On the bank alone, without mismatch,
+  the 16 positions lie within 4 to 6 ps of each other, and in each
+  mismatch draw the spread between the latches of one group is left out
+  too (estimated well under 0.1% LSB rms of DNL, an estimate, not run).
+- The extraction is capacitance only, so the RC of the banks' clock
+  spines and tb columns is not simulated. A hand estimate puts the spine's
+  skew near 0.4 ps to the outermost latch.
 - The jitter figures are estimates from .noise on one stage at its
   switching point; ngspice has no periodic noise analysis.
-- The stretch lock goal is met at tt, ss and ff but not at the fast_high_rc
-  crossing outside sign-off (720.4 ns, doc/crossings.rst).
-- No wire estimate is simulated between the tb pins of dll_core and the 32
-  latches; the placement notes above ask for short, equal routes.
+- The stretch lock goal is met at tt, ss and ff. The crossings of
+  doc/crossings.rst were run on the design before the banks were drawn
+  and have not been run again.
+- Magic prints "writing out-of-date timestamp" for generated device cells
+  that are saved within a second of their creation. It is a note on the
+  cells' timestamps, left as it is; the unnamed start-up cell is no longer
+  written.
 
 Curves
 ------
@@ -436,18 +690,24 @@ Curves
 .. figure:: lock_transient.png
 
    Lock from enable at tt: the control voltage and the tap-16 error
-   (acquisition bench, extracted core, CI run of 155d55a).
+   (acquisition bench, extracted core with the bank wiring, CI run of
+   fd8fc44).
 
 .. figure:: conversion_errors.png
 
    The twelve conversions of the channel bench at tt, ss and ff, error
-   after offset removal (extracted core, CI run of 155d55a).
+   after offset removal (extracted core and banks, CI run of fd8fc44).
 
 .. figure:: linearity.png
 
-   DNL and INL of the worst mismatch draw at ss (model on the draw's
-   extracted phases, CI run of 155d55a).
+   DNL and INL of the worst mismatch draw at ss, 20,000 hits a code (model
+   on the draw's extracted phases, CI run of fd8fc44).
 
 .. figure:: dll_core_layout.png
 
    The drawn dll_core, 135 x 59 um.
+
+.. figure:: bank_stack_layout.png
+
+   dll_core with the START bank and the STOP bank stacked on its tb edge,
+   each bank 118.5 x 41.6 um.

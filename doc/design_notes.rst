@@ -505,7 +505,26 @@ Clock wiring of the bank slowed the latch clock
    ss. The aperture is the same on the START and STOP banks, so it shifts
    both events alike, and the model takes it from the drawn latch.
    Run: signoff sim signoff/alkeda.toml front_end at tt, ss and ff, and
-   dll_mismatch at ss on two draws, extracted core and first bank.
+   dll_mismatch at ss on two draws, extracted core and first bank. The
+   next entry gives the fix.
+
+Conversion at ss over 1 LSB with the drawn banks
+   The first whole CI run with the drawn banks (commit f6b71d5) gave 1.2 LSB
+   at ss against 1 LSB. Conversion 4 came out one code above the model's
+   276, while the other eleven agreed with the model, and its START and
+   STOP latch clocks sampled 83 and 63 ps from the nearest boundaries,
+   well outside the 31 ps metastable window, so the miss was not a
+   boundary read. The latch clocks were slow: start_gate and stop_buffer
+   drove the drawn clock wire (about 136 fF a bank) with the PMOS sized for
+   the schematic's 110 fF, and their 30 fF estimate of that wire was still
+   in place beside the extraction. The estimate is gone and both pull-ups
+   are twice as wide (16 and 16.8 um). At ss the channel then gave 0.78
+   LSB, the drawn latch's aperture fell from 266 to 214 ps and its
+   metastable window from 30.9 to 23.7 ps, and the start delay from 0.887
+   to 0.771 ns. Which latch misread in conversion 4 was not found, since
+   the bench keeps no latch outputs.
+   Run: CI run of f6b71d5 (channel at ss); signoff sim signoff/alkeda.toml
+   channel and front_end at ss after the change, extracted core and banks.
 
 Metastable window wider than its search
    The model's window search looked 20 ps either side of the aperture, and
