@@ -12,8 +12,8 @@ the built design: the sampling latches drawn in banks stacked on the core,
 and two channels sharing one line (B1 to B6).
 
 Runs named here are sign-off bench runs of signoff/alkeda.toml, with
-dll_core as its extraction, at the corners of their rows; the line bench
-belongs to signoff/dll_core.toml. A row named in the last column is a
+dll_core and the sampler banks as their extractions, at the corners of
+their rows; the line bench belongs to signoff/dll_core.toml. A row named in the last column is a
 sign-off row of those configurations. "Not built yet" means that the part
 the finding concerns does not exist yet, so no test or run can check it.
 
@@ -308,8 +308,8 @@ the finding concerns does not exist yet, so no test or run can check it.
        spine and the outputs included; tb16 gets tb0's neighbours; the
        spread is printed bank by bank and whole.
      - load_check bench with the extracted core and two banks, row
-       bank_tb_cap_spread (under 1 fF, bank by bank and whole). It comes
-       with the drawn banks.
+       bank_tb_cap_spread (under 1 fF, printed bank by bank and whole):
+       0.074 fF whole and 0.037 fF for one bank in the CI run of fd8fc44.
    * - B2
      - A frame with channel A's START at 30 ns, channel B's at 340 ns and
        the shared STOP at 590 ns. If one channel's done stops a shared
@@ -334,8 +334,10 @@ the finding concerns does not exist yet, so no test or run can check it.
        its power at tt. The pair's conversions at tt and ff are a make
        target outside CI whose results are recorded. The budget is measured
        on a clean run with nothing else on the machine.
-     - README CPU table from a clean CI run, and the recorded results of
-       the pair's make target. Not built yet.
+     - The processor time of a clean CI run with nothing else on the
+       machine, in the datasheet's sign-off cost (116 minutes for the run
+       of fd8fc44, without the pair). The pair and its make target are not
+       built yet.
    * - B4
      - Kickback moves a sampled edge by only 2 to 3 ps (about 1% of an
        LSB), which a 1 LSB code row cannot see, while channel B's
@@ -355,7 +357,8 @@ the finding concerns does not exist yet, so no test or run can check it.
      - moderate
      - The fault is aimed at the banks' tb16 dummy inputs.
      - The moved tap16_dummy_width fault, caught by row input_stage_load
-       (load_check).
+       (load_check: 51.8 and 53.5 ps at tt and ss in the CI run of
+       fd8fc44).
    * - B6
      - An 800 ps mode that stretches the line by its control alone needs
        12.8 ns at ff, four periods at 250 MHz, where the detector balances
