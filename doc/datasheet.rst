@@ -492,10 +492,9 @@ is its running sum from the first kept code. Both runs start the model's
 fixed-seed generator afresh, so the hits of the shorter run are the first
 of the longer one's.
 
-We ran it on two dll_mismatch draws at ss of our own (`signoff sim` with
-two samples, extracted core, design of commit 97347f5), not on the 20 draws
-of a sign-off run. The worse draw, by DNL at 20,000 hits a code, gave 0.71%
-DNL and 9.2% INL rms there.
+We ran it on the 20 dll_mismatch draws of the CI run of fd8fc44 (extracted
+core with the bank wiring). The worst draw by DNL at 20,000 hits a code was
+sample 20, with 0.71% DNL rms in that run.
 
 .. list-table::
    :header-rows: 1
@@ -511,31 +510,31 @@ DNL and 9.2% INL rms there.
    * - Long
      - 1,000,000
      - 1 to 1022
-     - 0.12%
-     - +0.37%
-     - 0.95%
-     - -2.79%
-     - 499 s
+     - 0.115%
+     - +0.373%
+     - 0.964%
+     - -2.713%
+     - 535 s
    * - As the reference paper
      - 70,000
      - 40 to 983
-     - 0.38%
-     - +1.24%
-     - 3.83%
-     - -7.98%
+     - 0.363%
+     - -1.197%
+     - 3.777%
+     - -7.678%
      - 36 s
 
 Both DNL figures lie close to the counting floor of one over the square
 root of the hits (0.10% and 0.38%). Taking the floor out of the long run in
-quadrature leaves about 0.07% LSB rms for the pattern that the line keeps
+quadrature leaves about 0.06% LSB rms for the pattern that the line keeps
 after the sliding scale. INL carries the counting noise of every code
 before it, so it too falls with the square root of the hits. The paper
 reports 5.3% DNL and 30.2% INL rms, averaged over its 60 pixels.
 
 .. figure:: linearity_long.png
 
-   DNL and INL of the worse of the two draws at ss at 1,000,000 hits a
-   code (model on the draw's extracted phases).
+   DNL and INL of the worst mismatch draw of the CI run of fd8fc44 at
+   1,000,000 hits a code (model on the draw's extracted phases).
 
 Margins
 -------
