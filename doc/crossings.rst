@@ -3,9 +3,10 @@ Crossings
 
 Before the corners are closed, the shortest bench of each block runs once
 at the crossings that the specification's ranges allow, outside CI.
-``make crossings`` runs the front_end, bias and power_down benches through
-benches/crossings.toml, which takes the benches and rows of the sign-off
-configuration and adds the corners below. CI runs only the configurations
+``make crossings`` runs the front_end, bias, power_down, acquisition and
+power benches through benches/crossings.toml, which takes the benches and
+rows of the sign-off configuration and adds the corners below, and the
+sampler bank's aperture bench through benches/bank_crossings.toml. CI runs only the configurations
 in signoff/, so it never runs these.
 
 .. list-table::
@@ -57,14 +58,21 @@ in signoff/, so it never runs these.
 Results
 -------
 
-Every figure comes from one run of ``make crossings`` on commit a1f94d7,
-with the sampling latches on tap pairs and the 5.8 pF filter, dll_core
-simulated as its extraction (capacitance only) and every other block as
-its schematic. Slow and cold is the ss corner, which CI runs, and its
-figures are in the README. The vddio_high corners change only the front
-end's supply, so only the front_end bench ran there. Every row held at
-every crossing. The stretch goal of lock within 640 ns, which sign-off
-judges at tt, ss and ff, is missed at fast_high_rc (720.4 ns).
+Every figure comes from one run of ``make crossings`` on commit 0db2d27,
+whose circuits and benches are those of the CI run of fd8fc44: dll_core
+and the two sampler banks simulated as their extractions (capacitance
+only) and every other block as its schematic. Slow and cold is the ss
+corner, which CI runs, and its figures are in the README. The vddio_high
+corners change only the front end's supply, so only the front_end bench
+ran there, and the bank runs on vdd alone, so its aperture bench ran at
+the other three. Every row of the specification held at every crossing
+where the specification sets it. Two rows were missed outside their
+conditions, which is why the target ends with an error:
+
+- active power, which the specification sets at typical, is 1.917 mW at
+  fast_high_rc (1.555 mW before the banks were drawn);
+- the stretch goal of lock within 640 ns, which sign-off judges at tt, ss
+  and ff, takes 736.5 ns at fast_high_rc (720.4 ns before).
 
 .. list-table::
    :header-rows: 1
@@ -77,18 +85,20 @@ judges at tt, ss and ff, is missed at fast_high_rc (720.4 ns).
      - Power-down current (2 uA)
      - Lock time (1.5 us)
      - Tap-16 error after locked (25 ps)
-     - Active power (1.6 mW)
+     - Active power (1.6 mW at tt)
+     - Bank aperture spread (10 ps)
    * - fast_hot_low_supply
-     - 0.577 ns
+     - 0.607 ns
      - 20.2 ns
      - 0
      - 34.5 / 21.8 ns
-     - 0.224 uA
-     - 540.5 ns
+     - 0.225 uA
+     - 568.6 ns
      - 16.8 ps
-     - 1.141 mW
+     - 1.446 mW
+     - 5 ps
    * - fast_hot_low_supply_vddio_high
-     - 0.562 ns
+     - 0.591 ns
      - 20.4 ns
      - 0
      -
@@ -96,8 +106,9 @@ judges at tt, ss and ff, is missed at fast_high_rc (720.4 ns).
      -
      -
      -
+     -
    * - slow_cold_vddio_high
-     - 0.711 ns
+     - 0.748 ns
      - 29.0 ns
      - 0
      -
@@ -105,35 +116,37 @@ judges at tt, ss and ff, is missed at fast_high_rc (720.4 ns).
      -
      -
      -
+     -
    * - slow_low_rc
-     - 0.735 ns
+     - 0.771 ns
      - 23.2 ns
      - 0
      - 40.6 / 36.2 ns
-     - 0.028 uA
-     - 456.5 ns
-     - 14.7 ps
-     - 0.985 mW
+     - 0.029 uA
+     - 484.6 ns
+     - 19.8 ps
+     - 1.297 mW
+     - 6 ps
    * - fast_high_rc
-     - 0.496 ns
+     - 0.521 ns
      - 26.6 ns
      - 0
      - 35.6 / 23.1 ns
      - 0.292 uA
-     - 720.4 ns
-     - 17.1 ps
-     - 1.555 mW
+     - 736.5 ns
+     - 19.4 ps
+     - 1.917 mW
+     - 4 ps
 
 The lock time comes from the acquisition bench (loop from power-down), the
 active power from the power bench over one full-scale conversion, whose
-code was 1019 for a 255 ns interval at each crossing. Active power is a
-typical-corner row in the specification; at fast_high_rc it comes to
-1.555 mW. An earlier run of the crossings, before the latch and filter
-changes of the design notes, gave lock times of 572.5 to 944.4 ns with
-the 8 pF filter. The first run of crossings, on the first cut with only
-the front end, bias and power-down benches, gave 1.04 and 1.50 uA of
-power-down current at fast_hot_low_supply and fast_high_rc, most of it in
-dll_core's 0.15 um PMOS devices, which are now 0.18 um long.
+code was 1018 or 1019 for a 255 ns interval at each crossing. At
+fast_high_rc the logic alone draws 0.558 mW and the tb nets carry the
+most wiring capacitance, which is why the active power is highest there.
+The earlier run of the crossings, on commit a1f94d7 before the banks were
+drawn, gave start delays about 5% shorter, locks 2 to 6% faster, tap-16
+errors after locked of 14.7 to 17.1 ps, and the same re-arm, bias start-up
+and power-down figures within 2%.
 
 Notes
 -----
@@ -142,7 +155,7 @@ Notes
   avalanche 20 ns before frame rises has already fallen at the frame edge.
   The early_avalanche_blocked row still reads 0, but at that crossing it
   does not exercise a START that is high at the frame edge.
-- The slowest lock is at fast_high_rc (720.4 ns): the coarse step there falls
-  to 3.1 ps a period at its smallest.
+- The slowest lock is at fast_high_rc (736.5 ns): the coarse step there
+  falls to 3.0 ps a period at its smallest.
 - The channel, dll_mismatch, harmonic and line benches were not run at the
   crossings: each block they hold has a shorter bench above.

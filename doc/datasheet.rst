@@ -675,9 +675,9 @@ mode. What the figures leave out:
   skew near 0.4 ps to the outermost latch.
 - The jitter figures are estimates from .noise on one stage at its
   switching point; ngspice has no periodic noise analysis.
-- The stretch lock goal is met at tt, ss and ff. The crossings of
-  doc/crossings.rst were run on the design before the banks were drawn
-  and have not been run again.
+- The stretch lock goal is met at tt, ss and ff but not at the
+  fast_high_rc crossing outside sign-off (736.5 ns), where the active
+  power, a typical-corner row, also reaches 1.917 mW (doc/crossings.rst).
 - Magic prints "writing out-of-date timestamp" for generated device cells
   that are saved within a second of their creation. It is a note on the
   cells' timestamps, left as it is; the unnamed start-up cell is no longer
