@@ -567,7 +567,10 @@ One CI run (.ci/run on a clean clone of fd8fc44, with nothing else
 running on the machine) cost 116.1 processor-minutes, as `times` in the
 shell that ran it gave for its children (115.2 user and 0.9 system), and
 about 1770 s of wall time on 8 cores with at most four sign-off jobs at a
-time. That is within the 200 processor-minutes that CI allows. The table
+time. That is within the 200 processor-minutes that CI allows. A second
+whole CI run, on 81bf531 with the same circuits and benches and again
+with nothing else running, gave every figure the same and cost 126.2
+processor-minutes in about 1980 s. The table
 gives each bench's cpu_s from the same run, or for a deck the elapsed
 time that ngspice reported, which bounds its processor time. The channel
 bench runs its twelve conversions as two ngspice sessions in parallel, so

@@ -51,7 +51,7 @@ Every figure comes from one whole CI run on a clean clone of commit fd8fc44 (`.c
 | Violations after detailed routing | 0 | 0 | | | routed block | flow |
 | Clock insertion less event path delay, worst at any timing corner | 0.5 ns either way | -0.30 ns | | | routed block | flow |
 
-The aperture spread is a sweep of 1 ps steps, so it is known to about 1 ps. dll_core, sa_latch and sampler_bank pass DRC and LVS. The five planted faults were all caught: the bias start-up clamp on the wrong enable polarity (bias_startup), a late marker for fine codes 12 to 15 in the logic (logic_bench), the banks' tb16 dummy inputs five times too wide (input_stage_load, 51.8 and 53.5 ps at tt and ss), a missing via on tb4 in the core (LVS), and a missing clock via to one latch of the bank (LVS). One CI run cost about 116 processor-minutes in all, within the 200 allowed, and no run took more than 16.2.
+The aperture spread is a sweep of 1 ps steps, so it is known to about 1 ps. dll_core, sa_latch and sampler_bank pass DRC and LVS. The five planted faults were all caught: the bias start-up clamp on the wrong enable polarity (bias_startup), a late marker for fine codes 12 to 15 in the logic (logic_bench), the banks' tb16 dummy inputs five times too wide (input_stage_load, 51.8 and 53.5 ps at tt and ss), a missing via on tb4 in the core (LVS), and a missing clock via to one latch of the bank (LVS). One CI run cost about 116 processor-minutes in all, within the 200 allowed, and no run took more than 16.2. A second whole CI run, on 81bf531 with the same circuits and benches, gave every figure the same and cost about 126 processor-minutes.
 
 ## Commands
 
