@@ -9,6 +9,7 @@ set folder [bench::setting dir]
 set vdd [bench::setting vdd]
 set vddio [bench::setting vddio]
 set half [expr {$vdd / 2.0}]
+bench::extracted_kit_cells [bench::setting netlist]
 
 # LOCKED CONTROL
 # A short search at this corner finds the control voltage at which the

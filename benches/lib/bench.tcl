@@ -85,3 +85,40 @@ proc bench::pwl {points} {
 proc bench::print {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# KIT CELLS
+# A kit cell given only as the kit's plain netlist has no junction areas and
+# no wiring, and the logic then draws about half of its switching power. A
+# bench that simulates the logic on transistors therefore stops unless every
+# kit cell of its netlist is the kit's extracted layout. Returns the cells
+# that the netlist uses.
+proc bench::extracted_kit_cells {netlist} {
+    if {![file readable $netlist]} {
+        error "cannot read the netlist $netlist"
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+
+    set used {}
+    foreach {line cell} [regexp -all -inline -line {^[xX]\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*$} $text] {
+        if {$cell ni $used} {
+            lappend used $cell
+        }
+    }
+    if {![llength $used]} {
+        error "$netlist instantiates no kit cell"
+    }
+    set defined [lmap {line cell} [regexp -all -inline -line -nocase {^\.subckt\s+(sky130_fd_sc_hd__\w+)\s} $text] {set cell}]
+    set extracted [lmap {line cell} [regexp -all -inline -line {^\* (sky130_fd_sc_hd__\w+), extracted by Magic$} $text] {set cell}]
+    set undefined [lmap cell $used {expr {$cell in $defined ? [continue] : $cell}}]
+    if {[llength $undefined]} {
+        error "$netlist has no subcircuit for [join [lsort $undefined] {, }]"
+    }
+    set plain [lmap cell $used {expr {$cell in $extracted ? [continue] : $cell}}]
+    if {[llength $plain]} {
+        error "[join [lsort $plain] {, }] come as the kit's plain netlist, not its extracted layout\
+            (name them in the configuration with parasitics = \"c\" and in this bench's cells)"
+    }
+    return [lsort $used]
+}
