@@ -38,6 +38,11 @@ set_input_delay 1.0 -clock clk0 $phase_samples
 set_multicycle_path 2 -setup -from $phase_samples -to [get_cells {start_fine* fine_difference* stop_mark* step*}]
 set_multicycle_path 1 -hold -from $phase_samples -to [get_cells {start_fine* fine_difference* stop_mark* step*}]
 
+# The held start code is read by the borrow and the difference only from the
+# second edge after it is loaded, so those paths have two periods as well.
+set_multicycle_path 2 -setup -from [get_cells start_fine*] -to [get_cells {fine_difference* step*}]
+set_multicycle_path 1 -hold -from [get_cells start_fine*] -to [get_cells {fine_difference* step*}]
+
 # OUTPUTS
 set_output_delay 0 -clock clk0 [all_outputs]
 set_load 0.005 [all_outputs]

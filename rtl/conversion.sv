@@ -17,15 +17,23 @@ module conversion (
 );
 
   // FRAME SYNCHRONISER AND CLOCK GATES
-  // These three are the only registers on free-running clocks. frame_sync is
-  // also the asynchronous clear of the conversion state, which is therefore
-  // reset whenever frame is low. The clk8 gate latch closes half a period
-  // after clk0 rises, so its enable comes from run8, a second synchroniser
-  // stage on clk8. That gate opens half a period before the clk0 gate.
+  // frame_sync, frame_meta and run8 are the only registers on free-running
+  // clocks. frame_sync is also the asynchronous clear of the conversion
+  // state, which is therefore reset whenever frame is low. The clk8 gate
+  // latch closes half a period after clk0 rises, so its enable comes from
+  // run8, a second synchroniser stage on clk8. That gate opens half a period
+  // before the clk0 gates.
+  //
+  // Each clk0 group has a gate of its own, open only at the edges where the
+  // group can change, because a clocked register draws power whether or not
+  // its data moves. Over a conversion only the STOP synchronisers and marker,
+  // the step, start_held and the count's three low bits are clocked every
+  // period.
   logic frame_meta, frame_sync;
   logic done;
   logic run, run8;
-  logic gclk0, gclk8;
+  logic start_open, count_open, carry_open, difference_open;
+  logic gclk_stop, gclk_start, gclk_count, gclk_carry, gclk_difference, gclk8;
 
   always_ff @(posedge clk0 or negedge enable) begin
     if (!enable) {frame_sync, frame_meta} <= 2'b00;
@@ -39,10 +47,34 @@ module conversion (
 
   assign run = frame_sync & ~done;
 
-  clock_gate gate0 (
+  clock_gate gate_stop (
       .clock (clk0),
       .enable(run),
-      .gated (gclk0)
+      .gated (gclk_stop)
+  );
+
+  clock_gate gate_start (
+      .clock (clk0),
+      .enable(start_open),
+      .gated (gclk_start)
+  );
+
+  clock_gate gate_count (
+      .clock (clk0),
+      .enable(count_open),
+      .gated (gclk_count)
+  );
+
+  clock_gate gate_carry (
+      .clock (clk0),
+      .enable(carry_open),
+      .gated (gclk_carry)
+  );
+
+  clock_gate gate_difference (
+      .clock (clk0),
+      .enable(difference_open),
+      .gated (gclk_difference)
   );
 
   clock_gate gate8 (
@@ -67,17 +99,23 @@ module conversion (
     stop_capture8  <= stop_evt;
   end
 
-  always_ff @(posedge gclk0 or negedge frame_sync) begin
+  always_ff @(posedge gclk_start or negedge frame_sync) begin
     if (!frame_sync) begin
       start_seen0 <= '0;
-      stop_seen0  <= '0;
       start_seen8 <= '0;
-      stop_seen8  <= '0;
     end else begin
       start_seen0 <= {start_seen0[0], start_evt};
-      stop_seen0  <= {stop_seen0[0], stop_evt};
       start_seen8 <= {start_seen8[0], start_capture8};
-      stop_seen8  <= {stop_seen8[0], stop_capture8};
+    end
+  end
+
+  always_ff @(posedge gclk_stop or negedge frame_sync) begin
+    if (!frame_sync) begin
+      stop_seen0 <= '0;
+      stop_seen8 <= '0;
+    end else begin
+      stop_seen0 <= {stop_seen0[0], stop_evt};
+      stop_seen8 <= {stop_seen8[0], stop_capture8};
     end
   end
 
@@ -113,14 +151,14 @@ module conversion (
   assign start_next = start_mark | marker(start_quadrant, start_seen0, start_seen8);
   assign stop_next  = stop_mark | marker(stop_fine[3:2], stop_seen0, stop_seen8);
 
-  always_ff @(posedge gclk0 or negedge frame_sync) begin
-    if (!frame_sync) begin
-      start_mark <= 1'b0;
-      stop_mark  <= 1'b0;
-    end else begin
-      start_mark <= start_next;
-      stop_mark  <= stop_next;
-    end
+  always_ff @(posedge gclk_start or negedge frame_sync) begin
+    if (!frame_sync) start_mark <= 1'b0;
+    else start_mark <= start_next;
+  end
+
+  always_ff @(posedge gclk_stop or negedge frame_sync) begin
+    if (!frame_sync) stop_mark <= 1'b0;
+    else stop_mark <= stop_next;
   end
 
   // START FINE CODE AND LOCK
@@ -132,7 +170,7 @@ module conversion (
   logic start_locked;
   logic [2:0] locked_sync;
 
-  always_ff @(posedge gclk0 or negedge frame_sync) begin
+  always_ff @(posedge gclk_start or negedge frame_sync) begin
     if (!frame_sync) begin
       locked_sync    <= '0;
       start_quadrant <= '0;
@@ -150,18 +188,23 @@ module conversion (
 
   // FINE DIFFERENCE
   // The borrow and the difference are taken at the edge that raises the
-  // stop marker. When START and STOP share a period, start_fine holds its
-  // code only from that same edge, so both are then formed from the live
-  // code. Each pair is selected after the subtractions, which keeps
-  // start_mark off them.
+  // stop marker. start_fine takes its last value at the edge that raises the
+  // start marker, and both are formed from the live code up to the edge
+  // after it (start_held low), which gives every path from start_fine two
+  // periods. start_fine sits on another gated clock than step and the
+  // difference, and one period does not cover the skew between the two.
+  // Each pair is selected after the subtractions, which keeps start_held
+  // off them. The difference is clocked only once the STOP is on its way
+  // through the synchronisers.
   logic [3:0] fine_difference;  // F_stop - F_start, modulo 16
   logic borrow;
+  logic start_held;
 
-  assign borrow = start_mark ? stop_fine < start_fine : stop_fine < start_fine_now;
+  assign borrow = start_held ? stop_fine < start_fine : stop_fine < start_fine_now;
 
-  always_ff @(posedge gclk0 or negedge frame_sync) begin
+  always_ff @(posedge gclk_difference or negedge frame_sync) begin
     if (!frame_sync) fine_difference <= '0;
-    else if (start_mark) fine_difference <= stop_fine - start_fine;
+    else if (start_held) fine_difference <= stop_fine - start_fine;
     else fine_difference <= stop_fine - start_fine_now;
   end
 
@@ -172,43 +215,72 @@ module conversion (
   // bits. Steps are registered and total adds the pending one, which keeps
   // the marker logic and the incrementer on separate paths. ahead is kept
   // one above count, so total is a select rather than an increment.
+  //
+  // Only ahead's three low bits are clocked at every step. The count's low
+  // bits are ahead's less one, and the high halves of both are clocked only
+  // at the two steps around a carry out of the low bits.
   logic [6:0] count, ahead, total;
+  logic [2:0] ahead_low;
+  logic [3:0] ahead_high, count_high;
   logic step;
   logic in_range, beyond_range, timeout;
   logic finish;
 
+  assign ahead = {ahead_high, ahead_low};
+  assign count = {count_high, ahead_low - 3'd1};
   assign total = step ? ahead : count;
   assign in_range = ~total[6];
   assign beyond_range = total[6] & ~total[5];  // 64 to 66
   assign timeout = count[6] & ~count[5];  // 64 steps taken, 65 with the pending one
   assign finish = stop_mark | (start_mark & timeout);
 
-  always_ff @(posedge gclk0 or negedge frame_sync) begin
+  always_ff @(posedge gclk_count or negedge frame_sync) begin
     if (!frame_sync) begin
-      count <= '1;
-      ahead <= '0;
-      step  <= 1'b0;
+      ahead_low  <= '0;
+      step       <= 1'b0;
+      start_held <= 1'b0;
     end else begin
-      count <= total;
-      if (step) ahead <= ahead + 7'd1;
-      step <= start_next & ~stop_mark & ~(stop_next & borrow);
+      if (step) ahead_low <= ahead_low + 3'd1;
+      step       <= start_next & ~stop_mark & ~(stop_next & borrow);
+      start_held <= start_mark;
     end
   end
 
-  always_ff @(posedge gclk0 or negedge frame_sync) begin
+  always_ff @(posedge gclk_carry or negedge frame_sync) begin
+    if (!frame_sync) begin
+      count_high <= '1;
+      ahead_high <= '0;
+    end else begin
+      count_high <= total[6:3];
+      if (step) ahead_high <= ahead_high + {3'd0, &ahead_low};
+    end
+  end
+
+  // GATE ENABLES
+  // A closed gate only ever skips an edge at which its registers would keep
+  // their value or are no longer read. The start group is open at the
+  // finish as well, for the result and done.
+  assign start_open = run & (~start_mark | finish);
+  assign count_open = run & start_next;
+  assign carry_open = run & step & (ahead_low == 3'd7 || ahead_low == 3'd0);
+  assign difference_open = run & ~stop_mark & (|stop_seen0 | |stop_seen8);
+
+  always_ff @(posedge gclk_start or negedge frame_sync) begin
     if (!frame_sync) done <= 1'b0;
     else done <= done | finish;
   end
 
   // RESULT
-  // The result registers load zero at every gated edge before the finish and
-  // the result at it. The clocks stop right after, so the result is held
-  // until the next frame starts them again.
+  // The result registers load zero at every edge of the start group before
+  // the finish and the result at it. start_mark is clear at the first edge
+  // of a frame, so the last result is cleared there. The clocks stop right
+  // after the finish, so the result is held until the next frame starts
+  // them again.
   logic result_valid;
 
   assign result_valid = start_mark & stop_mark & start_locked & in_range;
 
-  always_ff @(posedge gclk0 or negedge enable) begin
+  always_ff @(posedge gclk_start or negedge enable) begin
     if (!enable) begin
       code     <= '0;
       valid    <= 1'b0;

@@ -4,7 +4,7 @@
 # a rising and a falling input, and the shortest and longest paths from the phase samples
 # (start_q, stop_q) to any register.
 set routed_delays {
-    tt {liberty sky130_fd_sc_hd__tt_025C_1v80 clk0 0.816 start_evt_rise 0.867 start_evt_fall 1.038 clk8 0.734 stop_evt_rise 0.900 stop_evt_fall 1.063 samples_min 0.594 samples_max 2.757}
-    slow {liberty sky130_fd_sc_hd__ss_n40C_1v60 clk0 1.577 start_evt_rise 1.633 start_evt_fall 2.234 clk8 1.411 stop_evt_rise 1.708 stop_evt_fall 2.273 samples_min 1.247 samples_max 6.348}
-    fast {liberty sky130_fd_sc_hd__ff_n40C_1v95 clk0 0.555 start_evt_rise 0.572 start_evt_fall 0.661 clk8 0.495 stop_evt_rise 0.594 stop_evt_fall 0.678 samples_min 0.373 samples_max 1.621}
+    tt {liberty sky130_fd_sc_hd__tt_025C_1v80 clk0 0.836 start_evt_rise 0.976 start_evt_fall 1.160 clk8 0.782 stop_evt_rise 0.900 stop_evt_fall 1.061 samples_min 0.632 samples_max 2.763}
+    slow {liberty sky130_fd_sc_hd__ss_n40C_1v60 clk0 1.617 start_evt_rise 1.848 start_evt_fall 2.488 clk8 1.525 stop_evt_rise 1.715 stop_evt_fall 2.273 samples_min 1.351 samples_max 6.380}
+    fast {liberty sky130_fd_sc_hd__ff_n40C_1v95 clk0 0.569 start_evt_rise 0.644 start_evt_fall 0.739 clk8 0.528 stop_evt_rise 0.595 stop_evt_fall 0.677 samples_min 0.404 samples_max 1.622}
 }
