@@ -80,7 +80,7 @@ xcontrol clk8 ck13 ck14 early mon enable up_b dn clamp_b locked vdd 0 dll_contro
 vhold hold 0 pwl(0 $hold 20n $hold 20.1n 0)
 shold mon vdd hold 0 start_hold
 .model start_hold sw vt={vdd / 2} vh=0.1 ron=200 roff=1e12
-cclk0 clk0 0 7.7f
+cclk0 clk0 0 7.5f
 cclk8 clk8 0 5.9f
 clocked locked 0 12f
 

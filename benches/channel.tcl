@@ -66,7 +66,7 @@ set routed [dict get $routed_delays [dict get {tt tt ss slow ff fast} [bench::se
 # Input capacitance of the pins that each channel output drives in the
 # synthesised conversion block (typical Liberty, before layout).
 set pins {
-    clk0 7.7f clk8 5.9f enable 54f frame 2.0f locked 2.0f start_evt 3.7f stop_evt 3.7f
+    clk0 7.5f clk8 5.9f enable 54f frame 2.0f locked 2.0f start_evt 3.7f stop_evt 3.7f
     start_q0 6.1f start_q1 4.9f start_q2 1.8f start_q3 4.6f start_q4 6.1f start_q5 4.8f
     start_q6 1.8f start_q7 4.5f start_q8 6.1f start_q9 4.8f start_q10 1.7f start_q11 4.5f
     start_q12 6.0f start_q13 4.8f start_q14 1.8f start_q15 4.5f

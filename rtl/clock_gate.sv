@@ -1,4 +1,4 @@
-// Latch-based clock gate, the kit's cell when SKY130_CELLS is defined.
+// Latch-based clock gate and clock buffer, the kit's cells when SKY130_CELLS is defined.
 `timescale 1ns / 1ps
 
 module clock_gate (
@@ -21,6 +21,22 @@ module clock_gate (
   end
 
   assign gated = clock & enable_latched;
+`endif
+
+endmodule
+
+module clock_root (
+    input  logic clock,
+    output logic buffered
+);
+
+`ifdef SKY130_CELLS
+  sky130_fd_sc_hd__clkbuf_8 kit_buffer (
+      .A(clock),
+      .X(buffered)
+  );
+`else
+  assign buffered = clock;
 `endif
 
 endmodule

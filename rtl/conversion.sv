@@ -28,12 +28,15 @@ module conversion (
   // group can change, because a clocked register draws power whether or not
   // its data moves. Over a conversion only the STOP synchronisers and marker,
   // the step, start_held and the count's three low bits are clocked every
-  // period.
+  // period. The five gates take clk0 through one clock buffer, which keeps
+  // the clk0 pin at 7.5 fF, close to the stand-in load of about 7.7 fF that
+  // matches it on ck16 in dll_core.
   logic frame_meta, frame_sync;
   logic done;
   logic run, run8;
   logic start_open, count_open, carry_open, difference_open;
   logic gclk_stop, gclk_start, gclk_count, gclk_carry, gclk_difference, gclk8;
+  logic clk0_gates;
 
   always_ff @(posedge clk0 or negedge enable) begin
     if (!enable) {frame_sync, frame_meta} <= 2'b00;
@@ -47,32 +50,37 @@ module conversion (
 
   assign run = frame_sync & ~done;
 
+  clock_root root0 (
+      .clock   (clk0),
+      .buffered(clk0_gates)
+  );
+
   clock_gate gate_stop (
-      .clock (clk0),
+      .clock (clk0_gates),
       .enable(run),
       .gated (gclk_stop)
   );
 
   clock_gate gate_start (
-      .clock (clk0),
+      .clock (clk0_gates),
       .enable(start_open),
       .gated (gclk_start)
   );
 
   clock_gate gate_count (
-      .clock (clk0),
+      .clock (clk0_gates),
       .enable(count_open),
       .gated (gclk_count)
   );
 
   clock_gate gate_carry (
-      .clock (clk0),
+      .clock (clk0_gates),
       .enable(carry_open),
       .gated (gclk_carry)
   );
 
   clock_gate gate_difference (
-      .clock (clk0),
+      .clock (clk0_gates),
       .enable(difference_open),
       .gated (gclk_difference)
   );

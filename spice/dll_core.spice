@@ -143,6 +143,6 @@ xpd ck14 ck16 ck0 early enable vdd vss dll_detector
 xmon ck0 ck12 ck11 mon enable vdd vss dll_detector
 xd16n vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ monitor tail
 xd16p vdd ck16 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0 $ four precharge gates
-xd16ln vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ with xd16lp, the 7.7 fF of the logic clk0 pins
+xd16ln vss ck16 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ with xd16lp, about 7.7 fF, near the 7.5 fF of the logic clk0 pin
 xd16lp vdd ck16 vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ with xd16ln
 .ends dll_core

@@ -135,7 +135,7 @@ rcontrol control vctrl 100
     }
     append text "
 * LOGIC PINS
-cclk0 clk0 0 7.7f
+cclk0 clk0 0 7.5f
 cclk8 clk8 0 9.3f
 cck13 ck13 0 3.4f
 cck14 ck14 0 3.4f

@@ -4,7 +4,7 @@
 # a rising and a falling input, and the shortest and longest paths from the phase samples
 # (start_q, stop_q) to any register.
 set routed_delays {
-    tt {liberty sky130_fd_sc_hd__tt_025C_1v80 clk0 0.836 start_evt_rise 0.976 start_evt_fall 1.160 clk8 0.782 stop_evt_rise 0.900 stop_evt_fall 1.061 samples_min 0.632 samples_max 2.763}
-    slow {liberty sky130_fd_sc_hd__ss_n40C_1v60 clk0 1.617 start_evt_rise 1.848 start_evt_fall 2.488 clk8 1.525 stop_evt_rise 1.715 stop_evt_fall 2.273 samples_min 1.351 samples_max 6.380}
-    fast {liberty sky130_fd_sc_hd__ff_n40C_1v95 clk0 0.569 start_evt_rise 0.644 start_evt_fall 0.739 clk8 0.528 stop_evt_rise 0.595 stop_evt_fall 0.677 samples_min 0.404 samples_max 1.622}
+    tt {liberty sky130_fd_sc_hd__tt_025C_1v80 clk0 0.865 start_evt_rise 0.897 start_evt_fall 1.061 clk8 0.740 stop_evt_rise 0.929 stop_evt_fall 1.083 samples_min 0.601 samples_max 2.830}
+    slow {liberty sky130_fd_sc_hd__ss_n40C_1v60 clk0 1.682 start_evt_rise 1.702 start_evt_fall 2.271 clk8 1.418 stop_evt_rise 1.775 stop_evt_fall 2.306 samples_min 1.376 samples_max 6.242}
+    fast {liberty sky130_fd_sc_hd__ff_n40C_1v95 clk0 0.589 start_evt_rise 0.592 start_evt_fall 0.677 clk8 0.499 stop_evt_rise 0.615 stop_evt_fall 0.692 samples_min 0.351 samples_max 1.739}
 }
