@@ -196,14 +196,12 @@ module conversion (
 
   // FINE DIFFERENCE
   // The borrow and the difference are taken at the edge that raises the
-  // stop marker. start_fine takes its last value at the edge that raises the
-  // start marker, and both are formed from the live code up to the edge
-  // after it (start_held low), which gives every path from start_fine two
-  // periods. start_fine sits on another gated clock than step and the
-  // difference, and one period does not cover the skew between the two.
-  // Each pair is selected after the subtractions, which keeps start_held
-  // off them. The difference is clocked only once the STOP is on its way
-  // through the synchronisers.
+  // stop marker. start_fine takes its last value at the edge that raises
+  // the start marker, and both read the live code until the edge after that
+  // (start_held low), so every path from start_fine has two periods, which
+  // covers the skew between its gated clock and theirs. Each pair is
+  // selected after the subtractions, which keeps start_held off them. The
+  // difference is clocked only once a STOP is in the synchronisers.
   logic [3:0] fine_difference;  // F_stop - F_start, modulo 16
   logic borrow;
   logic start_held;
