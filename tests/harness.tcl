@@ -65,3 +65,12 @@ proc fails {name script pattern} {
 proc case {name} {
     return [file join $harness::root tests cases $name]
 }
+
+# A netlist written for one test run, in the folder it runs from
+proc netlist {text} {
+    set path [file join [pwd] [file rootname [file tail $::argv0]]_[pid].spice]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}

@@ -3,14 +3,6 @@ source [file join $root tests harness.tcl]
 set harness::tolerance 1e-21
 source [file join $root benches lib capacitance.tcl]
 
-proc netlist {text} {
-    set path [file join [pwd] test_capacitance_[pid].spice]
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-    return $path
-}
-
 # VALUES
 check "plain number" {capacitance::value 2.5e-15} 2.5e-15
 check "femtofarad suffix" {capacitance::value 3.1f} 3.1e-15

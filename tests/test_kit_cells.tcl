@@ -2,14 +2,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests harness.tcl]
 source [file join $root benches lib bench.tcl]
 
-proc netlist {text} {
-    set path [file join [pwd] test_kit_cells_[pid].spice]
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-    return $path
-}
-
 set logic {.subckt conversion a b y vdd vss
 x1 a vss vss vdd vdd n1 sky130_fd_sc_hd__clkinv_1
 x2 n1 b vss vss vdd vdd y sky130_fd_sc_hd__nand2_1
