@@ -58,9 +58,15 @@ in signoff/, so it never runs these.
 Results
 -------
 
-Every figure comes from one run of ``make crossings`` on commit 0db2d27,
-whose circuits and benches are those of the CI run of fd8fc44: dll_core
-and the two sampler banks simulated as their extractions (capacitance
+The start delay, re-arm, early avalanche, bias and bank aperture figures
+come from one run of ``make crossings`` on commit 0db2d27. Those benches
+do not simulate the conversion block, and their circuits and benches are
+unchanged since. The power-down, lock, tap-16 and active power figures
+come from a run of the power_down, acquisition and power benches alone
+through benches/crossings.toml on commit fd87bd2, whose circuits and
+benches are those of the CI run of 028c342, with the conversion block's
+kit cells as their extractions in the power bench. In both, dll_core and
+the two sampler banks are simulated as their extractions (capacitance
 only) and every other block as its schematic. Slow and cold is the ss
 corner, which CI runs, and its figures are in the README. The vddio_high
 corners change only the front end's supply, so only the front_end bench
@@ -69,8 +75,8 @@ the other three. Every row of the specification held at every crossing
 where the specification sets it. Two rows were missed outside their
 conditions, which is why the target ends with an error:
 
-- active power, which the specification sets at typical, is 1.917 mW at
-  fast_high_rc (1.555 mW before the banks were drawn);
+- active power, which the specification sets at typical, is 1.832 mW at
+  fast_high_rc;
 - the stretch goal of lock within 640 ns, which sign-off judges at tt, ss
   and ff, takes 736.5 ns at fast_high_rc (720.4 ns before).
 
@@ -92,10 +98,10 @@ conditions, which is why the target ends with an error:
      - 20.2 ns
      - 0
      - 34.5 / 21.8 ns
-     - 0.225 uA
+     - 0.226 uA
      - 568.6 ns
-     - 16.8 ps
-     - 1.446 mW
+     - 17.8 ps
+     - 1.431 mW
      - 5 ps
    * - fast_hot_low_supply_vddio_high
      - 0.591 ns
@@ -124,8 +130,8 @@ conditions, which is why the target ends with an error:
      - 40.6 / 36.2 ns
      - 0.029 uA
      - 484.6 ns
-     - 19.8 ps
-     - 1.297 mW
+     - 19.6 ps
+     - 1.364 mW
      - 6 ps
    * - fast_high_rc
      - 0.521 ns
@@ -135,14 +141,14 @@ conditions, which is why the target ends with an error:
      - 0.292 uA
      - 736.5 ns
      - 19.4 ps
-     - 1.917 mW
+     - 1.832 mW
      - 4 ps
 
 The lock time comes from the acquisition bench (loop from power-down), the
 active power from the power bench over one full-scale conversion, whose
-code was 1018 or 1019 for a 255 ns interval at each crossing. At
-fast_high_rc the logic alone draws 0.558 mW and the tb nets carry the
-most wiring capacitance, which is why the active power is highest there.
+code was 1019 for a 255 ns interval at each crossing. At fast_high_rc
+the logic alone draws 0.470 mW and the tb nets carry the most wiring
+capacitance, which is why the active power is highest there.
 The earlier run of the crossings, on commit a1f94d7 before the banks were
 drawn, gave start delays about 5% shorter, locks 2 to 6% faster, tap-16
 errors after locked of 14.7 to 17.1 ps, and the same re-arm, bias start-up

@@ -179,7 +179,7 @@ Results
 -------
 
 Every figure comes from one whole CI run on a clean clone of commit
-fd8fc44 (.ci/run with an empty HOME, about 1770 s of wall time on 8
+028c342 (.ci/run with an empty HOME, about 1880 s of wall time on 8
 cores), which ended in SIGNOFF PASS for alkeda, dll_core and sampler_bank.
 dll_core and the two sampler banks are simulated as their Magic
 extractions (capacitance only) wherever a bench lists them. Where no latch
@@ -188,8 +188,10 @@ the latches' input stage and each tb net's extracted bank wiring, which
 the load check holds within 1 ps of the whole banks. Every other block is
 its hand-written schematic with junction areas and estimated wire loads,
 and the conversion block is RTL behind bridges that carry the routed
-block's delays, or its synthesised netlist on the kit's cell transistors
-in the power benches.
+block's delays, or its synthesised netlist on the kit's cells in the power
+benches. The power bench takes each kit cell as the kit's layout,
+extracted (capacitance only), and the power_down deck as the kit's plain
+cell netlist.
 
 tt is typical devices at 1.8 V, 3.3 V and 27 C, ss slow devices at 1.7 V,
 3.0 V and -20 C with high R and C, and ff fast devices at 1.9 V, 3.6 V and
@@ -220,56 +222,56 @@ crossings of vdd/2 are given in brackets.
      - channel
    * - Phase-edge error over the run, conversions included (taps' own crossings)
      - 60 ps
-     - 18.2 ps (23.9)
-     - 12.9 ps (26.6)
-     - 18.7 ps (26.3)
+     - 16.4 ps (25.5)
+     - 16.7 ps (25.8)
+     - 19.8 ps (29.3)
      - extracted core and banks
      - channel
    * - Model against transistors, the twelve codes
      - 0.5 LSB rms
      -
-     - 0.41 LSB rms
+     - 0.29 LSB rms
      -
      - model, extracted core and banks
      - channel
    * - Phase error with mismatch, 20 draws, each at its own locked control (taps' own crossings)
      - 60 ps
      -
-     - 9.7 to 38.4 ps (21.4 to 52.9)
+     - 9.6 to 39.0 ps (21.0 to 53.3)
      -
      - extracted core, bank wiring
      - dll_mismatch
    * - DNL, worst of the 20 draws
      - 10% LSB rms (stretch 6%)
      -
-     - 0.71% (best draw 0.68%)
+     - 0.72% (best draw 0.67%)
      -
      - model on extracted phases
      - dll_mismatch
    * - INL, worst of the 20 draws
      - 40% LSB rms
      -
-     - 9.49% (best draw 9.13%)
+     - 9.57% (best draw 9.02%)
      -
      - model on extracted phases
      - dll_mismatch
    * - Lock time from enable out of power-down (tap 16 within 25 ps)
      - 1.5 us (stretch 640 ns)
-     - 632.6 ns
+     - 628.6 ns
      - 572.6 ns
      - 604.5 ns
      - extracted core, bank wiring
      - acquisition
    * - Tap-16 error over the 32 periods after locked rises
      - 25 ps
-     - 17.7 ps
-     - 17.8 ps
-     - 23.9 ps
+     - 18.7 ps
+     - 17.5 ps
+     - 24.1 ps
      - extracted core, bank wiring
      - acquisition
    * - Lock from enable after a supply ramp
      - 1.5 us
-     - 632.6 ns
+     - 628.6 ns
      -
      -
      - extracted core, bank wiring
@@ -283,8 +285,8 @@ crossings of vdd/2 are given in brackets.
      - harmonic
    * - Tap delays, input stage with bank wiring against the whole banks
      - 1 ps
-     - 0.141 ps
-     - 0.142 ps
+     - 0.092 ps
+     - 0.124 ps
      -
      - extracted core and banks
      - load_check
@@ -325,23 +327,23 @@ crossings of vdd/2 are given in brackets.
      - bias
    * - Active power over a full-scale conversion, both rails
      - 1.6 mW
-     - 1.498 mW
+     - 1.542 mW
      -
      -
-     - extracted core and banks, cell transistors
+     - extracted core, banks and kit cells
      - power
    * - Power-down current, both rails
      - 2 uA
-     - 0.031 uA
+     - 0.032 uA
      - 0.028 uA
      - 0.293 uA
-     - extracted core and banks, cell transistors
+     - extracted core and banks, plain kit cells
      - power_down
    * - Line alone on the drawn core, phase-edge error
      - 60 ps
-     - 8.7 ps
-     - 16.9 ps
-     - 13.5 ps
+     - 9.8 ps
+     - 18.6 ps
+     - 13.4 ps
      - extracted core
      - line (dll_core)
    * - Spread of the tap / tb nets' extracted capacitance, core alone
@@ -381,7 +383,7 @@ crossings of vdd/2 are given in brackets.
      - logic
    * - Setup / hold slack, worst of the slow and fast Liberty corners, 5% derate
      - 0 ns
-     - 0.137 / 0.110 ns
+     - 0.137 / 0.114 ns
      -
      -
      - routed block
@@ -395,22 +397,22 @@ crossings of vdd/2 are given in brackets.
      - flow
    * - Clock insertion less event path delay, worst at any timing corner
      - 0.5 ns either way
-     - -0.30 ns
+     - -0.36 ns
      -
      -
      - routed block
      - flow
 
 The channel bench starts locked and checks the line at each of its twelve
-STARTs: the tap-16 error was at most 21.5, 20.2 and 14.0 ps at tt, ss and
+STARTs: the tap-16 error was at most 16.2, 17.8 and 21.6 ps at tt, ss and
 ff (under 25 ps), with the monitor high. Over all its settled periods,
-conversions included, the tap-16 error reached 21.5, 20.3 and 23.9 ps
+conversions included, the tap-16 error reached 24.0, 18.0 and 27.0 ps
 (printed, not a row). The acquisition bench prints the coarse pump step
 per period during acquisition (4.2 to 27.2 ps at tt, 4.2 to 13.3 ps at ss,
-4.0 to 36.7 ps at ff) and the fine step once locked (5.8, 2.6 and 7.6 ps).
+4.0 to 36.7 ps at ff) and the fine step once locked (5.8, 2.5 and 7.8 ps).
 
-Both stretch goals are met. DNL is 0.71% at worst, within 6%, and the lock
-from power-down takes at most 632.6 ns, within 640 ns.
+Both stretch goals are met. DNL is 0.72% at worst, within 6%, and the lock
+from power-down takes at most 628.6 ns, within 640 ns.
 
 The mismatch draws are not those of earlier runs, because the extraction
 numbers its devices afresh whenever the drawing changes, so each device
@@ -421,7 +423,7 @@ The five planted faults were all caught:
 - bias_startup misses with the bias start-up clamp on the wrong enable
   polarity;
 - logic_bench misses with a late marker for fine codes 12 to 15;
-- input_stage_load misses, at 51.8 and 53.5 ps at tt and ss, with the
+- input_stage_load misses, at 51.9 and 53.5 ps at tt and ss, with the
   banks' tb16 dummy inputs five times too wide;
 - LVS fails with a missing via on tb4 in the core;
 - LVS fails with a missing clock via to one latch of the bank.
@@ -492,9 +494,9 @@ is its running sum from the first kept code. Both runs start the model's
 fixed-seed generator afresh, so the hits of the shorter run are the first
 of the longer one's.
 
-We ran it on the 20 dll_mismatch draws of the CI run of fd8fc44 (extracted
+We ran it on the 20 dll_mismatch draws of the CI run of 028c342 (extracted
 core with the bank wiring). The worst draw by DNL at 20,000 hits a code was
-sample 20, with 0.71% DNL rms in that run.
+sample 1, with 0.72% DNL rms in that run.
 
 .. list-table::
    :header-rows: 1
@@ -510,30 +512,30 @@ sample 20, with 0.71% DNL rms in that run.
    * - Long
      - 1,000,000
      - 1 to 1022
-     - 0.115%
-     - +0.373%
-     - 0.964%
-     - -2.713%
-     - 535 s
+     - 0.110%
+     - +0.432%
+     - 0.939%
+     - -2.637%
+     - 526 s
    * - As the reference paper
      - 70,000
      - 40 to 983
-     - 0.363%
-     - -1.197%
-     - 3.777%
-     - -7.678%
-     - 36 s
+     - 0.375%
+     - -1.429%
+     - 3.739%
+     - -7.580%
+     - 37 s
 
 Both DNL figures lie close to the counting floor of one over the square
 root of the hits (0.10% and 0.38%). Taking the floor out of the long run in
-quadrature leaves about 0.06% LSB rms for the pattern that the line keeps
+quadrature leaves about 0.05% LSB rms for the pattern that the line keeps
 after the sliding scale. INL carries the counting noise of every code
 before it, so it too falls with the square root of the hits. The paper
 reports 5.3% DNL and 30.2% INL rms, averaged over its 60 pixels.
 
 .. figure:: linearity_long.png
 
-   DNL and INL of the worst mismatch draw of the CI run of fd8fc44 at
+   DNL and INL of the worst mismatch draw of the CI run of 028c342 at
    1,000,000 hits a code (model on the draw's extracted phases).
 
 Margins
@@ -541,21 +543,21 @@ Margins
 
 The tightest rows, as the worst corner against the limit:
 
-- Tap-16 error after locked: 23.9 of 25 ps at ff (19.5 ps before the
-  banks were drawn).
-- Lock within the 640 ns stretch goal: 632.6 ns at tt.
+- Tap-16 error after locked: 24.1 of 25 ps at ff.
+- Lock within the 640 ns stretch goal: 628.6 ns at tt.
 - Conversion error: 0.78 LSB of 1 LSB at ss, which is the quantisation of
   a single code plus the line's error.
 - Start delay: 0.771 of 1 ns at ss.
-- Phase error with mismatch: 38.4 of 60 ps at ss over 20 draws (52.9 ps at
+- Phase error with mismatch: 39.0 of 60 ps at ss over 20 draws (53.3 ps at
   the taps' own crossings).
 - Setup slack of the routed block: 0.14 ns at the slow Liberty corner.
-- Clock insertion less event path delay: 0.30 ns of 0.5 ns.
-- Active power: 1.498 of 1.6 mW. The drawn tb wire of the two banks,
-  11.9 fF on every net of each bank, is charged every period.
+- Clock insertion less event path delay: 0.36 ns of 0.5 ns.
+- Active power: 1.542 of 1.6 mW, 0.393 mW of it in the conversion block.
+  The drawn tb wire of the two banks, 11.9 fF on every net of each bank,
+  is charged every period.
 
-DNL (0.71% of 10%) and INL (9.5% of 40%) sit at the counting floor of
-20,000 hits a code. The model agrees with the transistors to 0.41 LSB rms
+DNL (0.72% of 10%) and INL (9.6% of 40%) sit at the counting floor of
+20,000 hits a code. The model agrees with the transistors to 0.29 LSB rms
 at ss. Lock (under 0.64 us of 1.5 us), re-arm, bias start-up, the bank's
 aperture spread (6 of 10 ps), the tb spread (0.074 of 1 fF) and the
 power-down current (0.29 of 2 uA at ff) have wide margins.
@@ -563,14 +565,11 @@ power-down current (0.29 of 2 uA at ff) have wide margins.
 Sign-off cost
 -------------
 
-One CI run (.ci/run on a clean clone of fd8fc44, with nothing else
-running on the machine) cost 116.1 processor-minutes, as `times` in the
-shell that ran it gave for its children (115.2 user and 0.9 system), and
-about 1770 s of wall time on 8 cores with at most four sign-off jobs at a
-time. That is within the 200 processor-minutes that CI allows. A second
-whole CI run, on 81bf531 with the same circuits and benches and again
-with nothing else running, gave every figure the same and cost 126.2
-processor-minutes in about 1980 s. The table
+One CI run (.ci/run on a clean clone of 028c342, with nothing else
+running on the machine) cost 113.2 processor-minutes, as `times` in the
+shell that ran it gave for its children (111.6 user and 1.6 system), and
+about 1880 s of wall time on 8 cores with at most four sign-off jobs at a
+time. That is within the 200 processor-minutes that CI allows. The table
 gives each bench's cpu_s from the same run, or for a deck the elapsed
 time that ngspice reported, which bounds its processor time. The channel
 bench runs its twelve conversions as two ngspice sessions in parallel, so
@@ -584,85 +583,87 @@ its largest single ngspice run is about half of its figure.
      - Processor time
      - Largest run
    * - channel
-     - tt 15.9, ss 15.9, ff 16.2
-     - 48.0 min
-     - 16.2 min (two sessions)
+     - tt 13.5, ss 13.7, ff 14.2
+     - 41.4 min
+     - 14.2 min (two sessions)
    * - dll_mismatch
-     - 20 draws at ss, 1.0 to 1.3 each
-     - 23.4 min
-     - 1.3 min
+     - 20 draws at ss, 1.1 to 1.5 each
+     - 25.6 min
+     - 1.5 min
    * - power
-     - tt 9.1
-     - 9.1 min
-     - 9.1 min
+     - tt 11.9
+     - 11.9 min
+     - 11.9 min
    * - acquisition
-     - tt 2.8, ss 2.7, ff 2.8
-     - 8.3 min
-     - 2.8 min
+     - tt 2.5, ss 2.2, ff 2.5
+     - 7.2 min
+     - 2.5 min
    * - power_down
-     - tt 1.2, ss 1.4, ff 1.3
-     - 3.9 min
-     - 1.4 min
+     - tt 1.6, ss 1.7, ff 1.5
+     - 4.8 min
+     - 1.7 min
    * - line (dll_core), with the jitter estimate
-     - tt 1.1, ss 1.2, ff 1.2
-     - 3.6 min
-     - 1.2 min
+     - tt 1.0, ss 1.1, ff 0.9
+     - 3.0 min
+     - 1.1 min
    * - apertures (sampler_bank)
-     - tt 1.2, ss 1.1, ff 1.2
-     - 3.5 min
-     - 1.2 min
-   * - harmonic
-     - tt 3.0
-     - 3.0 min
-     - 3.0 min
-   * - acquisition_ramp
-     - tt 2.9
+     - tt 1.0, ss 1.0, ff 1.0
      - 2.9 min
-     - 2.9 min
+     - 1.0 min
    * - flow
+     - tt 2.8
+     - 2.8 min
+     - 2.8 min
+   * - acquisition_ramp
+     - tt 2.7
+     - 2.7 min
+     - 2.7 min
+   * - harmonic
      - tt 2.5
      - 2.5 min
      - 2.5 min
    * - front_end
-     - tt 0.6, ss 0.7, ff 0.6
-     - 1.9 min
-     - 0.7 min
+     - tt 0.7, ss 0.8, ff 0.6
+     - 2.1 min
+     - 0.8 min
    * - load_check
-     - tt 1.0, ss 0.9
-     - 1.9 min
-     - 1.0 min
+     - tt 0.9, ss 0.9
+     - 1.8 min
+     - 0.9 min
    * - fault tap16_dummy_width (load_check)
-     - tt 1.0, ss 0.9
-     - 1.9 min
-     - 1.0 min
+     - tt 0.9, ss 0.9
+     - 1.8 min
+     - 0.9 min
    * - logic, and fault marker_late_quadrant (logic)
-     - 0.2 and 0.2
-     - 0.4 min
-     - 0.2 min
+     - 0.3 and 0.2
+     - 0.5 min
+     - 0.3 min
    * - bias, and fault startup_clamp_polarity (bias)
-     - six runs under 0.01 each
+     - six runs under 0.02 each
      - under 0.1 min
-     - under 0.01 min
+     - under 0.02 min
    * - build, DRC, LVS, extraction, the layout faults and the tests
      - not timed one by one
-     - about 1.8 min (the rest of the whole)
+     - about 2.1 min (the rest of the whole)
      -
    * - Whole run
      -
-     - 116.1 min
+     - 113.2 min
      -
 
-The channel bench grew from about 9 to about 16 processor-minutes a corner
-with the drawn banks: their extraction adds about 3,600 capacitors, and
-the deck with the whole banks costs about 1.5 times the schematic one. The
-three earlier runs of the design before the banks took about 110, 160 and
-207 processor-minutes on a shared machine; this one had the machine to
+The channel bench costs about 14 processor-minutes a corner: the banks'
+extraction adds about 3,600 capacitors, and the deck with the whole banks
+costs about 1.5 times the schematic one. The power bench costs about 12
+with the conversion block's kit cells as their extractions, against 9.1
+on the kit's plain cell netlists in the CI run of fd8fc44.
+Earlier runs of the design before the banks took about 110, 160 and 207
+processor-minutes on a shared machine; this one had the machine to
 itself.
 
 What is not met
 ---------------
 
-Every row of the specification is met in the CI run of fd8fc44, the two
+Every row of the specification is met in the CI run of 028c342, the two
 stretch goals included, and so are the project's own rows. signoff/pending
 lists only the parts not built yet, the paired channels and the 800 ps
 mode. What the figures leave out:
@@ -680,7 +681,12 @@ mode. What the figures leave out:
   switching point; ngspice has no periodic noise analysis.
 - The stretch lock goal is met at tt, ss and ff but not at the
   fast_high_rc crossing outside sign-off (736.5 ns), where the active
-  power, a typical-corner row, also reaches 1.917 mW (doc/crossings.rst).
+  power, a typical-corner row, also reaches 1.832 mW (doc/crossings.rst).
+- The power_down deck simulates the conversion block's kit cells from the
+  kit's plain netlists, without junction areas or inner wiring. Sign-off
+  lets a deck list only the cells that the deck itself instantiates, and
+  the kit cells sit inside the conversion block. The power bench, a
+  command bench, lists them and takes their extracted layouts.
 - Magic prints "writing out-of-date timestamp" for generated device cells
   that are saved within a second of their creation. It is a note on the
   cells' timestamps, left as it is; the unnamed start-up cell is no longer
@@ -693,17 +699,17 @@ Curves
 
    Lock from enable at tt: the control voltage and the tap-16 error
    (acquisition bench, extracted core with the bank wiring, CI run of
-   fd8fc44).
+   028c342).
 
 .. figure:: conversion_errors.png
 
    The twelve conversions of the channel bench at tt, ss and ff, error
-   after offset removal (extracted core and banks, CI run of fd8fc44).
+   after offset removal (extracted core and banks, CI run of 028c342).
 
 .. figure:: linearity.png
 
    DNL and INL of the worst mismatch draw at ss, 20,000 hits a code (model
-   on the draw's extracted phases, CI run of fd8fc44).
+   on the draw's extracted phases, CI run of 028c342).
 
 .. figure:: dll_core_layout.png
 

@@ -638,6 +638,51 @@ Adders mapped as ripple chains
    full adder cells, and both paths ran through such a ripple. The flow now
    leaves them to ABC, which builds them from gates.
    Run: flow bench at tt.
+
+Active power over the limit with the kit cells extracted
+   With the conversion block's kit cells simulated as the kit's extracted
+   layouts, active power at tt was 1.914 mW against 1.6 mW, 0.766 mW of it
+   in the logic. The kit's plain cell netlists, which the power bench took
+   until then, have no junction areas and no wiring, and the logic drew
+   about half as much on them. The block's one clk0 gate was open from
+   frame_sync until the code was formed, so about fifty registers were
+   clocked at every period of the frame, and a clocked register draws power
+   whether or not its data moves. Each group of registers now has a gate
+   of its own that opens only at the edges where the group can change. Over
+   a conversion only the STOP synchronisers and marker, the step,
+   start_held and ahead's three low bits are clocked every period. The
+   count's low bits are ahead's less one, and the high halves of both are
+   clocked only at the two steps around a carry.
+   Run: power bench at tt on e20d768 (extracted core, banks and kit cells);
+   a deck of the block alone with ideal clocks (not kept), which gave
+   0.78 mW while counting before and 0.30 mW with the first cut of the
+   gating, and 0.35 mW over a frame on the plain cell netlists.
+
+Setup across two gated clocks
+   The first cut of that gating missed setup by 0.39 ns at the slow
+   Liberty corner. start_fine sat on another gated clock than step and
+   the fine difference, the two trees arrived 0.23 ns apart, and the
+   borrow path from start_fine had one period. The borrow and the
+   difference now take the live start code up to the edge after the start
+   marker (start_held low), so every path from start_fine has two periods.
+   Run: flow bench at tt.
+
+clk0 pin loaded three times over
+   With the five gates straight on clk0, the pin came to 24 fF, where the
+   stand-in on ck16 in dll_core matches about 7.7 fF, and at the
+   slow_low_rc crossing the power bench's locked fell 8 ns into the run,
+   before frame rose. A second level of gates, clocked by the first, kept
+   the pin load, but the flow's clock tree then reached the STOP capture
+   register 2.7 ns after clk0 at the slow corner, and the routed block
+   missed setup by 1.30 ns and hold by 2.27 ns. One clkbuf_8 now feeds the
+   five gates, so clk0 loads it and the two frame registers, 7.5 fF by the
+   typical Liberty, and the benches' clk0 pin loads follow. The buffer
+   adds about 0.04 mW, and active power at tt is now 1.542 mW, 0.393 mW of
+   it in the logic.
+   Run: power at slow_low_rc through benches/crossings.toml on ff0709e; flow
+   bench at tt; power bench at tt on ff0709e (1.514 mW) and in the CI run
+   of 028c342.
+
 Sampling latches
 ----------------
 

@@ -369,3 +369,10 @@ the finding concerns does not exist yet, so no test or run can check it.
        stages, so that the 250 MHz range stays as it is; failing that, a
        harmonic case at four periods.
      - The 800 ps mode's own acquisition and harmonic runs. Not built yet.
+   * - C1
+     - Extracted kit cells: one clk0 gate clocking fifty registers all
+       frame gave 1.914 mW against 1.6 mW.
+     - serious
+     - Power bench takes extracted kit cells; each register group gated
+       separately.
+     - power bench at tt, row active_power.

@@ -19,39 +19,39 @@ The analog blocks and the loop's control logic are hand-written SPICE on the kit
 
 ## Results
 
-Every figure comes from one whole CI run on a clean clone of commit fd8fc44 (`.ci/run` with an empty HOME, about 1770 s of wall time on 8 cores), which ended in SIGNOFF PASS for alkeda, dll_core and sampler_bank, with 392 tests passed and 0 failed. The From column says what each bench simulates. "Extracted core and banks" is the Magic extraction, capacitance only, of dll_core and of the two sampler banks stacked on it. "Bank wiring" is the latches' input stage on every tb net with that net's extracted bank wiring beside it, where no latch fires. Every other block is its hand-written schematic with junction areas and estimated wire loads, and the logic is RTL behind bridges that carry the routed block's delays, or its netlist on the kit's cell transistors in the power benches. tt is typical devices at 1.8 V, 3.3 V and 27 C, ss slow devices at 1.7 V, 3.0 V and -20 C with high R and C, and ff fast devices at 1.9 V, 3.6 V and 85 C with low R and C. Each figure's bench is `signoff sim signoff/CONFIG.toml BENCH --corner CORNER`, with CONFIG alkeda unless the Run column names dll_core or sampler_bank. doc/datasheet.rst gives the conditions, margins, linearity and processor time of every bench.
+Every figure comes from one whole CI run on a clean clone of commit 028c342 (`.ci/run` with an empty HOME, about 1880 s of wall time on 8 cores), which ended in SIGNOFF PASS for alkeda, dll_core and sampler_bank, with 397 tests passed and 0 failed. The From column says what each bench simulates. "Extracted core and banks" is the Magic extraction, capacitance only, of dll_core and of the two sampler banks stacked on it. "Bank wiring" is the latches' input stage on every tb net with that net's extracted bank wiring beside it, where no latch fires. Every other block is its hand-written schematic with junction areas and estimated wire loads, and the logic is RTL behind bridges that carry the routed block's delays, or its netlist on the kit's cells in the power benches: the cells' extracted layouts in power, and the kit's plain cell netlists in power_down. tt is typical devices at 1.8 V, 3.3 V and 27 C, ss slow devices at 1.7 V, 3.0 V and -20 C with high R and C, and ff fast devices at 1.9 V, 3.6 V and 85 C with low R and C. Each figure's bench is `signoff sim signoff/CONFIG.toml BENCH --corner CORNER`, with CONFIG alkeda unless the Run column names dll_core or sampler_bank. doc/datasheet.rst gives the conditions, margins, linearity and processor time of every bench.
 
 | Figure | Limit | tt | ss | ff | From | Run |
 |---|---|---|---|---|---|---|
 | Twelve conversions, worst error after offset removal | 1 LSB | 0.66 LSB | 0.78 LSB | 0.72 LSB | extracted core and banks | channel |
-| Phase-edge error over the run, conversions included (taps' own crossings) | 60 ps | 18.2 ps (23.9) | 12.9 ps (26.6) | 18.7 ps (26.3) | extracted core and banks | channel |
-| Model against transistors, the twelve codes | 0.5 LSB rms | | 0.41 LSB rms | | model, extracted core and banks | channel |
-| Phase error with mismatch, 20 draws, each at its own locked control (taps' own crossings) | 60 ps | | 9.7 to 38.4 ps (21.4 to 52.9) | | extracted core, bank wiring | dll_mismatch |
-| DNL, worst of the 20 draws | 10% LSB rms (stretch 6%) | | 0.71% (best draw 0.68%) | | model on extracted phases | dll_mismatch |
-| INL, worst of the 20 draws | 40% LSB rms | | 9.49% (best draw 9.13%) | | model on extracted phases | dll_mismatch |
-| Lock time from enable out of power-down (tap 16 within 25 ps) | 1.5 us (stretch 640 ns) | 632.6 ns | 572.6 ns | 604.5 ns | extracted core, bank wiring | acquisition |
-| Tap-16 error over the 32 periods after locked rises | 25 ps | 17.7 ps | 17.8 ps | 23.9 ps | extracted core, bank wiring | acquisition |
-| Lock from enable after a supply ramp | 1.5 us | 632.6 ns | | | extracted core, bank wiring | acquisition_ramp |
+| Phase-edge error over the run, conversions included (taps' own crossings) | 60 ps | 16.4 ps (25.5) | 16.7 ps (25.8) | 19.8 ps (29.3) | extracted core and banks | channel |
+| Model against transistors, the twelve codes | 0.5 LSB rms | | 0.29 LSB rms | | model, extracted core and banks | channel |
+| Phase error with mismatch, 20 draws, each at its own locked control (taps' own crossings) | 60 ps | | 9.6 to 39.0 ps (21.0 to 53.3) | | extracted core, bank wiring | dll_mismatch |
+| DNL, worst of the 20 draws | 10% LSB rms (stretch 6%) | | 0.72% (best draw 0.67%) | | model on extracted phases | dll_mismatch |
+| INL, worst of the 20 draws | 40% LSB rms | | 9.57% (best draw 9.02%) | | model on extracted phases | dll_mismatch |
+| Lock time from enable out of power-down (tap 16 within 25 ps) | 1.5 us (stretch 640 ns) | 628.6 ns | 572.6 ns | 604.5 ns | extracted core, bank wiring | acquisition |
+| Tap-16 error over the 32 periods after locked rises | 25 ps | 18.7 ps | 17.5 ps | 24.1 ps | extracted core, bank wiring | acquisition |
+| Lock from enable after a supply ramp | 1.5 us | 628.6 ns | | | extracted core, bank wiring | acquisition_ramp |
 | Harmonic start: restarts / lock time | 1 or more / 1.5 us | 1 / 560.6 ns | | | extracted core, bank wiring | harmonic |
-| Tap delays, input stage with bank wiring against the whole banks | 1 ps | 0.141 ps | 0.142 ps | | extracted core and banks | load_check |
+| Tap delays, input stage with bank wiring against the whole banks | 1 ps | 0.092 ps | 0.124 ps | | extracted core and banks | load_check |
 | Spread of the tb nets' whole capacitance, core and two banks | 1 fF | 0.074 fF | 0.074 fF | | extracted core and banks | load_check |
 | Avalanche to START at the latches | 1 ns | 0.615 ns | 0.771 ns | 0.521 ns | schematic, extracted bank | front_end |
 | SPAD re-armed to 90% | 50 ns | 24.2 ns | 28.7 ns | 21.2 ns | schematic | front_end |
 | Avalanche 20 ns before frame passed | 0 | 0 | 0 | 0 | schematic, extracted bank | front_end |
 | Bias start-up from enable / from a supply ramp | 250 ns | 37.3 / 28.5 ns | 45.3 / 41.0 ns | 31.2 / 18.6 ns | schematic | bias |
-| Active power over a full-scale conversion, both rails | 1.6 mW | 1.498 mW | | | extracted core and banks, cell transistors | power |
-| Power-down current, both rails | 2 uA | 0.031 uA | 0.028 uA | 0.293 uA | extracted core and banks, cell transistors | power_down |
-| Line alone on the drawn core, phase-edge error | 60 ps | 8.7 ps | 16.9 ps | 13.5 ps | extracted core | line (dll_core) |
+| Active power over a full-scale conversion, both rails | 1.6 mW | 1.542 mW | | | extracted core, banks and kit cells | power |
+| Power-down current, both rails | 2 uA | 0.032 uA | 0.028 uA | 0.293 uA | extracted core and banks, plain kit cells | power_down |
+| Line alone on the drawn core, phase-edge error | 60 ps | 9.8 ps | 18.6 ps | 13.4 ps | extracted core | line (dll_core) |
 | Spread of the tap / tb nets' extracted capacitance, core alone | 0.3 / 1 fF | 0.001 / 0.001 fF | 0.001 / 0.001 fF | 0.001 / 0.001 fF | extracted core | line (dll_core) |
 | Tap jitter, one stage / tap 16 (estimate from .noise) | none | 1.14 / 4.6 ps | 0.97 / 3.9 ps | 0.96 / 3.8 ps | estimate, extracted core | line (dll_core) |
 | Spread of the 16 latches' apertures, one input pair and clock edge | 10 ps | 5 ps | 6 ps | 4 ps | extracted bank | apertures (sampler_bank) |
 | Conversion block against the model, failed frames (11,112 frames) | 0 | 0 | | | RTL | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
-| Setup / hold slack, worst of the slow and fast Liberty corners, 5% derate | 0 ns | 0.137 / 0.110 ns | | | routed block | flow |
+| Setup / hold slack, worst of the slow and fast Liberty corners, 5% derate | 0 ns | 0.137 / 0.114 ns | | | routed block | flow |
 | Violations after detailed routing | 0 | 0 | | | routed block | flow |
-| Clock insertion less event path delay, worst at any timing corner | 0.5 ns either way | -0.30 ns | | | routed block | flow |
+| Clock insertion less event path delay, worst at any timing corner | 0.5 ns either way | -0.36 ns | | | routed block | flow |
 
-The aperture spread is a sweep of 1 ps steps, so it is known to about 1 ps. dll_core, sa_latch and sampler_bank pass DRC and LVS. The five planted faults were all caught: the bias start-up clamp on the wrong enable polarity (bias_startup), a late marker for fine codes 12 to 15 in the logic (logic_bench), the banks' tb16 dummy inputs five times too wide (input_stage_load, 51.8 and 53.5 ps at tt and ss), a missing via on tb4 in the core (LVS), and a missing clock via to one latch of the bank (LVS). One CI run cost about 116 processor-minutes in all, within the 200 allowed, and no run took more than 16.2. A second whole CI run, on 81bf531 with the same circuits and benches, gave every figure the same and cost about 126 processor-minutes.
+The aperture spread is a sweep of 1 ps steps, so it is known to about 1 ps. dll_core, sa_latch and sampler_bank pass DRC and LVS. The five planted faults were all caught: the bias start-up clamp on the wrong enable polarity (bias_startup), a late marker for fine codes 12 to 15 in the logic (logic_bench), the banks' tb16 dummy inputs five times too wide (input_stage_load, 51.9 and 53.5 ps at tt and ss), a missing via on tb4 in the core (LVS), and a missing clock via to one latch of the bank (LVS). One CI run cost about 113 processor-minutes in all, within the 200 allowed, and no run took more than 14.2.
 
 ## Commands
 
@@ -94,5 +94,5 @@ Outside CI:
 | sa_latch | spice/sa_latch.spice | StrongARM latch with a set-reset output, clocked by the 1 ns evaluate pulse that start_gate or stop_buffer forms once for its bank; the latch of phase k compares tb k with its complement, tb k+8. Drawn as a cell of its own, 92 um2 |
 | sampler_bank | spice/sampler_bank.spice, scripts/draw_sampler_bank.tcl | 16 sa_latch on one latch clock, with the 17 tb nets crossing it as shielded feed-through columns and two dummy latch inputs on tb16. Two are stacked on the core's tb edge, START first (doc/bank_stack_layout.png), 118.5 x 41.6 um each. scripts/draw_lib.tcl holds the drawing primitives that both layout scripts share |
 | alkeda_channel | spice/alkeda_channel.spice | Top level, wiring only |
-| conversion | rtl/*.sv, spice/conversion.spice, flow/ | Synchronisers, 7-bit count, bubble correction and code; spice/conversion.spice is its netlist on kit cells (190 cells), generated by scripts/synth_conversion.tcl. scripts/flow_conversion.tcl runs the kit's stock OpenROAD flow on it (flow/config.mk, flow/constraint.sdc) and writes the routed delays that the channel bench's bridges take (benches/lib/routed_delays.tcl, generated) |
+| conversion | rtl/*.sv, spice/conversion.spice, flow/ | Synchronisers, 7-bit count, bubble correction and code, with each group of registers on a clock gate of its own that opens only at the edges where the group can change; spice/conversion.spice is its netlist on kit cells (206 cells), generated by scripts/synth_conversion.tcl. scripts/flow_conversion.tcl runs the kit's stock OpenROAD flow on it (flow/config.mk, flow/constraint.sdc) and writes the routed delays that the channel bench's bridges take (benches/lib/routed_delays.tcl, generated) |
 | model | model/*.sv | Real-number model of the channel: phase edges, path delays, latch offsets and jitter in, the conversion block's code out; the code-density run (Verilator) and the event-code run that the benches call |
