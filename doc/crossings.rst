@@ -67,8 +67,10 @@ through benches/crossings.toml on commit fd87bd2, whose circuits and
 benches are those of the CI run of 028c342, with the conversion block's
 kit cells as their extractions in the power bench. In both, dll_core and
 the two sampler banks are simulated as their extractions (capacitance
-only) and every other block as its schematic. Slow and cold is the ss
-corner, which CI runs, and its figures are in the README. The vddio_high
+only) and every other block as its schematic. The re-arm column is the
+front_end bench's, which biases the front end from an ideal 10 uA in place
+of bias_gen. Slow and cold is the ss corner, which CI runs, and its
+figures are in the README. The vddio_high
 corners change only the front end's supply, so only the front_end bench
 ran there, and the bank runs on vdd alone, so its aperture bench ran at
 the other three. Every row of the specification held at every crossing

@@ -62,7 +62,9 @@ Ports
      - Laser STOP, one per frame
    * - enable
      - in
-     - Low powers the channel down
+     - Low powers the channel down. Hold it low until vdd and vddio are up.
+       The line locks from a rising edge of enable after that, and never
+       locks if enable is high while the supplies ramp
    * - frame
      - in
      - High accepts one conversion. The rising edge clears the last result
@@ -101,7 +103,9 @@ Power-down
    buffer's first stage, pulls the control node to vdd (the line's shortest
    delay), holds the SPAD anode at vddio and clears the detector and the
    control logic. Both rails then draw well under a microampere (see the
-   results).
+   results). Only power-down sets the filter and the control logic, so
+   hold enable low until vdd and vddio are up: if enable is high while the
+   supplies ramp, the line does not lock until enable has been low again.
 
 Lock
    After enable the control logic forces the delay up at the coarse pump
@@ -188,10 +192,12 @@ the latches' input stage and each tb net's extracted bank wiring, which
 the load check holds within 1 ps of the whole banks. Every other block is
 its hand-written schematic with junction areas and estimated wire loads,
 and the conversion block is RTL behind bridges that carry the routed
-block's delays, or its synthesised netlist on the kit's cells in the power
-benches. The power bench takes each kit cell as the kit's layout,
-extracted (capacitance only), and the power_down deck as the kit's plain
-cell netlist.
+block's delays. The power benches take spice/conversion.spice instead, the
+synthesised netlist before clock-tree synthesis and hold buffering: the
+power bench with each kit cell as the kit's layout, extracted (capacitance
+only), and the power_down deck with the kit's plain cell netlists. Its
+clock timing is not the routed block's, so the channel bench converts with
+the routed block's delays and not with this netlist.
 
 tt is typical devices at 1.8 V, 3.3 V and 27 C, ss slow devices at 1.7 V,
 3.0 V and -20 C with high R and C, and ff fast devices at 1.9 V, 3.6 V and
@@ -309,7 +315,7 @@ crossings of vdd/2 are given in brackets.
      - 24.2 ns
      - 28.7 ns
      - 21.2 ns
-     - schematic
+     - schematic, ideal 10 uA bias in place of bias_gen
      - front_end
    * - Avalanche 20 ns before frame passed
      - 0

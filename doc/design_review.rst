@@ -376,3 +376,9 @@ the finding concerns does not exist yet, so no test or run can check it.
      - Power bench takes extracted kit cells; each register group gated
        separately.
      - power bench at tt, row active_power.
+   * - C2
+     - enable high while the supplies ramp: the filter starts at 0 V, the
+       line carries no edge, locked stays low.
+     - moderate
+     - Datasheet: hold enable low until both supplies are up.
+     - Documents only; no bench ramps with enable high.
